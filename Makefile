@@ -1,0 +1,70 @@
+CELLS = ucan_maj3_1
+
+PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
+RUN = PYTHONPATH=. $(PYTHON)
+
+# The recipes for signoff and check need pipefail and SECONDS.
+SHELL = bash
+
+GDS = $(CELLS:%=build/gds/%.gds)
+LEF = $(CELLS:%=build/lef/%.lef)
+GENERATOR_INPUTS = $(wildcard ucan/*.py) tech/sg13g2_rules.toml tech/row_template.toml
+
+.PHONY: all views template template-check test signoff check clean widths
+.DELETE_ON_ERROR:
+
+all: $(GDS) $(LEF)
+
+# LAYOUT AND LEF
+define CELL_RULE
+build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).py cells/$(1)/$(1).cdl $$(GENERATOR_INPUTS)
+	@mkdir -p build/gds build/lef
+	$$(RUN) cells/$(1)/$(1).py --gds build/gds/$(1).gds --lef build/lef/$(1).lef
+endef
+$(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
+
+views: $(LEF)
+	$(foreach cell,$(CELLS),cp build/lef/$(cell).lef cells/$(cell)/$(cell).lef;)
+
+# ROW TEMPLATE
+template:
+	$(RUN) tech/measure_template.py --out tech/row_template.toml
+
+template-check:
+	@mkdir -p build
+	$(RUN) tech/measure_template.py --out build/row_template.toml
+	@cmp tech/row_template.toml build/row_template.toml || { \
+		echo "tech/row_template.toml differs from a fresh measurement of the kit (make template)" >&2; \
+		exit 1; }
+
+# TESTS AND SIGNOFF
+test:
+	$(RUN) -m pytest -q tests
+
+# The verdict is kept in build/signoff.log, whose last line .ci/run reads.
+signoff:
+	@mkdir -p build
+	@set -o pipefail; status=0; \
+	signoff run signoff/ucan.toml 2>&1 | tee build/signoff.log || status=$$?; \
+	echo; echo "Open items (signoff/pending):"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi; \
+	exit $$status
+
+# Each step's wall time is printed, and the steps stop at the first failure.
+check:
+	@times=(); status=0; \
+	for step in all template-check test signoff; do \
+		start=$$SECONDS; \
+		$(MAKE) --no-print-directory $$step || status=$$?; \
+		times+=("$$step" "$$((SECONDS - start))"); \
+		[ $$status -eq 0 ] || break; \
+	done; \
+	echo; echo "Step times (s):"; printf '  %-16s %6s\n' "$${times[@]}"; \
+	exit $$status
+
+clean:
+	rm -rf build
+
+# CELL WIDTHS
+widths:
+	$(RUN) -m ucan.widths $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)

@@ -1,0 +1,141 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from ucan import cdl
+from ucan.layout import Cell, Gate, LayoutError, Slot, nm
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+MAJ3 = ROOT / "cells" / "ucan_maj3_1"
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("maj3_generator", MAJ3 / "ucan_maj3_1.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def inverter_cell(tmp_path, sites=3, w_n="740n", w_p="1.12u"):
+    text = (CASES / "inv_rows.cdl").read_text().replace("W_N", w_n).replace("W_P", w_p)
+    path = tmp_path / "inv_rows.cdl"
+    path.write_text(text)
+    return Cell("inv_rows", cdl.read(path, "inv_rows"), sites)
+
+
+def inverter(tmp_path, w_n="740n", w_p="1.12u"):
+    cell = inverter_cell(tmp_path, w_n=w_n, w_p=w_p)
+    cell.place([Slot("Y", "Y"), Gate("MN0", "MP0"), Slot("VSS", "VDD")], nm(0.24))
+    cell.draw_rows()
+    return cell
+
+
+def gate_widths(cell):
+    """Width along the poly of every drawn gate, in um, NMOS and PMOS apart."""
+    gates = cell.region("GatPoly") & cell.region("Activ")
+    nwell_bottom = nm(cell.t["nwell"]["y"][0])
+    widths = {"n": [], "p": []}
+    for polygon in gates.each():
+        box = polygon.bbox()
+        kind = "p" if box.center().y > nwell_bottom else "n"
+        widths[kind].append((round(box.height() * 0.001, 3), round(box.width() * 0.001, 3)))
+    return widths
+
+
+# SIZES FROM THE CDL
+
+def test_maj3_gates_have_the_cdl_sizes():
+    cell = load_generator().build()
+    widths = gate_widths(cell)
+    devices = cdl.read(MAJ3 / "ucan_maj3_1.cdl", "ucan_maj3_1").devices.values()
+    expected = {kind: sorted((d.w, d.l) for d in devices if d.kind == kind) for kind in "np"}
+    assert {kind: sorted(found) for kind, found in widths.items()} == expected
+
+
+def test_a_size_change_in_the_cdl_reaches_the_layout(tmp_path):
+    text = (MAJ3 / "ucan_maj3_1.cdl").read_text()
+    assert text.count("w=640.00n") == 5
+    changed = tmp_path / "maj3.cdl"
+    changed.write_text(text.replace("w=640.00n", "w=600.00n"))
+    widths = gate_widths(load_generator().build(changed))["n"]
+    assert sorted(widths) == [(0.6, 0.13)] * 5 + [(0.74, 0.13)]
+
+
+# LIMITS
+
+def test_width_at_the_kit_minimum_is_drawn(tmp_path):
+    cell = inverter(tmp_path, w_n="150n", w_p="150n")
+    assert gate_widths(cell) == {"n": [(0.15, 0.13)], "p": [(0.15, 0.13)]}
+
+
+def test_width_just_below_the_kit_minimum_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match=r"MN0 is 0.145 um wide, below Act.a 0.15"):
+        inverter(tmp_path, w_n="145n")
+
+
+def test_width_that_fills_the_row_is_drawn(tmp_path):
+    cell = inverter(tmp_path, w_n="960n")
+    assert gate_widths(cell)["n"] == [(0.96, 0.13)]
+
+
+def test_width_just_past_the_row_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match="MN0 .0.965 um. does not fit in its row .0.960 um."):
+        inverter(tmp_path, w_n="965n")
+
+
+def test_width_off_grid_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match="off the 0.005 um grid"):
+        inverter(tmp_path, w_n="742n")
+
+
+def test_device_between_wrong_slots_is_refused(tmp_path):
+    cell = inverter_cell(tmp_path)
+    with pytest.raises(LayoutError, match="MN0 joins .'VSS', 'Y'. but sits between slots .'VSS', 'n9'."):
+        cell.place([Slot("n9", "Y"), Gate("MN0", "MP0"), Slot("VSS", "VDD")], nm(0.24))
+
+
+def test_cell_too_narrow_is_refused(tmp_path):
+    cell = inverter_cell(tmp_path, sites=1)
+    with pytest.raises(LayoutError, match="devices need 1.050 um and the cell is 0.480 um wide"):
+        cell.place([Slot("Y", "Y"), Gate("MN0", "MP0"), Slot("VSS", "VDD")], nm(0.24))
+
+
+# GARBLED OR MISSING SCHEMATIC
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=640.00n l=130.00n ng=1\nMN2", "w=640.00q l=130.00n ng=1\nMN2", "cannot read length '640.00q'"),
+    ("MN4 n2 A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1", "MN4 n2 A",
+     "needs four nodes and a model"),
+    ("*.PININFO A:I B:I C:I X:O VDD:B VSS:B", "*.PININFO A:I B:I X:O VDD:B VSS:B", "PININFO"),
+    (".ENDS", "", "has no .ENDS"),
+    ("MP5 p2 B VDD VDD sg13_lv_pmos", "MP5 p2 B VDD VDD sg13_lv_pfet", "is not one of"),
+])
+def test_garbled_cdl_is_refused_and_nothing_is_written(tmp_path, old, new, message):
+    text = (MAJ3 / "ucan_maj3_1.cdl").read_text()
+    assert old in text
+    path = tmp_path / "maj3.cdl"
+    path.write_text(text.replace(old, new, 1))
+    generator = load_generator()
+    with pytest.raises(LayoutError, match=re.escape(message)):
+        generator.build(path)
+    gds, lef = tmp_path / "out.gds", tmp_path / "out.lef"
+    assert generator.main(["--cdl", str(path), "--gds", str(gds), "--lef", str(lef)]) == 1
+    assert not gds.exists() and not lef.exists()
+
+
+def test_missing_cdl_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match="No such file"):
+        load_generator().build(tmp_path / "none.cdl")
+
+
+def test_generator_writes_gds_and_lef(tmp_path):
+    gds, lef = tmp_path / "maj3.gds", tmp_path / "maj3.lef"
+    assert load_generator().main(["--gds", str(gds), "--lef", str(lef)]) == 0
+    assert gds.stat().st_size > 0
+    text = lef.read_text()
+    assert "SIZE 3.84 BY 3.78 ;" in text
+    assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == \
+        ["X", "A", "B", "C", "VDD", "VSS"]

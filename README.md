@@ -1,0 +1,49 @@
+# UCAN
+
+UCAN is a library of carry-save standard cells for the IHP SG13G2 process. It extends the kit's sg13g2_stdcell library with the cells that carry-save arithmetic is built from: full and half adders, majority gates and adders with an XNOR product term. Parity cells and a 4-2 compressor are planned next.
+
+Every cell is drawn by a Python generator on a row template that is measured from the kit's own cells (tech/row_template.toml), so UCAN cells are placed in the same rows as sg13g2_stdcell. Reduced-transistor cells keep weak levels on internal nodes, and every output pin is restored to full swing.
+
+## Cells
+
+| Cell | Function |
+|---|---|
+| ucan_maj3_1 | X = maj(A,B,C) |
+
+Each cell has its own folder under cells/ with the CDL schematic, the layout generator, the committed LEF and a Verilog model.
+
+## Requirements
+
+The project needs the following on the machine:
+
+- the ihp-sg13g2 kit in `$PDK_ROOT`
+- KLayout, Magic, Netgen and ngspice on PATH
+- `signoff`, the sign-off command, which is installed separately and is not part of this project
+- GNU make, Python 3.11 with the packages in requirements.txt, and pdftotext (poppler-utils), which a test uses to read the kit's layout rules document
+
+## Building and checking
+
+After cloning, two commands are used:
+
+```
+make          # layouts and LEFs in build/gds and build/lef
+make check    # every test, then signoff run
+```
+
+`make check` builds the views, compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`. It stops at the first failure. The Makefile runs build/venv/bin/python when that exists and python3 otherwise, and `PYTHON=...` overrides the choice.
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs the packages and build/venv, runs the same steps, and prints signoff/pending and the time of each step.
+
+After a cell is changed, `make views` copies the built LEFs over the committed ones, which signoff compares with a fresh build. After a kit update, `make template` measures the row template again. `make clean` removes build/, including the venv.
+
+## Repository layout
+
+| Folder | Contents |
+|---|---|
+| cells/ | one folder per cell |
+| tech/ | layer numbers and rule values taken from the kit's layout rules, and the row template |
+| ucan/ | Python package shared by the layout generators |
+| signoff/ | signoff configuration and the pending list |
+| doc/ | engineering notes |
+| tests/ | unit tests |
+| build/ | built views and the venv (not committed) |
