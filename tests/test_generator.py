@@ -139,3 +139,13 @@ def test_generator_writes_gds_and_lef(tmp_path):
     assert "SIZE 3.84 BY 3.78 ;" in text
     assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == \
         ["X", "A", "B", "C", "VDD", "VSS"]
+
+
+def test_antenna_areas_by_hand():
+    areas = load_generator().build().antenna_areas()
+    # A gates two NMOS of 0.64 um and two PMOS of 1.00 um, all 0.13 um long
+    assert areas["A"] == ("gate", pytest.approx(2 * (0.64 + 1.00) * 0.13))
+    assert areas["C"] == ("gate", pytest.approx((0.64 + 1.00) * 0.13))
+    # X is one end slot of 0.34 um in each row, 0.74 um and 1.12 um high, as in sg13g2_inv_1
+    assert areas["X"] == ("diff", pytest.approx(0.34 * (0.74 + 1.12)))
+    assert "VDD" not in areas

@@ -178,3 +178,12 @@ def test_fault(tmp_path, fault, directions, boundary, message):
     with pytest.raises(ValueError, match=message.replace("(", r"\(").replace(")", r"\)")):
         write_lef(cell, tmp_path / "cell.lef", RULES, directions)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_antenna_lines(tmp_path):
+    layout, cell = inverter()
+    text = lef_text(cell, RULES, DIRECTIONS, antenna={"A": ("gate", 0.2418), "Y": ("diff", 0.6324)})
+    assert "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;" in text
+    assert "    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;" in text
+    with pytest.raises(ValueError, match="neither gate nor diff"):
+        lef_text(cell, RULES, DIRECTIONS, antenna={"A": ("oxide", 0.2)})

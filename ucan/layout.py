@@ -314,6 +314,26 @@ class Cell:
         self.box("Cont", x - half, y - half, x + half, y + half)
         return (x - half, y - half, x + half, y + half)
 
+    def antenna_areas(self):
+        """Gate area (um2) on each input port and diffusion area on each output, from the rows."""
+        areas = {}
+        for port, direction in self.subckt.directions.items():
+            if direction == "INPUT":
+                total = sum(d.w * d.l for d in self.subckt.devices.values() if d.gate == port)
+                areas[port] = ("gate", total)
+            elif direction == "OUTPUT":
+                total = 0
+                for index, item in enumerate(self.columns):
+                    if isinstance(item, Gate):
+                        continue
+                    for kind in ("n", "p"):
+                        if getattr(item, kind) != port:
+                            continue
+                        bottom, top = self.activ_extent(index, kind)
+                        total += (item.x1 - item.x0) * (top - bottom)
+                areas[port] = ("diff", total * DBU * DBU)
+        return areas
+
     # METAL1 AND PINS
 
     def metal(self, x0, y0, x1, y1):

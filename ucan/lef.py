@@ -139,11 +139,11 @@ def _rect_lines(rectangles, indent, um):
     ]
 
 
-def lef_text(cell, rules, directions, site="CoreSite", order=None):
+def lef_text(cell, rules, directions, site="CoreSite", order=None, antenna=None):
     """The LEF of one cell, as a library file holding that one macro.
 
     Pins follow `order` (the schematic's port order) where given, else signals by name and then
-    the supplies.
+    the supplies. `antenna` maps a pin to ("gate", um2) or ("diff", um2).
     """
     layout = cell.layout()
     um = _format_um(layout.dbu)
@@ -235,6 +235,13 @@ def lef_text(cell, rules, directions, site="CoreSite", order=None):
             lines += ["    DIRECTION INOUT ;", f"    USE {POWER_PINS[pin]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {directions[pin]} ;", "    USE SIGNAL ;"]
+            kind, area = (antenna or {}).get(pin, (None, 0))
+            if kind == "gate":
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area:.4f} LAYER Metal1 ;"]
+            elif kind == "diff":
+                lines.append(f"    ANTENNADIFFAREA {area:.4f} LAYER Metal1 ;")
+            elif kind is not None:
+                raise ValueError(f"{name}: antenna kind {kind!r} of pin {pin} is neither gate nor diff")
         for rectangles in sorted(ports[pin]):
             lines += ["    PORT", "      LAYER Metal1 ;"]
             lines += _rect_lines(rectangles, "        ", um)
@@ -260,9 +267,9 @@ def lef_text(cell, rules, directions, site="CoreSite", order=None):
     return "\n".join(lines)
 
 
-def write_lef(cell, path, rules, directions, site="CoreSite", order=None):
+def write_lef(cell, path, rules, directions, site="CoreSite", order=None, antenna=None):
     """Write the cell's LEF, replacing the file only once the whole text is ready."""
-    text = lef_text(cell, rules, directions, site, order)
+    text = lef_text(cell, rules, directions, site, order, antenna)
     path = Path(path)
     handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
     try:

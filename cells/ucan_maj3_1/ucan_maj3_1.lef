@@ -12,6 +12,7 @@ MACRO ucan_maj3_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.26 0.5 0.52 3.09 ;
@@ -20,6 +21,8 @@ MACRO ucan_maj3_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4264 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.56 1.23 2.755 1.49 ;
@@ -28,6 +31,8 @@ MACRO ucan_maj3_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4264 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.96 1.67 3.36 1.93 ;
@@ -36,6 +41,8 @@ MACRO ucan_maj3_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2132 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.92 1.67 2.29 1.93 ;

@@ -192,7 +192,8 @@ def main(argv=None):
         cell = build(args.cdl)
         cell.write_gds(args.gds)
         if args.lef:
-            write_lef(cell.top, args.lef, cell.rules, cell.subckt.directions, order=cell.subckt.ports)
+            write_lef(cell.top, args.lef, cell.rules, cell.subckt.directions, order=cell.subckt.ports,
+                      antenna=cell.antenna_areas())
     except (LayoutError, ValueError) as error:
         print(f"{NAME}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,443 @@
+=============
+Specification
+=============
+
+UCAN extends sg13g2_stdcell with the carry-save cells that the kit lacks: full
+adders, a half adder and a majority gate, and later three-input parity and a
+4-2 compressor. They are row cells that abut the kit's cells in any order and
+flip, and they go through Yosys and OpenROAD like the kit's own. Some cells use
+reduced-transistor pass networks, as in An Efficient LSI Implementation of the
+Summation of Products in Convolution Operation for Binarized Neural Networks
+(Sections II.C and III.B). Their weak levels stay inside the cell. Every output
+pin is driven by a static CMOS stage, so Liberty and STA see an ordinary cell.
+
+Every limit that verification needs is given here once. Each is encoded once,
+in signoff/ucan.limits.toml, when the check that judges it is built.
+
+Cells
+=====
+
+Release 1 holds five cells and release 2 adds six. Names, pin names and the
+X/Y output convention follow the kit, and every pin is of true polarity as
+listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 22 12 8 26 12
+
+   * - cell
+     - release
+     - function
+     - inputs
+     - outputs
+     - circuit
+     - weak nodes
+   * - ucan_maj3_1
+     - 1
+     - X = maj(A,B,C)
+     - A B C
+     - X
+     - mirror carry and an output inverter
+     - none
+   * - ucan_fa_1
+     - 1
+     - S = A^B^CI, CO = maj(A,B,CI)
+     - A B CI
+     - S CO
+     - static mirror adder (24 devices) and two output inverters
+     - none
+   * - ucan_ha_1
+     - 1
+     - S = A^B, CO = A&B
+     - A B
+     - S CO
+     - static
+     - none
+   * - ucan_fa14_1
+     - 1
+     - as ucan_fa_1
+     - A B CI
+     - S CO
+     - 14-device adder on a 4T XOR (the paper's Section II.D, Fig. 6(b)), a half keeper
+       on the XOR node, restoring output stages
+     - XOR node (weak 0)
+   * - ucan_xnfa_1
+     - 1
+     - P_i = !(A_i^W_i), S = P0^P1^P2, CO = maj(P0,P1,P2)
+     - A0 W0 A1 W1 A2 W2
+     - S CO
+     - three 4T XNORs, each restored inside the cell by an inverter with a
+       half keeper, into an adder core whose nodes carry at most one weak
+       polarity (the paper's product-plus-adder stage, Section III.B, Fig. 9,
+       without its mixed-level nodes)
+     - XNOR nodes (weak 1), core nodes by design
+   * - ucan_fa_2, ucan_fa_4
+     - 2
+     - as ucan_fa_1
+     - A B CI
+     - S CO
+     - larger output stages
+     - none
+   * - ucan_xor3_1
+     - 2
+     - X = A^B^C
+     - A B C
+     - X
+     - chosen by its own study
+     - by design
+   * - ucan_xnor3_1
+     - 2
+     - Y = !(A^B^C)
+     - A B C
+     - Y
+     - as ucan_xor3_1
+     - by design
+   * - ucan_maji3_1
+     - 2
+     - Y = !maj(A,B,C)
+     - A B C
+     - Y
+     - mirror carry
+     - none
+   * - ucan_cmp42_1
+     - 2
+     - A+B+C+D+CI = S + 2(CO + COUT), COUT independent of CI
+     - A B C D CI
+     - S CO COUT
+     - two adder stages, COUT from the first
+     - by design
+
+Drive strength 1 means an output stage no weaker than sg13g2_inv_1 (NMOS
+0.74 um, PMOS 1.12 um). The bound for drive strengths 2 and 4 is not defined
+yet. Each datasheet gives the device count, keepers included, and marks every
+input pin that drives diffusion.
+
+Area
+----
+
+Widths are whole numbers of 0.48 um sites in the 3.78 um row. Each cell is
+compared with its nearest kit composition, whose widths are the SIZE values of
+the kit's cell LEF as read by ``python3 -m ucan.widths``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - aim (sites)
+     - kit composition
+     - sites
+     - um2
+   * - ucan_maj3_1
+     - 8
+     - 2 nand2_1, 1 o21ai_1
+     - 13
+     - 23.59
+   * - ucan_fa_1
+     - 17
+     - 2 xor2_1, 1 a22oi_1, 1 inv_1
+     - 25
+     - 45.36
+   * - ucan_ha_1
+     - 10
+     - 1 xor2_1, 1 and2_1
+     - 13
+     - 23.59
+
+Weak levels
+===========
+
+A weak node is a node that, for some input state, is driven only through a
+device that passes its weak level (a PMOS passing 0, an NMOS passing 1). These
+rules hold for every cell:
+
+- No output pin carries a weak level. Each output is driven by a static CMOS
+  stage from the rails.
+- No node floats in any input state, and no state shorts the rails.
+- No node carries both weak levels.
+- Every weak node is read only by gates inside the cell and has a half keeper
+  fed back from its reader. A reader is any gate that the node drives, the
+  gates of pass devices included.
+- The margin of a weak node is its distance from each reader's threshold, one
+  rated period after the last input edge, with the node starting from the
+  opposite level. A gate's threshold is its switching voltage from a DC sweep
+  at that corner. A pass device's threshold is its Vt at that corner, so an
+  NMOS that must be off needs a gate voltage of at most Vtn minus the margin.
+- The margin is at least 10% of VDD at every corner.
+- An input pin may drive diffusion, as a 4T XOR's inputs do. The correlation
+  bench must show that STA times paths through such a pin correctly.
+
+The weak nodes of each cell are found from its CDL by a switch-level pass over
+every input state, and the finder lists kept nodes too. The weak bench flags
+every node of the extracted netlist that settles more than 10% of VDD from both
+rails in any state. The two lists must agree.
+
+Corners
+=======
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - VDD
+     - temperature
+     - Liberty
+   * - typ_1p20V_25C
+     - mos_tt
+     - 1.20 V
+     - 25 C
+     - yes
+   * - slow_1p08V_125C
+     - mos_ss
+     - 1.08 V
+     - 125 C
+     - yes
+   * - slow_1p08V_m40C
+     - mos_ss
+     - 1.08 V
+     - -40 C
+     - yes (the kit has none, so we also write the kit cells')
+   * - fast_1p32V_m40C
+     - mos_ff
+     - 1.32 V
+     - -40 C
+     - yes
+   * - sf_1p08V_m40C
+     - mos_sf
+     - 1.08 V
+     - -40 C
+     - no, benches only
+   * - fs_1p08V_m40C
+     - mos_fs
+     - 1.08 V
+     - -40 C
+     - no, benches only
+
+Characterisation
+================
+
+Liberty is written at the four Liberty corners from the netlist that
+``signoff extract`` writes, in the kit's form:
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - units
+     - time 1 ns, capacitance 1 pF, voltage 1 V, current 1 uA, leakage power
+       1 pW, resistance 1 kohm
+   * - delay threshold
+     - 50% of VDD on input and output
+   * - slew thresholds
+     - 20% to 80%, no derate
+   * - input slew index
+     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns
+   * - load index
+     - 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF
+
+Tables are 7 by 7. A 5 by 5 grid with the same end points is allowed only
+where the CI budget forces it. Arcs are conditional, with ``when`` and
+``sdf_cond``, plus a default arc. Leakage is given for every input state, with
+internal power tables and pin capacitance. A pin that drives diffusion takes
+its largest capacitance over input states.
+
+No table may be optimistic anywhere on the grid, for setup or for hold:
+
+- Every side state of an arc is run on a 3 by 3 screening grid.
+- The full grid is run for every state that is slowest at any screening
+  point, and for every state that is fastest at any screening point.
+- A ``when`` that covers several states carries their point-wise maximum.
+- The true minimum delays reach hold analysis through separate ``when`` arcs
+  for the fastest states, which are never merged by maximum.
+
+The same characteriser runs on the kit cells that the blocks and compositions
+use. At typ_1p20V_25C signoff's reference check compares those tables with the
+kit's own. At slow_1p08V_m40C they are the kit Liberty that cold block timing
+needs.
+
+Benches and limits
+==================
+
+Benches run on the extracted netlists, at every corner unless the table says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 24 20
+
+   * - bench
+     - what it shows
+     - limit
+     - rows
+   * - weak
+     - every weak node in every input state and every transition into and out
+       of it, against each reader's threshold, one rated period after the
+       edge, at every corner and at -40 C and 125 C
+     - margin at least 10% of VDD
+     - weak_margin
+   * - chain_fa14
+     - four ucan_fa14_1 in series (S to A and CO to B of the next), every
+       input sequence of the first stage, at the rated period
+     - every cell output within 10% of its rail at each sample, and margins
+       as the weak bench
+     - chain_fa14_outputs, chain_fa14_margin
+   * - chain_xnfa
+     - ucan_xnfa_1 into ucan_fa14_1 into ucan_fa_1, the first stage driven by
+       the transition list below, at the rated period
+     - as chain_fa14
+     - chain_xnfa_outputs, chain_xnfa_margin
+   * - correlate
+     - each arc driven and loaded by sg13g2_inv_1, against OpenSTA's delay
+       through both, paths through diffusion-driving pins included
+     - within 10%, at the four Liberty corners
+     - correlate_error
+   * - skew
+     - every arc at sf_1p08V_m40C and fs_1p08V_m40C, against the
+       slow_1p08V_m40C Liberty value at the same slew and load
+     - delay no greater than the Liberty value
+     - skew_delay
+   * - compare
+     - each cell against its nearest kit composition (xor2 with a21oi, nand2
+       or a22oi)
+     - recorded, not bound
+     - none
+
+Weak bench and ucan_fa14_1
+--------------------------
+
+A half keeper fights the pass device that must move its node. At mos_fs and
+-40 C, with A = B = 0 and the keeper on, a rising A must lift the XOR node
+through the pass PMOS against the keeper, and a weak driver or a net shared by
+several diffusion pins can lose that fight. ucan_fa14_1 must therefore meet
+these rules, and so must ucan_xnfa_1 for its XNOR nodes on the falling edge:
+
+- The keeper and pass pair are sized for the weakest kit driver of the edge
+  that fights the keeper, and for a stated number of diffusion pins on one
+  net. For a rising edge that driver is no stronger than sg13g2_nor4_1, whose
+  four 1.12 um PMOS in series act as about 0.28 um.
+- The datasheet states the number of diffusion pins per net, and every netlist
+  that uses the cell is checked against it.
+- The weak bench drives each diffusion pin that way, at every corner, and
+  includes the transition out of every weak state.
+- If the cell fails so driven, its diffusion pins are buffered inside the
+  cell.
+
+chain_xnfa transition list
+--------------------------
+
+The first stage's inputs follow one walk of 6-bit vectors (A0 W0 A1 W1 A2 W2),
+held for one rated period each. The walk must:
+
+- Visit all 64 vectors.
+- Make every one-input change of (A_i, W_i) that flips P_i = !(A_i^W_i),
+  from each source pair and with the other four inputs held, under each of
+  the four states of the other two products. These are 3 x 4 x 8 = 96 steps.
+  Sources (1, 1) and (0, 0) count apart, because P_i = 1 is weak from the
+  first and strong from the second.
+- Step between every ordered pair of distinct product vectors (56 pairs).
+
+Any walk needs at least 128 steps, because each flip needs a one-input step
+and the 32 product changes of two or more bits need steps of their own. The
+greedy walk of ucan/transitions.py has 134 vectors and 133 steps, as printed by
+``python3 -m ucan.transitions``. The same command gives its budget, from a
+period of 7.75 ns (the lower bound in the design review, case C4) and 20 s of
+CPU per simulated us, which a 28-device adder took at a 20 ps largest step
+(design review, R7), scaled by 3 for the chain's 84 or so devices (an
+estimate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - transitions
+     - steps
+     - simulated per corner
+     - CPU per corner
+     - six corners, two cores
+   * - the walk
+     - 133
+     - 1.03 us
+     - 62 s
+     - 186 s (3.1 min)
+   * - all 64 x 63
+     - 4032
+     - 31.25 us
+     - 1875 s
+     - 5625 s (93.7 min)
+
+The budget scales with the rated period once that is written here. The
+bench's measured time replaces the estimate when the bench runs.
+
+Skewed corners
+--------------
+
+sf_1p08V_m40C and fs_1p08V_m40C have no Liberty, so a cell could be slower
+there than any Liberty says and still pass every other bench. The skew bench
+binds every arc at both corners to the slow_1p08V_m40C Liberty delay. Liberty
+for both corners would serve in its place.
+
+Rated period
+============
+
+The rated period of a chain is 1.25 times the sum of its stages' Liberty
+delays at the slew and load that each stage sees in the chain, at the larger
+of slow_1p08V_125C and slow_1p08V_m40C, rounded up to 50 ps. It is computed
+once, from the first characterisation of the chain's cells, and written here
+as a number. It is never recomputed from a later Liberty, so a slower design
+cannot pass by slowing its own bar.
+
+Neither rated period is computed yet, because no cell of either chain has been
+characterised.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - rated period
+   * - chain_fa14
+     - not computed yet
+   * - chain_xnfa
+     - not computed yet (at least 7.75 ns by the design review, case C4)
+
+CI budget
+=========
+
+CI must end within 60 minutes on two cores (``taskset -c 0,1``), and every
+change that adds cost reports the measured time of each step. Release 2 must
+fit the same total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - two cores
+   * - install
+     - 1 min
+   * - layout, LEF, extraction
+     - 2 min
+   * - characterisation, five cells and the kit cells, four corners
+     - 25 min
+   * - neuron16 through ORFS
+     - 8 min
+   * - unit tests
+     - 2 min
+   * - signoff run
+     - 20 min
+   * - total
+     - 58 min
+
+What is checked
+===============
+
+The area aim of ucan_maj3_1 is the only limit encoded so far, as a goal in
+signoff/ucan.limits.toml that signoff's goals check judges. The six corners are
+declared there too. At each of them signoff's logic check runs the extracted
+netlist of ucan_maj3_1 through every input vector against its Verilog model,
+which is a check of function, not of any limit here.
+
+Nothing encodes or checks any other limit in this document: the weak-level
+rules and margin, the number of diffusion pins per net, every bench limit, the
+characterisation form, the rated periods, the CI budget, the drive strength,
+and the area aims of ucan_fa_1 and ucan_ha_1. The unit tests of the
+transition list check its coverage only, not any bench. signoff/pending holds a
+row for each part that will bring these checks.
