@@ -9,20 +9,17 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ucan.rules import Rules  # noqa: E402
+
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1"]
 
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
-LAYERS = {
-    "Activ": (1, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "prBoundary": (189, 4),
-}
+RULES = Rules()
+LAYERS = {name: RULES.layer(name) for name in ("Activ", "Cont", "Metal1", "pSD", "NWell", "prBoundary")}
 
 # Output order, as (section, key, kind); kind "length" is converted from database units
 SCHEMA = [

@@ -43,7 +43,9 @@ def test_every_rule_matches_the_document(document_text):
 def test_layers_match_the_layer_table(document_text):
     rules = Rules()
     purposes = {"": "drawing", "_pin": "pin", "_text": "text"}
-    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_text", "Metal2", "pSD", "NWell"):
+    names = [name for name in rules.layer_names() if name != "prBoundary"]
+    assert "Via1" in names and "Metal1_pin" in names
+    for name in names:
         base, _, suffix = name.partition("_")
         purpose = purposes["_" + suffix if suffix else ""]
         number, datatype = rules.layer(name)

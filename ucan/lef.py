@@ -8,21 +8,9 @@ import klayout.db as db
 POWER_PINS = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
-# The rule table names only Metal1 and Metal2, so the remaining conductor layers of the
-# kit's layer map (sg13g2.map) are listed here to be refused.
-OTHER_CONDUCTORS = {
-    "Via1": 19,
-    "Via2": 29,
-    "Metal3": 30,
-    "Via3": 49,
-    "Metal4": 50,
-    "Via4": 66,
-    "Metal5": 67,
-    "TopVia1": 125,
-    "TopMetal1": 126,
-    "TopVia2": 133,
-    "TopMetal2": 134,
-}
+# Vias and upper metals, which a row cell's LEF cannot carry
+OTHER_CONDUCTORS = ("Via1", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+                    "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 
 
 # GEOMETRY
@@ -89,7 +77,7 @@ def _check_manhattan(cell, region, layer_name, um):
 
 def _check_layers(cell, rules):
     allowed = {rules.layer(name) for name in ("Metal1", "Metal1_pin", "Metal1_text", "Metal2")}
-    conductors = {number for number, _ in allowed} | set(OTHER_CONDUCTORS.values())
+    conductors = {number for number, _ in allowed} | {rules.layer(name)[0] for name in OTHER_CONDUCTORS}
     layout = cell.layout()
     for index in layout.layer_indexes():
         info = layout.get_info(index)

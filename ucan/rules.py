@@ -51,6 +51,9 @@ class Rules:
     def names(self):
         return sorted(self._rules)
 
+    def layer_names(self):
+        return sorted(self._layers)
+
     def snap(self, value):
         """Round a length in um to the drawing grid."""
         steps = round(value / self.grid)
