@@ -121,10 +121,8 @@ class Cell:
             y0, y1 = (nm(v) for v in t["ties"][f"{key}_activ_y"])
             self.box("Activ", 0, y0, w, y1)
             c0, c1 = (nm(v) for v in t["ties"][f"{key}_cont_y"])
-            x = first
-            while x + size + first <= w + first - (pitch - size) // 2 and x + size <= w:
+            for x in range(first, w - size - first + 1, pitch):
                 self.box("Cont", x, c0, x + size, c1)
-                x += pitch
 
         over = nm(t["psd"]["overhang"])
         for key in ("tie_y", "pmos_y"):
@@ -349,6 +347,33 @@ class Cell:
         text = db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2))
         self.top.shapes(self.layer("Metal1_text")).insert(text)
         self.pins[net] = box
+
+    def pad(self, box, left_limit=None, right_limit=None):
+        """Widen a Metal1 pad sideways to M1.d's area and until it covers a routing grid column."""
+        x0, y0, x1, y1 = box
+        grid = nm(self.rules.grid)
+        area = round(self.rules("M1.d") / DBU / DBU)
+        short = max(0, -(-area // (y1 - y0)) - (x1 - x0))
+        short = -(-short // (2 * grid)) * grid
+        box = (x0 - short, y0, x1 + short, y1)
+        if self.on_grid(box):
+            return box
+        x0, x1 = box[0], box[2]
+        best = None
+        for x in self.grid_points("x"):
+            new = (min(x0, x), y0, max(x1, x), y1)
+            if left_limit is not None and new[0] < left_limit:
+                continue
+            if right_limit is not None and new[2] > right_limit:
+                continue
+            if new[0] < self.r("M1.b") // 2 or new[2] > self.width - self.r("M1.b") // 2:
+                continue
+            grown = (new[2] - new[0]) - (x1 - x0)
+            if best is None or grown < best[0]:
+                best = (grown, new)
+        if best is None:
+            raise LayoutError(f"{self.name}: a pad at {box} cannot reach the routing grid")
+        return best[1]
 
     def on_grid(self, box):
         pins = self.t["pins"]

@@ -39,8 +39,7 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     cell.draw_template()
     columns = cell.place(COLUMNS, nm(ACTIV_LEFT))
     cell.draw_rows()
-    x_slot, _, vss_slot, b1, _, a1, cn_slot, c, n2_slot, a2, vss_slot2, b2, n2_end = columns
-    inverter = columns[1]
+    _, inverter, supply_a, b1, _, a1, cn_slot, c, n2_slot, a2, supply_b, b2, n2_end = columns
 
     r = cell.r
     for kind in ("n", "p"):
@@ -87,10 +86,10 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
         else:
             cell.metal(x0, min(box[1] for box in boxes), x1, vdd_rail_bottom + space)
 
-    supply(vss_slot, "n", 1)
-    supply(vss_slot2, "n", 1)
-    supply(vss_slot, "p", 2)
-    supply(vss_slot2, "p", 2)
+    supply(supply_a, "n", 1)
+    supply(supply_b, "n", 1)
+    supply(supply_a, "p", 2)
+    supply(supply_b, "p", 2)
 
     # GATE CONTACTS
     channel_low = n_band[1] + space
@@ -103,7 +102,7 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     poly_pad = size // 2 + r("Cnt.d")
 
     # Inverter input: poly jogs right into the channel above the supply slot
-    cn_x = vss_slot.x0 + r("Cnt.f") + size // 2
+    cn_x = supply_a.x0 + r("Cnt.f") + size // 2
     cn_y = (low_track[0] + high_track[1]) // 2
     cell.box("GatPoly", inverter.x0, cn_y - poly_pad, cn_x + poly_pad, cn_y + poly_pad)
     cell.poly_contact(cn_x, cn_y)
@@ -144,42 +143,14 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
 
     # INPUT PINS
     half = size // 2 + endcap
-    cell.pin("A", stretch(cell, (a1_x - half, low_track[0], a2.middle + half, low_track[1])))
-    cell.pin("C", stretch(cell, (c.middle - half, high_track[0], c.middle + half, high_track[1]),
-                          right_limit=b2.middle - half - space))
-    cell.pin("B", stretch(cell, (b2.middle - half, high_track[0], b2.middle + half, high_track[1]),
-                          left_limit=c.middle + half + space))
+    cell.pin("A", cell.pad((a1_x - half, low_track[0], a2.middle + half, low_track[1])))
+    cell.pin("C", cell.pad((c.middle - half, high_track[0], c.middle + half, high_track[1]),
+                           right_limit=b2.middle - half - space))
+    cell.pin("B", cell.pad((b2.middle - half, high_track[0], b2.middle + half, high_track[1]),
+                           left_limit=c.middle + half + space))
 
     cell.check_nets()
     return cell
-
-
-def stretch(cell, box, left_limit=None, right_limit=None):
-    """Widen a pad sideways to Metal1's least area and until it covers a routing grid column."""
-    x0, y0, x1, y1 = box
-    area = round(cell.rules("M1.d") / 0.001 / 0.001)
-    short = max(0, -(-area // (y1 - y0)) - (x1 - x0))
-    grid = cell.r("M1.a") and nm(cell.rules.grid)
-    short = -(-short // (2 * grid)) * grid
-    x0, x1 = x0 - short, x1 + short
-    box = (x0, y0, x1, y1)
-    if cell.on_grid(box):
-        return box
-    best = None
-    for x in cell.grid_points("x"):
-        new = (min(x0, x), y0, max(x1, x), y1)
-        if left_limit is not None and new[0] < left_limit:
-            continue
-        if right_limit is not None and new[2] > right_limit:
-            continue
-        if new[2] > cell.width - cell.r("M1.b") // 2 or new[0] < cell.r("M1.b") // 2:
-            continue
-        grown = (new[2] - new[0]) - (x1 - x0)
-        if best is None or grown < best[0]:
-            best = (grown, new)
-    if best is None:
-        raise LayoutError(f"{cell.name}: a pad at {box} cannot reach the routing grid")
-    return best[1]
 
 
 def main(argv=None):
