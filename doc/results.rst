@@ -30,3 +30,38 @@ in signoff/ucan.limits.toml.
      - 2 nand2_1, 1 o21ai_1
      - 13
      - 23.59
+
+CI time
+=======
+
+``CI=true bash .ci/run`` on a fresh clone of commit 6a5acff, with an empty
+HOME, once on all cores of the machine and once under ``taskset -c 0,1``.
+Times are wall seconds as the script and ``make check`` print them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - all cores
+     - two cores
+   * - install (apt, venv, pip)
+     - 11
+     - 9
+   * - layout and LEF
+     - 1
+     - 0
+   * - template comparison
+     - 0
+     - 0
+   * - unit tests (85)
+     - 7
+     - 6
+   * - signoff run
+     - 8
+     - 27
+   * - total
+     - 27
+     - 42
+
+The budget for release 1 is 60 minutes on two cores. Characterisation and
+neuron16, which take most of it, do not exist yet.
