@@ -53,8 +53,3 @@ class Rules:
 
     def layer_names(self):
         return sorted(self._layers)
-
-    def snap(self, value):
-        """Round a length in um to the drawing grid."""
-        steps = round(value / self.grid)
-        return round(steps * self.grid, 6)

@@ -1,4 +1,5 @@
 import argparse
+import functools
 
 VECTORS = range(64)
 PRODUCTS = 3
@@ -48,12 +49,17 @@ def step_items(before, after):
     return items
 
 
+@functools.cache
+def all_steps():
+    return {(before, after): frozenset(step_items(before, after))
+            for before in VECTORS for after in VECTORS if before != after}
+
+
+@functools.cache
 def required_items():
     items = {("vector", vector) for vector in VECTORS}
-    for before in VECTORS:
-        for after in VECTORS:
-            if before != after:
-                items |= step_items(before, after)
+    for step in all_steps().values():
+        items |= step
     return frozenset(items)
 
 
@@ -69,8 +75,7 @@ def walk(start=0):
     change of (A_i, W_i) that flips P_i = !(A_i ^ W_i), from each source pair and with the other four
     inputs held, under each of the four states of the other two products, and step between every
     ordered pair of distinct product vectors."""
-    steps = {(before, after): step_items(before, after)
-             for before in VECTORS for after in VECTORS if before != after}
+    steps = all_steps()
     covering = {}
     for step, items in steps.items():
         for item in items:
@@ -122,7 +127,7 @@ def missing(sequence):
     for position in range(1, len(sequence)):
         if position in bad or position - 1 in bad or sequence[position] == sequence[position - 1]:
             continue
-        covered |= step_items(sequence[position - 1], sequence[position])
+        covered |= all_steps()[sequence[position - 1], sequence[position]]
 
     return sorted(required_items() - covered, key=repr) + invalid
 
