@@ -4,6 +4,8 @@ Lengths are integers in database units (1 nm) inside this module; rules and temp
 values arrive in um and are converted once.
 """
 
+import argparse
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,6 +26,11 @@ class LayoutError(Exception):
 
 def nm(um):
     return int(round(um / DBU))
+
+
+def middle(span):
+    """The middle of a (low, high) span, such as a track."""
+    return (span[0] + span[1]) // 2
 
 
 def load_template(path=TEMPLATE_FILE):
@@ -72,8 +79,19 @@ class Gate:
         return (self.x0 + self.x1) // 2
 
 
+@dataclass
+class Break:
+    """A gap in both diffusion rows between two strips, each ending in a contacted slot."""
+    extra: float = 0.0  # um of space added to Act.b
+    x0: int = 0
+    x1: int = 0
+
+
+ALIGNMENTS = ("low", "high")
+
+
 class Cell:
-    def __init__(self, name, subckt, sites, rules=None, template=None):
+    def __init__(self, name, subckt, sites, rules=None, template=None, align=None):
         self.rules = rules or Rules()
         self.t = template or load_template()
         self.name = name
@@ -88,6 +106,10 @@ class Cell:
         self._layers = {}
         self.pins = {}
         self.columns = []
+        self.align = {"n": "low", "p": "low", **(align or {})}
+        for kind, side in self.align.items():
+            if kind not in ("n", "p") or side not in ALIGNMENTS:
+                raise LayoutError(f"{name}: row alignment {kind}={side} is not one of n or p = low or high")
 
     # BASICS
 
@@ -152,17 +174,27 @@ class Cell:
                     psd_tie_top + self.r("pSD.j"), vss_tie_top + self.r("Gat.d") + self.r("Gat.c"))
         n_high = min(nwell_bottom - self.r("NW.d"), psd_p_bottom - self.r("pSD.j"))
         p_low = max(nwell_bottom + self.r("NW.c"), psd_p_bottom + self.r("pSD.i"), psd_p_bottom + self.r("pSD.c"))
-        p_high = min(psd_p_top - self.r("pSD.c"), vdd_tie_bottom - self.r("Act.b"),
+        p_high = min(psd_p_top - self.r("pSD.c"), psd_p_top - self.r("pSD.i"), vdd_tie_bottom - self.r("Act.b"),
                      vdd_tie_bottom - self.r("Gat.d") - self.r("Gat.c"))
         return {"n": (n_low, n_high), "p": (p_low, p_high)}
 
     def place(self, columns, activ_left):
-        """Set x of every slot and gate from the rules, left to right, from the Activ's left edge."""
+        """Set x of every slot, gate and break from the rules, left to right, from the Activ's left edge."""
         if not columns or not isinstance(columns[0], Slot) or not isinstance(columns[-1], Slot):
             raise LayoutError(f"{self.name}: a device row must start and end with a diffusion slot")
         for left, right in zip(columns, columns[1:]):
-            if type(left) is type(right):
+            if isinstance(left, Break) and isinstance(right, Break):
+                raise LayoutError(f"{self.name}: two breaks follow each other")
+            if isinstance(left, Break) or isinstance(right, Break):
+                if not isinstance(right if isinstance(left, Break) else left, Slot):
+                    raise LayoutError(f"{self.name}: a break must sit between two slots")
+            elif type(left) is type(right):
                 raise LayoutError(f"{self.name}: slots and gates must alternate")
+        self.columns = columns
+        for index, item in enumerate(columns):
+            if isinstance(item, Slot) and self.strip_end(index) == "both":
+                raise LayoutError(f"{self.name}: slot {index} ({item.n}) is a strip without a gate")
+
         devices = self.subckt.devices
         limits = self.row_limits()
         grid = nm(self.rules.grid)
@@ -176,18 +208,22 @@ class Cell:
             raise LayoutError(f"{self.name}: devices {sorted(missing)} of the CDL are not placed")
 
         x = activ_left
-        last = len(columns) - 1
         for index, item in enumerate(columns):
             if isinstance(item, Gate):
                 item.x0, item.x1 = x, x + item.length
                 x = item.x1
                 continue
-            if not item.contacted and index in (0, last):
-                raise LayoutError(f"{self.name}: end slot {index} must be contacted")
             extra = nm(item.extra)
-            if index == 0:
+            if isinstance(item, Break):
+                item.x0, item.x1 = x, x + self.r("Act.b") + extra
+                x = item.x1
+                continue
+            end = self.strip_end(index)
+            if end and not item.contacted:
+                raise LayoutError(f"{self.name}: end slot {index} must be contacted")
+            if end == "start":
                 span = self.r("Cnt.c") + self.r("Cnt.a") + self.r("Cnt.f")
-            elif index == last:
+            elif end == "end":
                 span = self.r("Cnt.f") + self.r("Cnt.a") + self.r("Cnt.c")
             elif item.contacted:
                 span = 2 * self.r("Cnt.f") + self.r("Cnt.a")
@@ -200,8 +236,16 @@ class Cell:
                               f"{self.width * DBU:.3f} um wide")
         if activ_left < (self.r("Act.b") + 1) // 2:
             raise LayoutError(f"{self.name}: Activ starts closer than half of Act.b to the cell edge")
-        self.columns = columns
         return columns
+
+    def strip_end(self, index):
+        """'start' or 'end' for a slot that opens or closes a diffusion strip, 'both' for a lone slot."""
+        columns = self.columns
+        first = index == 0 or isinstance(columns[index - 1], Break)
+        last = index == len(columns) - 1 or isinstance(columns[index + 1], Break)
+        if first and last:
+            return "both"
+        return "start" if first else "end" if last else None
 
     def _check_gate(self, gate, left, right, devices, limits, grid):
         for kind in ("n", "p"):
@@ -240,37 +284,71 @@ class Cell:
                               f"but have different gates")
         gate.net = devices[gate.n].gate
 
+    def device_extent(self, kind, width):
+        """Bottom and top of a device of this width in its row, as the row is aligned."""
+        low, high = self.row_limits()[kind]
+        if self.align[kind] == "low":
+            return low, low + width
+        return high - width, high
+
     def activ_extent(self, index, kind):
-        """Bottom and top of the Activ at a column; a slot takes the lower of its neighbours."""
-        low = self.row_limits()["n"][0] if kind == "n" else self.row_limits()["p"][0]
+        """Bottom and top of the Activ at a column; a slot takes the narrower of its gates."""
         item = self.columns[index]
         if isinstance(item, Gate):
-            return low, low + item.widths[kind]
-        widths = [self.columns[i].widths[kind] for i in (index - 1, index + 1) if 0 <= i < len(self.columns)]
-        return low, low + min(widths)
+            return self.device_extent(kind, item.widths[kind])
+        widths = [self.columns[i].widths[kind] for i in (index - 1, index + 1)
+                  if 0 <= i < len(self.columns) and isinstance(self.columns[i], Gate)]
+        return self.device_extent(kind, min(widths))
+
+    def _activ_step(self, index, kind, side):
+        """Where the Activ of the gate at `index` ends on one side (-1 left, +1 right).
+
+        Between gates of equal width the slot's middle; a wider device reaches Act.c past its
+        gate, and must stay Gat.d clear of the narrower neighbour's poly.
+        """
+        gate, slot = self.columns[index], self.columns[index + side]
+        if self.strip_end(index + side) in ("start", "end"):
+            return slot.x0 if side < 0 else slot.x1
+        neighbour = self.columns[index + 2 * side]
+        if gate.widths[kind] <= neighbour.widths[kind]:
+            return slot.middle
+        edge = gate.x0 if side < 0 else gate.x1
+        step = edge + side * max(abs(slot.middle - edge), self.r("Act.c"))
+        if abs(step - edge) > slot.x1 - slot.x0 - self.r("Gat.d"):
+            raise LayoutError(f"{self.name}: slot {index + side} ({getattr(slot, kind)}) is too narrow for "
+                              f"the step from {getattr(gate, kind)} to the narrower "
+                              f"{getattr(neighbour, kind)} (Act.c)")
+        return step
 
     def draw_rows(self):
         columns = self.columns
         for kind in ("n", "p"):
-            low = self.row_limits()[kind][0]
             region = db.Region()
             for index, item in enumerate(columns):
                 if not isinstance(item, Gate):
                     continue
-                left = columns[index - 1]
-                right = columns[index + 1]
-                x0 = left.x0 if index - 1 == 0 else left.middle
-                x1 = right.x1 if index + 1 == len(columns) - 1 else right.middle
-                region.insert(db.Box(x0, low, x1, low + item.widths[kind]))
+                x0 = self._activ_step(index, kind, -1)
+                x1 = self._activ_step(index, kind, +1)
+                bottom, top = self.device_extent(kind, item.widths[kind])
+                region.insert(db.Box(x0, bottom, x1, top))
             for polygon in region.merged().each():
                 self.top.shapes(self.layer("Activ")).insert(polygon)
 
         for item in columns:
             if isinstance(item, Gate):
-                n_low = self.row_limits()["n"][0]
-                p_low = self.row_limits()["p"][0]
-                self.box("GatPoly", item.x0, n_low - self.r("Gat.c"), item.x1,
-                         p_low + item.widths["p"] + self.r("Gat.c"))
+                bottom = self.device_extent("n", item.widths["n"])[0]
+                top = self.device_extent("p", item.widths["p"])[1]
+                self.box("GatPoly", item.x0, bottom - self.r("Gat.c"), item.x1, top + self.r("Gat.c"))
+
+    def _contact_x(self, index):
+        """Left edge of a slot's contacts: Cnt.c inside a strip's end, else centred."""
+        slot, size, enclosure = self.columns[index], self.r("Cnt.a"), self.r("Cnt.c")
+        end = self.strip_end(index)
+        if end == "start":
+            return slot.x0 + enclosure
+        if end == "end":
+            return slot.x1 - enclosure - size
+        return slot.middle - size // 2
 
     def slot_contacts(self, index, kind, where, count=None):
         """Contacts in a slot: 'low' and 'high' stack from that edge, 'all' fills; returns their boxes."""
@@ -283,11 +361,7 @@ class Cell:
         if count < 1 or count > most:
             raise LayoutError(f"{self.name}: slot {index} ({getattr(slot, kind)}) holds {most} contacts, "
                               f"not {count}")
-        x0 = slot.middle - size // 2
-        if index == 0:
-            x0 = slot.x0 + enclosure
-        elif index == len(self.columns) - 1:
-            x0 = slot.x1 - enclosure - size
+        x0 = self._contact_x(index)
         boxes = []
         for number in range(count):
             if where == "high":
@@ -312,6 +386,47 @@ class Cell:
         self.box("Cont", x - half, y - half, x + half, y + half)
         return (x - half, y - half, x + half, y + half)
 
+    def gate_contact(self, index, y, grow=None, x=None):
+        """A poly contact on the gate column at `index`, centred at height y.
+
+        The pad is centred on the column, or flush with its left edge (grow="right") or right
+        edge (grow="left") to keep clear of a close neighbour; with x, the poly jogs sideways
+        from the column to a pad centred there. Returns the contact box.
+        """
+        gate = self.columns[index]
+        if not isinstance(gate, Gate):
+            raise LayoutError(f"{self.name}: column {index} is not a gate")
+        half = self.r("Cnt.a") // 2
+        pad = half + self.r("Cnt.d")
+        if x is not None:
+            self.box("GatPoly", min(gate.x0, x - pad), y - pad, max(gate.x1, x + pad), y + pad)
+        elif grow == "right":
+            x = gate.x0 + pad
+        elif grow == "left":
+            x = gate.x1 - pad
+        elif grow is None:
+            x = gate.middle
+        else:
+            raise LayoutError(f"{self.name}: a gate pad grows left or right, not {grow}")
+        n_top = self.device_extent("n", gate.widths["n"])[1]
+        p_bottom = self.device_extent("p", gate.widths["p"])[0]
+        if y - half < n_top + self.r("Cnt.e") or y + half > p_bottom - self.r("Cnt.e"):
+            raise LayoutError(f"{self.name}: the gate contact of column {index} at y {y * DBU:.3f} is "
+                              f"closer than Cnt.e to its devices")
+        return self.poly_contact(x, y)
+
+    def slot_contact(self, index, kind, y0):
+        """One contact in a slot with its bottom edge at y0, placed in x as slot_contacts does."""
+        slot = self.columns[index]
+        bottom, top = self.activ_extent(index, kind)
+        size, enclosure = self.r("Cnt.a"), self.r("Cnt.c")
+        if y0 < bottom + enclosure or y0 + size > top - enclosure:
+            raise LayoutError(f"{self.name}: slot {index} ({getattr(slot, kind)}) has no room for a "
+                              f"contact at y {y0 * DBU:.3f}")
+        x0 = self._contact_x(index)
+        self.box("Cont", x0, y0, x0 + size, y0 + size)
+        return (x0, y0, x0 + size, y0 + size)
+
     def antenna_areas(self):
         """Gate area (um2) on each input port and diffusion area on each output, from the rows."""
         areas = {}
@@ -322,7 +437,7 @@ class Cell:
             elif direction == "OUTPUT":
                 total = 0
                 for index, item in enumerate(self.columns):
-                    if isinstance(item, Gate):
+                    if not isinstance(item, Slot):
                         continue
                     for kind in ("n", "p"):
                         if getattr(item, kind) != port:
@@ -336,6 +451,99 @@ class Cell:
 
     def metal(self, x0, y0, x1, y1):
         self.box("Metal1", x0, y0, x1, y1)
+
+    def tracks(self):
+        """Metal1 tracks between the rows of a cell whose NMOS row is low and PMOS row high.
+
+        t1 sits just clear of the VSS contacts and joins NMOS diffusion nets. t2 to t5 follow at
+        the least pitch, t4 raised to cover a row of the routing grid. `band` sits just under the
+        VDD contacts and joins PMOS diffusion nets. Values are (bottom, top).
+        """
+        if self.align != {"n": "low", "p": "high"}:
+            raise LayoutError(f"{self.name}: channel tracks need the NMOS row low and the PMOS row high")
+        size, space, enclosure = self.r("Cnt.a"), self.r("M1.b"), self.r("Cnt.c")
+        grid_y = nm(self.t["pins"]["grid_y"])
+
+        def above(track, least=0):
+            bottom = max(track[1] + space, least)
+            return (bottom, bottom + size)
+
+        tracks = {"t1": above((0, self.row_limits()["n"][0] + enclosure + size))}
+        tracks["t2"] = above(tracks["t1"])
+        tracks["t3"] = above(tracks["t2"])
+        tracks["t4"] = above(tracks["t3"], -(-(tracks["t3"][1] + space + size) // grid_y) * grid_y - size)
+        tracks["t5"] = above(tracks["t4"])
+        band_top = self.row_limits()["p"][1] - enclosure - size - space
+        tracks["band"] = (band_top - size, band_top)
+        return tracks
+
+    def track_input(self, net, track, grow=None, between=None):
+        """An input pin on a track: a contact on every gate column of the net, joined on the track.
+
+        `grow` maps a column to the side its pad grows to; `between` is the x span the pin must
+        stay inside, for example clear of risers. Returns the pin box.
+        """
+        grow = grow or {}
+        boxes = [self.gate_contact(index, middle(track), grow=grow.get(index))
+                 for index, item in enumerate(self.columns) if isinstance(item, Gate) and item.net == net]
+        if not boxes:
+            raise LayoutError(f"{self.name}: no gate of {net} to join")
+        endcap = self.r("M1.c1")
+        box = (min(b[0] for b in boxes) - endcap, track[0], max(b[2] for b in boxes) + endcap, track[1])
+        if between is not None and (box[0] < between[0] or box[2] > between[1]):
+            raise LayoutError(f"{self.name}: input {net} leaves its span {between[0] * DBU:.3f} to "
+                              f"{between[1] * DBU:.3f} um")
+        self.pin(net, box)
+        return box
+
+    def rail_edges(self):
+        """Top of the VSS rail and bottom of the VDD rail."""
+        rails = self.t["rails"]
+        half = nm(rails["width"]) // 2
+        return nm(rails["vss_y"]) + half, nm(rails["vdd_y"]) - half
+
+    def supply(self, index, kind, count=1):
+        """Supply contacts at the outer edge of one row of a slot, strapped to that row's rail.
+
+        The strap's sides take the endcap so that its inner end can stop at the contact.
+        """
+        endcap, space = self.r("M1.c1"), self.r("M1.b")
+        boxes = self.slot_contacts(index, kind, "low" if kind == "n" else "high", count)
+        x0, x1 = boxes[0][0] - endcap, boxes[0][2] + endcap
+        vss_top, vdd_bottom = self.rail_edges()
+        if kind == "n":
+            self.metal(x0, vss_top - space, x1, max(box[3] for box in boxes))
+        else:
+            self.metal(x0, min(box[1] for box in boxes), x1, vdd_bottom + space)
+        return boxes
+
+    def output(self, index, net, n_where="low", p_where="all", arm=None):
+        """An output pin: one vertical strap over the contacts of a slot in both rows.
+
+        For an end slot whose strap misses the routing grid, arm=y adds a minimum-width arm
+        centred on that grid row, running inwards to one endcap past the next grid column.
+        Returns the strap.
+        """
+        size, endcap = self.r("Cnt.a"), self.r("M1.c1")
+        n_boxes = self.slot_contacts(index, "n", n_where)
+        p_boxes = self.slot_contacts(index, "p", p_where)
+        x0 = n_boxes[0][0] - endcap
+        strap = (x0, n_boxes[0][1] - endcap, x0 + size + 2 * endcap, p_boxes[-1][3] + endcap)
+        if arm is None:
+            self.pin(net, strap)
+            return strap
+        if any(strap[0] <= x <= strap[2] for x in self.grid_points("x")):
+            raise LayoutError(f"{self.name}: the {net} strap covers the grid and needs no arm")
+        half = self.r("M1.a") // 2
+        if self.strip_end(index) == "end":
+            x = max(x for x in self.grid_points("x") if x < strap[0])
+            shape = (x - endcap, arm - half, strap[0], arm + half)
+        else:
+            x = min(x for x in self.grid_points("x") if x > strap[2])
+            shape = (strap[2], arm - half, x + endcap, arm + half)
+        self.metal(*strap)
+        self.pin(net, shape)
+        return strap
 
     def pin(self, net, box):
         """A Metal1 pin shape with its label; the pin must cover a point of the routing grid."""
@@ -423,3 +631,23 @@ def read_subckt(cdl_path, name):
         return cdl.read(cdl_path, name)
     except CdlError as error:
         raise LayoutError(str(error)) from None
+
+
+def generator_main(name, build, default_cdl, argv=None):
+    """The command line of a cell's layout generator: draw the cell, write its GDS and LEF."""
+    from .lef import write_lef
+    parser = argparse.ArgumentParser(description=f"Draw {name} and write its GDS and LEF.")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--lef")
+    parser.add_argument("--cdl", default=str(default_cdl))
+    args = parser.parse_args(argv)
+    try:
+        cell = build(args.cdl)
+        cell.write_gds(args.gds)
+        if args.lef:
+            write_lef(cell.top, args.lef, cell.rules, cell.subckt.directions, order=cell.subckt.ports,
+                      antenna=cell.antenna_areas())
+    except (LayoutError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
