@@ -1,4 +1,4 @@
-CELLS = ucan_maj3_1
+CELLS = ucan_maj3_1 ucan_fa_1 ucan_ha_1
 
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 RUN = PYTHONPATH=. $(PYTHON)

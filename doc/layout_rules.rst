@@ -96,7 +96,10 @@ A cell is described as one sequence of diffusion slots and poly columns that
 both rows share, NMOS below and PMOS above. Every device of the CDL must sit
 in exactly one column, between the two slots that carry its drain and source,
 and both devices of a column must have the same gate, so the poly runs
-straight from row to row. The generator derives every x from the rules:
+straight from row to row. Where no single order shares all diffusion, a break
+ends one strip and starts the next. Each strip begins and ends with a
+contacted slot, and the strips are Act.b apart. The generator derives every x
+from the rules:
 
 .. list-table::
    :header-rows: 1
@@ -116,8 +119,13 @@ straight from row to row. The generator derives every x from the rules:
    * - Gate
      - L from the CDL
      - at least Gat.a
+   * - Break between strips
+     - 0.21
+     - Act.b
 
-Devices of a row share their bottom edge. The row limits come from the
+Each row is aligned to one of its limits, and its devices share that edge.
+ucan_maj3_1 aligns both rows low. ucan_fa_1 and ucan_ha_1 align the PMOS row
+high, which opens the channel between the rows. The limits come from the
 template and the rules:
 
 .. list-table::
@@ -133,12 +141,63 @@ template and the rules:
      - pSD.j from the tie's pSD; NW.d
    * - PMOS
      - 2.06
-     - 3.38
-     - NW.c and pSD.i; Gat.d and Gat.c below the VDD tie
+     - 3.30
+     - NW.c and pSD.i; pSD.i under the top of the PMOS pSD
 
 A device narrower than Act.a (0.15 um), longer or wider than its row allows,
 off the 0.005 um grid, or placed between slots that are not its drain and
 source, stops the generator with a message and no output.
+
+Where two devices of different width share a slot, the Activ steps at the
+slot's middle, or Act.c (0.23) past the wider gate where the middle is closer
+than that. The step must stay Gat.d clear of the narrower gate's poly, so a
+slot between such devices is at least 0.30 wide, and an uncontacted slot
+(0.18) cannot hold a step.
+
+Channel tracks
+==============
+
+With the NMOS row low and the PMOS row high, ucan_fa_1 and ucan_ha_1 route in
+five Metal1 tracks between the rows and a band over the PMOS row. Each is
+0.16 high and 0.18 from the next:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track
+     - y
+     - Placed by
+   * - t1
+     - 0.89 to 1.05
+     - M1.b over the VSS contacts (0.55 to 0.71)
+   * - t2
+     - 1.23 to 1.39
+     - M1.b over t1
+   * - t3
+     - 1.57 to 1.73
+     - M1.b over t2
+   * - t4
+     - 1.94 to 2.10
+     - raised from 1.91 to cover the grid row at 2.10
+   * - t5
+     - 2.28 to 2.44
+     - M1.b over t4
+   * - band
+     - 2.73 to 2.89
+     - M1.b under the VDD contacts (3.07 to 3.23)
+
+t1 joins NMOS diffusion nets through contacts at the NMOS row's top edge, and
+passes over VSS slots, whose contacts sit at the outer edge. The band joins
+PMOS diffusion nets and passes over VDD slots in the same way. A gate contact
+keeps Cnt.e (0.14) from its devices, so a gate contacted on t2 has NMOS of at
+most 0.61 um and one contacted on t5 PMOS of at most 0.72 um. Input
+pins are whole tracks, so each covers a grid row: 1.26 on t2, 1.68 on t3 and
+2.10 on t4.
+
+A poly pad (0.30) is wider than the gate (0.13), so a gate beside an
+uncontacted slot takes a pad flush with its own far edge, which grows away
+from the neighbour. Where a pad is moved, its neighbour's pad moves too or
+sits two tracks away.
 
 ucan_maj3_1
 ===========
@@ -167,3 +226,77 @@ Activ, of which 0.14 um is added beside the inverter to fit its gate contact.
 Even without that addition, seven sites (3.36 um) would leave 0.20 um for both
 Activ margins, where Act.b needs 0.21 um between abutted cells, so 8 sites is
 the least for this circuit and this diffusion order.
+
+ucan_fa_1
+=========
+
+The cell is the 24-device mirror adder, CON = !maj(A,B,CI) and
+SN = !(A&B&CI | CON&(A|B|CI)), with an output inverter on each (NMOS 0.74 um,
+PMOS 1.12 um). The mirror devices are NMOS 0.55 um and PMOS 0.72 um, the
+widest that let every gate take a contact on t2 to t5.
+
+The NMOS network has four nets of odd degree (VSS, n2, CO and S), so no single
+diffusion order covers it, and the cell takes two strips::
+
+   CO | inv | VSS | A | n1 | B | CON | CI | n2 | A | VSS | B | n2
+   || VSS | A | n5 | B | VSS | CI | n5 | CON | SN | B | n4 | CI | n3 | A | VSS | inv | S
+
+with VDD and p1 to p5 in the PMOS row. n2 and n5 each sit in two slots and are
+joined on t1, and p2 and p5 on the band. CON runs from its NMOS slot along t1
+and from its PMOS slot down to t5, and both meet at a riser beside the CO
+strap that carries the inverter's gate contact. t5 takes CON on to the sum
+stage's CON gate. SN reaches a riser beside the S strap in the same way, on t1
+and the band. A, B and CI run on t2, t3 and t4 from their first gate to their
+last, between the two risers.
+
+The cell is 17 sites wide (8.16 um). The devices, slots and break need
+7.72 um of Activ, which with half of Act.b at each cell edge is more than 16
+sites (7.68 um). The slots beside the inverters are 0.10 um wider, so that
+each riser is M1.b from its output strap and from the A contact beside it,
+and the slot between the last two gates of the series stack is 0.17 um wider,
+so that the CI gate between two uncontacted slots has room for its pad. Each
+output strap covers a grid column 0.02 um inside its edge (0.48 for CO, 7.68
+for S).
+
+ucan_ha_1
+=========
+
+The circuit was chosen by area at drive strength 1. Both outputs must come
+from a stage no weaker than sg13g2_inv_1, and S must be of true polarity:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Devices
+     - Drawn
+   * - CN = NAND2(A,B), CO = !CN, SN = OAI21(A,B,CN), S = !SN
+     - 14
+     - 10 sites
+   * - CO as above; S from an AOI21 on A, B and NOR2(A,B), as in sg13g2_xor2_1
+     - 16
+     - no
+   * - the same with the AOI21 sized to drive strength 1
+     - more than 16
+     - no
+
+The second circuit drives S through two 0.74 um NMOS in series, weaker than
+sg13g2_inv_1. Sized to drive strength 1, the AOI21's series devices are twice
+the inverter's width, 1.48 um NMOS and 2.24 um PMOS, wider than either row, so
+each must be split into fingers. The first circuit has the fewest devices and
+was drawn. The NAND2 and the OAI21 share no diffusion order, so the
+cell takes two strips::
+
+   CO | inv | VSS | A | n1 | B | CN  ||  n2 | A | SN | B | n2 | CN | VSS | inv | S
+
+with VDD, CN, p1 and SN in the PMOS row. The OAI21's two n2 slots lie either
+side of SN, so n2 is joined by a band along the bottom edge of the NMOS row,
+under SN's contact on t1. That needs two contacts in SN's slot, which is why
+the OAI21's A and B NMOS are 0.64 um and contacted on t3 and t4. CN runs to
+its riser beside the CO strap on t1 and t5 and on to the OAI21's CN gate on
+t2. SN reaches its riser beside the S strap on t1 and t5.
+
+The cell is 10 sites wide (4.80 um), with 4.42 um of Activ. The output straps
+lie between grid columns, so each has an arm on the grid row at 2.94 that
+reaches 0.05 um past the next column (0.48 for CO, 4.32 for S), beside the
+VDD contact of the neighbouring slot.

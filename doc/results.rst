@@ -8,10 +8,11 @@ Cell widths
 Each UCAN cell is compared with the nearest composition of kit cells that
 gives the same function. Widths are in 0.48 um sites of the 3.78 um row. The
 table below was printed by ``make widths`` (``python3 -m ucan.widths``, which
-reads the committed LEF of each cell and the kit's LEF), and signoff's lvs
-check reports the same area for ucan_maj3_1 (``ucan_maj3_1.area_um2=14.515``
-in ``signoff run signoff/ucan.toml``). The aim of each cell is bound by a goal
-in signoff/ucan.limits.toml.
+reads the committed LEF of each cell and the kit's LEF). signoff's lvs check
+reports the same areas (``ucan_maj3_1.area_um2=14.515``,
+``ucan_fa_1.area_um2=30.845`` and ``ucan_ha_1.area_um2=18.144`` in
+``signoff run signoff/ucan.toml``), and each aim is bound by a goal in
+signoff/ucan.limits.toml. Every cell meets its aim.
 
 .. list-table::
    :header-rows: 1
@@ -28,6 +29,20 @@ in signoff/ucan.limits.toml.
      - 14.52
      - 8 (met)
      - 2 nand2_1, 1 o21ai_1
+     - 13
+     - 23.59
+   * - ucan_fa_1
+     - 17
+     - 30.84
+     - 17 (met)
+     - 2 xor2_1, 1 a22oi_1, 1 inv_1
+     - 25
+     - 45.36
+   * - ucan_ha_1
+     - 10
+     - 18.14
+     - 10 (met)
+     - 1 xor2_1, 1 and2_1
      - 13
      - 23.59
 

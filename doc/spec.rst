@@ -429,15 +429,14 @@ fit the same total.
 What is checked
 ===============
 
-The area aim of ucan_maj3_1 is the only limit encoded so far, as a goal in
-signoff/ucan.limits.toml that signoff's goals check judges. The six corners are
-declared there too. At each of them signoff's logic check runs the extracted
-netlist of ucan_maj3_1 through every input vector against its Verilog model,
-which is a check of function, not of any limit here.
+The area aims of ucan_maj3_1, ucan_fa_1 and ucan_ha_1 are the only limits
+encoded so far, as goals in signoff/ucan.limits.toml that signoff's goals check
+judges. The six corners are declared there too. At each of them signoff's logic
+check runs the extracted netlist of each cell through every input vector
+against its Verilog model, which is a check of function, not of any limit here.
 
 Nothing encodes or checks any other limit in this document: the weak-level
 rules and margin, the number of diffusion pins per net, every bench limit, the
-characterisation form, the rated periods, the CI budget, the drive strength,
-and the area aims of ucan_fa_1 and ucan_ha_1. The unit tests of the
-transition list check its coverage only, not any bench. signoff/pending holds a
-row for each part that will bring these checks.
+characterisation form, the rated periods, the CI budget and the drive strength.
+The unit tests of the transition list check its coverage only, not any bench.
+signoff/pending holds a row for each part that will bring these checks.

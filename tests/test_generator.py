@@ -10,10 +10,11 @@ from ucan.layout import Cell, Gate, LayoutError, Slot, nm
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MAJ3 = ROOT / "cells" / "ucan_maj3_1"
+CELLS = ("ucan_maj3_1", "ucan_fa_1", "ucan_ha_1")
 
 
-def load_generator():
-    spec = importlib.util.spec_from_file_location("maj3_generator", MAJ3 / "ucan_maj3_1.py")
+def load_generator(name="ucan_maj3_1"):
+    spec = importlib.util.spec_from_file_location(f"{name}_generator", ROOT / "cells" / name / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -47,10 +48,11 @@ def gate_widths(cell):
 
 # SIZES FROM THE CDL
 
-def test_maj3_gates_have_the_cdl_sizes():
-    cell = load_generator().build()
+@pytest.mark.parametrize("name", CELLS)
+def test_gates_have_the_cdl_sizes(name):
+    cell = load_generator(name).build()
     widths = gate_widths(cell)
-    devices = cdl.read(MAJ3 / "ucan_maj3_1.cdl", "ucan_maj3_1").devices.values()
+    devices = cdl.read(ROOT / "cells" / name / f"{name}.cdl", name).devices.values()
     expected = {kind: sorted((d.w, d.l) for d in devices if d.kind == kind) for kind in "np"}
     assert {kind: sorted(found) for kind, found in widths.items()} == expected
 
@@ -131,14 +133,18 @@ def test_missing_cdl_is_refused(tmp_path):
         load_generator().build(tmp_path / "none.cdl")
 
 
-def test_generator_writes_gds_and_lef(tmp_path):
-    gds, lef = tmp_path / "maj3.gds", tmp_path / "maj3.lef"
-    assert load_generator().main(["--gds", str(gds), "--lef", str(lef)]) == 0
+@pytest.mark.parametrize("name, size, pins", [
+    ("ucan_maj3_1", "3.84", ["X", "A", "B", "C", "VDD", "VSS"]),
+    ("ucan_fa_1", "8.16", ["CO", "S", "A", "B", "CI", "VDD", "VSS"]),
+    ("ucan_ha_1", "4.8", ["CO", "S", "A", "B", "VDD", "VSS"]),
+])
+def test_generator_writes_gds_and_lef(tmp_path, name, size, pins):
+    gds, lef = tmp_path / f"{name}.gds", tmp_path / f"{name}.lef"
+    assert load_generator(name).main(["--gds", str(gds), "--lef", str(lef)]) == 0
     assert gds.stat().st_size > 0
     text = lef.read_text()
-    assert "SIZE 3.84 BY 3.78 ;" in text
-    assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == \
-        ["X", "A", "B", "C", "VDD", "VSS"]
+    assert f"SIZE {size} BY 3.78 ;" in text
+    assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == pins
 
 
 def test_antenna_areas_by_hand():
@@ -149,3 +155,50 @@ def test_antenna_areas_by_hand():
     # X is one end slot of 0.34 um in each row, 0.74 um and 1.12 um high, as in sg13g2_inv_1
     assert areas["X"] == ("diff", pytest.approx(0.34 * (0.74 + 1.12)))
     assert "VDD" not in areas
+
+
+def test_fa_antenna_areas_by_hand():
+    areas = load_generator("ucan_fa_1").build().antenna_areas()
+    # A and B each gate four NMOS of 0.55 um and four PMOS of 0.72 um, CI three of each
+    assert areas["A"] == ("gate", pytest.approx(4 * (0.55 + 0.72) * 0.13))
+    assert areas["B"] == areas["A"]
+    assert areas["CI"] == ("gate", pytest.approx(3 * (0.55 + 0.72) * 0.13))
+    # Each output is one end slot of 0.34 um in each row, as in sg13g2_inv_1
+    assert areas["CO"] == areas["S"] == ("diff", pytest.approx(0.34 * (0.74 + 1.12)))
+
+
+def test_ha_antenna_areas_by_hand():
+    areas = load_generator("ucan_ha_1").build().antenna_areas()
+    # A gates the NAND2's NMOS of 0.55 um and the OAI21's of 0.64 um, and two PMOS of 0.72 um
+    assert areas["A"] == ("gate", pytest.approx((0.55 + 0.64 + 2 * 0.72) * 0.13))
+    assert areas["B"] == areas["A"]
+    assert areas["CO"] == areas["S"] == ("diff", pytest.approx(0.34 * (0.74 + 1.12)))
+
+
+def test_a_size_change_in_the_fa_cdl_reaches_the_layout(tmp_path):
+    text = (ROOT / "cells" / "ucan_fa_1" / "ucan_fa_1.cdl").read_text()
+    assert text.count("w=550.00n") == 12
+    changed = tmp_path / "fa.cdl"
+    changed.write_text(text.replace("w=550.00n", "w=500.00n"))
+    widths = gate_widths(load_generator("ucan_fa_1").build(changed))["n"]
+    assert sorted(widths) == [(0.5, 0.13)] * 12 + [(0.74, 0.13)] * 2
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("ucan_fa_1", "MN11 n4 CI n3 VSS", "MN11 n4 CI n9 VSS", "MN11 joins ['n4', 'n9'] but sits between slots"),
+    ("ucan_fa_1", "MP9 SN CON p5 VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1\n", "",
+     "device MP9 is not in the CDL"),
+    ("ucan_ha_1", "MN3 SN A n2 VSS", "MN3 SN B n2 VSS", "devices MN3 and MP3 share a poly column"),
+    ("ucan_ha_1", "w=640.00n", "w=1.2u", "MN3 (1.2 um) does not fit in its row"),
+])
+def test_wrong_fa_and_ha_schematics_are_refused(tmp_path, name, old, new, message):
+    text = (ROOT / "cells" / name / f"{name}.cdl").read_text()
+    assert old in text
+    path = tmp_path / f"{name}.cdl"
+    path.write_text(text.replace(old, new, 1))
+    generator = load_generator(name)
+    with pytest.raises(LayoutError, match=re.escape(message)):
+        generator.build(path)
+    gds = tmp_path / "out.gds"
+    assert generator.main(["--cdl", str(path), "--gds", str(gds)]) == 1
+    assert not gds.exists()

@@ -28,6 +28,15 @@ def test_maj3_composition_is_thirteen_sites(tmp_path):
     assert row["sites"] == 8 and row["met"]
 
 
+def test_fa_and_ha_compositions_by_hand(tmp_path):
+    # xor2_1 is 8 sites, a22oi_1 6, inv_1 3 and and2_1 5 in the kit's LEF
+    fa, ha = widths.table([lef(tmp_path, "ucan_fa_1", 8.16), lef(tmp_path, "ucan_ha_1", 4.8)], KIT_LEF)
+    assert (fa["kit_sites"], fa["sites"], fa["aim"], fa["met"]) == (8 + 8 + 6 + 3, 17, 17, True)
+    assert fa["kit_area"] == pytest.approx(45.36)
+    assert (ha["kit_sites"], ha["sites"], ha["aim"], ha["met"]) == (8 + 5, 10, 10, True)
+    assert "2 xor2_1, 1 a22oi_1, 1 inv_1" in widths.render([fa])
+
+
 def test_one_site_past_the_aim_is_a_miss(tmp_path):
     [row] = widths.table([lef(tmp_path, "ucan_maj3_1", 4.32)], KIT_LEF)
     assert row["sites"] == 9 and not row["met"]

@@ -8,6 +8,8 @@ Every cell is drawn by a Python generator on a row template that is measured fro
 
 | Cell | Function |
 |---|---|
+| ucan_fa_1 | S = A^B^CI, CO = maj(A,B,CI) |
+| ucan_ha_1 | S = A^B, CO = A&B |
 | ucan_maj3_1 | X = maj(A,B,C) |
 
 Each cell has its own folder under cells/ with the CDL schematic, the layout generator, the committed LEF and a Verilog model.
