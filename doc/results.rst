@@ -49,9 +49,10 @@ signoff/ucan.limits.toml. Every cell meets its aim.
 CI time
 =======
 
-``CI=true bash .ci/run`` on a fresh clone of commit 6a5acff, with an empty
-HOME, once on all cores of the machine and once under ``taskset -c 0,1``.
-Times are wall seconds as the script and ``make check`` print them.
+``CI=true bash .ci/run`` on a fresh clone of commit 4c1459a, with an empty
+HOME and ../shared beside it, once on all cores of the machine and once under
+``taskset -c 0,1``. Times are wall seconds as the script and ``make check``
+print them.
 
 .. list-table::
    :header-rows: 1
@@ -60,23 +61,24 @@ Times are wall seconds as the script and ``make check`` print them.
      - all cores
      - two cores
    * - install (apt, venv, pip)
+     - 13
      - 11
-     - 9
-   * - layout and LEF
+   * - layout and LEF, three cells
      - 1
-     - 0
+     - 1
    * - template comparison
      - 0
-     - 0
-   * - unit tests (85)
+     - 1
+   * - unit tests (122)
      - 7
      - 6
    * - signoff run
-     - 8
-     - 27
+     - 28
+     - 105
    * - total
-     - 27
-     - 42
+     - 49
+     - 124
 
-The budget for release 1 is 60 minutes on two cores. Characterisation and
-neuron16, which take most of it, do not exist yet.
+Of the two-core signoff run, logic took 104 s, abutment 40 s and drc 30 s,
+partly side by side. The budget for release 1 is 60 minutes on two cores.
+Characterisation and neuron16, which take most of it, do not exist yet.
