@@ -50,8 +50,7 @@ CI time
 =======
 
 ``CI=true bash .ci/run`` on a fresh clone of commit 4c1459a, with an empty
-HOME and ../shared beside it, once on all cores of the machine and once under
-``taskset -c 0,1``. Times are wall seconds as the script and ``make check``
+HOME, once on all cores of the machine and once under ``taskset -c 0,1``. Times are wall seconds as the script and ``make check``
 print them.
 
 .. list-table::
