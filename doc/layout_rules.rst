@@ -190,9 +190,9 @@ t1 joins NMOS diffusion nets through contacts at the NMOS row's top edge, and
 passes over VSS slots, whose contacts sit at the outer edge. The band joins
 PMOS diffusion nets and passes over VDD slots in the same way. A gate contact
 keeps Cnt.e (0.14) from its devices, so a gate contacted on t2 has NMOS of at
-most 0.61 um and one contacted on t5 PMOS of at most 0.72 um. Input
-pins are whole tracks, so each covers a grid row: 1.26 on t2, 1.68 on t3 and
-2.10 on t4.
+most 0.61 um and one contacted on t5 PMOS of at most 0.72 um. An input pin
+runs along its track from its first gate to its last, so each covers a grid
+row: 1.26 on t2, 1.68 on t3 and 2.10 on t4.
 
 A poly pad (0.30) is wider than the gate (0.13), so a gate beside an
 uncontacted slot takes a pad flush with its own far edge, which grows away
@@ -232,8 +232,9 @@ ucan_fa_1
 
 The cell is the 24-device mirror adder, CON = !maj(A,B,CI) and
 SN = !(A&B&CI | CON&(A|B|CI)), with an output inverter on each (NMOS 0.74 um,
-PMOS 1.12 um). The mirror devices are NMOS 0.55 um and PMOS 0.72 um, the
-widest that let every gate take a contact on t2 to t5.
+PMOS 1.12 um). The mirror devices are NMOS 0.55 um, under the 0.61 um that a
+gate contacted on t2 allows, and PMOS 0.72 um, the most that lets the sum
+stage's CON gate take its contact on t5.
 
 The NMOS network has four nets of odd degree (VSS, n2, CO and S), so no single
 diffusion order covers it, and the cell takes two strips::
@@ -291,8 +292,8 @@ cell takes two strips::
 
 with VDD, CN, p1 and SN in the PMOS row. The OAI21's two n2 slots lie either
 side of SN, so n2 is joined by a band along the bottom edge of the NMOS row,
-under SN's contact on t1. That needs two contacts in SN's slot, which is why
-the OAI21's A and B NMOS are 0.64 um and contacted on t3 and t4. CN runs to
+under SN's contact on t1. SN's slot must then reach M1.b above that band, which
+is why the OAI21's A and B NMOS are 0.64 um and contacted on t3 and t4. CN runs to
 its riser beside the CO strap on t1 and t5 and on to the OAI21's CN gate on
 t2. SN reaches its riser beside the S strap on t1 and t5.
 

@@ -2,8 +2,8 @@
 * A, B and CN, and an output inverter on each (the sizes of sg13g2_inv_1). Of the static circuits
 * with both outputs from inverters this has the fewest devices (14); doc/layout_rules.rst gives the
 * comparison. Devices are in layout order, left to right: output inverter CO, NAND2, then the
-* OAI21 and inverter S. A and B of the OAI21 are wider so that its middle NMOS slot holds two
-* contacts.
+* OAI21 and inverter S. The OAI21's A and B NMOS are wider, so that SN's contact between them
+* sits on a track above the n2 strap that runs under it.
 .SUBCKT ucan_ha_1 CO S A B VDD VSS
 *.PININFO A:I B:I CO:O S:O VDD:B VSS:B
 MN0 CO CN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
