@@ -477,6 +477,17 @@ class Cell:
         tracks["band"] = (band_top - size, band_top)
         return tracks
 
+    def strap(self, contact, track):
+        """A vertical Metal1 strap from a contact to a track, with the endcap beyond the contact."""
+        endcap = self.r("M1.c1")
+        self.metal(contact[0], min(contact[1] - endcap, track[0]), contact[2], max(contact[3] + endcap, track[1]))
+        return contact
+
+    def join(self, contacts, track):
+        """A Metal1 run along a track over contacts of one net, with the endcap at each end."""
+        endcap = self.r("M1.c1")
+        self.metal(min(c[0] for c in contacts) - endcap, track[0], max(c[2] for c in contacts) + endcap, track[1])
+
     def track_input(self, net, track, grow=None, between=None):
         """An input pin on a track: a contact on every gate column of the net, joined on the track.
 

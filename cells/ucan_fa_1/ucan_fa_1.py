@@ -79,20 +79,15 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     # DIFFUSION NETS
     def n_contact(number):
         """A contact at the top edge of an NMOS slot, strapped up to t1."""
-        box = cell.slot_contacts(number, "n", "high", 1)[0]
-        cell.metal(box[0], box[1] - endcap, box[2], max(t1[1], box[3] + endcap))
-        return box
+        return cell.strap(cell.slot_contacts(number, "n", "high", 1)[0], t1)
 
     def p_contact(number):
         return cell.slot_contact(number, "p", band[0])
 
-    def join(boxes, track):
-        cell.metal(min(b[0] for b in boxes) - endcap, track[0], max(b[2] for b in boxes) + endcap, track[1])
-
-    join([n_contact(8), n_contact(12)], t1)
-    join([p_contact(8), p_contact(12)], band)
-    join([n_contact(16), n_contact(20)], t1)
-    join([p_contact(16), p_contact(20)], band)
+    cell.join([n_contact(8), n_contact(12)], t1)
+    cell.join([p_contact(8), p_contact(12)], band)
+    cell.join([n_contact(16), n_contact(20)], t1)
+    cell.join([p_contact(16), p_contact(20)], band)
 
     # OUTPUTS
     co = cell.output(0, "CO")
@@ -106,8 +101,7 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     con_x = co[2] + space + half
     con_n = n_contact(6)
     cell.metal(con_x - half, t1[0], con_n[2] + endcap, t1[1])
-    con_p = p_contact(6)
-    cell.metal(con_p[0], t5[0], con_p[2], con_p[3] + endcap)
+    cell.strap(p_contact(6), t5)
     cell.metal(con_x - half, t1[0], con_x + half, t5[1])
     cell.gate_contact(1, inverter_y, x=con_x)
     g9 = cell.gate_contact(21, middle(t5))

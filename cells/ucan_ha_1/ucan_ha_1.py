@@ -62,7 +62,7 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
 
     # N2: both slots contacted at the bottom edge and joined there, under SN's contact
     n2 = [cell.slot_contacts(number, "n", "low", 1)[0] for number in (8, 12)]
-    cell.metal(n2[0][0] - endcap, n2[0][1], n2[1][2] + endcap, n2[0][3])
+    cell.join(n2, (n2[0][1], n2[0][3]))
 
     # OUTPUTS
     # Each strap misses the grid, so an arm on the first grid row above t5 reaches the next
@@ -74,15 +74,12 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
 
     def drop(number):
         """A PMOS slot contact on the band, strapped down to t5."""
-        box = cell.slot_contact(number, "p", tracks["band"][0])
-        cell.metal(box[0], t5[0], box[2], box[3] + endcap)
-        return box
+        return cell.strap(cell.slot_contact(number, "p", tracks["band"][0]), t5)
 
     # CN: NMOS slot up to t1 and PMOS slot down to t5, both left to a riser through the
     # inverter's gate contact; t2 runs from the riser to the OAI21's CN gate.
     con_x = co[2] + space + half
-    cn_n = cell.slot_contacts(6, "n", "high", 1)[0]
-    cell.metal(cn_n[0], cn_n[1] - endcap, cn_n[2], t1[1])
+    cn_n = cell.strap(cell.slot_contacts(6, "n", "high", 1)[0], t1)
     cell.metal(con_x - half, t1[0], cn_n[2] + endcap, t1[1])
     cn_p = drop(4)
     cell.metal(con_x - half, t5[0], cn_p[2], t5[1])
