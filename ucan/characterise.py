@@ -1,0 +1,645 @@
+"""Liberty of the built cells from ngspice runs on the netlists that `signoff extract` writes."""
+
+import argparse
+import concurrent.futures
+import os
+import queue
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ucan import library, liberty, logic
+
+# THE KIT'S INDEX AND THRESHOLDS
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)  # ns, 20 to 80%
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)        # pF
+LOW, MIDDLE, HIGH = 0.2, 0.5, 0.8
+
+# The corners and middle of the grid, so that screened points are part of the full grid
+SCREEN = (0, 3, 6)
+GRID = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
+SCREEN_GRID = [(i, j) for i in SCREEN for j in SCREEN]
+
+# Input capacitance is the charge over the swing of one edge, at a middle slew and the least load
+CAPACITANCE_POINT = (3, 0)
+
+PROCESSES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+OSDI = ("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
+        "ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi")
+
+# ngspice starts two OpenMP threads for the device models unless told otherwise
+THREADS = ".options num_threads=1"
+
+START = 0.05             # ns, first input edge
+SETTLED = 0.02           # share of VDD from its rail that an output must reach before the next edge
+ATTEMPTS = 3
+STEPS = 20               # largest step, as a share of the output's estimated 20 to 80% time
+SMALLEST_STEP = 0.002    # ns
+LARGEST_STEP = 0.05      # ns
+BATCH = 20               # grid points per ngspice process
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# CORNERS
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def models(self):
+        return PROCESSES[self.process]
+
+
+def read_corner(path, name):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    for entry in data.get("corner", []):
+        if entry.get("name") == name:
+            try:
+                corner = Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            except (KeyError, TypeError, ValueError) as error:
+                raise CharacteriseError(f"{path}: corner {name} lacks or garbles {error}") from None
+            if corner.process not in PROCESSES:
+                raise CharacteriseError(f"{path}: corner {name} has unknown process '{corner.process}'")
+            return corner
+    raise CharacteriseError(f"{path}: no corner named {name}")
+
+
+# SIDE STATES
+
+@dataclass(frozen=True)
+class Run:
+    """One input pin toggled up and down with the other inputs held."""
+    pin: str
+    side: tuple    # ((pin, value), ...)
+    senses: tuple  # ((output, "positive" or "negative"), ...), the outputs that follow the pin
+
+    @property
+    def label(self):
+        return self.pin + ("_" + "".join(str(value) for _, value in self.side) if self.side else "")
+
+    def sense(self, output):
+        return dict(self.senses).get(output)
+
+
+def runs(cell):
+    found = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for side in logic.states(others):
+            senses = []
+            for output in cell.outputs:
+                low = cell.value(output, {**side, pin: 0})
+                high = cell.value(output, {**side, pin: 1})
+                if low != high:
+                    senses.append((output, "positive" if high else "negative"))
+            if senses:
+                found.append(Run(pin, tuple(side.items()), tuple(senses)))
+    return found
+
+
+def envelope(tables):
+    """Point-wise maximum of equal-shaped tables."""
+    if not tables:
+        raise CharacteriseError("no table to take the maximum of")
+    shape = [len(row) for row in tables[0]]
+    for table in tables[1:]:
+        if [len(row) for row in table] != shape:
+            raise CharacteriseError("tables of different shapes")
+    return [[max(table[i][j] for table in tables) for j in range(width)] for i, width in enumerate(shape)]
+
+
+def mean(tables):
+    if not tables:
+        raise CharacteriseError("no table to average")
+    shape = [len(row) for row in tables[0]]
+    if any([len(row) for row in table] != shape for table in tables[1:]):
+        raise CharacteriseError("tables of different shapes")
+    return [[sum(table[i][j] for table in tables) / len(tables) for j in range(width)]
+            for i, width in enumerate(shape)]
+
+
+def extremes(screens):
+    """The states that are slowest at any screening point, and those that are fastest at any.
+
+    screens maps each state to its values, one for each screening point in the same order.
+    """
+    if not screens:
+        raise CharacteriseError("no state to screen")
+    counts = {len(values) for values in screens.values()}
+    if len(counts) != 1 or 0 in counts:
+        raise CharacteriseError("states screened at different numbers of points")
+    slowest, fastest = set(), set()
+    for point in range(counts.pop()):
+        values = {state: screened[point] for state, screened in screens.items()}
+        high, low = max(values.values()), min(values.values())
+        slowest |= {state for state, value in values.items() if value == high}
+        fastest |= {state for state, value in values.items() if value == low}
+    return slowest, fastest
+
+
+# DECKS
+
+def spiceinit(pdk_root):
+    return "".join(f"osdi '{Path(pdk_root) / path}'\n" for path in OSDI)
+
+
+def timing(slew, load, vdd, attempt=0):
+    """Ramp, settle time after the ramp, and largest step (ns) for one grid point.
+
+    Each retry doubles the settle time and shortens the step by a tenth, so that a step
+    that lands on a breakpoint of the input's ramp is not met again.
+    """
+    ramp = slew / (HIGH - LOW)
+    # An inv_1-sized output moves 0.3 pF in about 2.5 ns (20 to 80%) at 1.2 V, and slower at less VDD
+    output = 0.03 + 8.0 * load * (1.2 / vdd) ** 2
+    settle = (0.6 + 3.0 * output) * 2 ** attempt
+    # The step follows the output edge, which the ramp's breakpoints do not bound
+    step = min(max(output / STEPS, SMALLEST_STEP), LARGEST_STEP) * 0.9 ** attempt
+    return ramp, settle, step
+
+
+def _header(title, cell, corner, netlist, pdk_root):
+    return [f"* {title}",
+            f".lib {Path(pdk_root) / MODELS} {corner.models}",
+            f".temp {corner.temp:g}",
+            THREADS,
+            f".include {Path(netlist).resolve()}",
+            "xdut " + " ".join(cell.ports) + f" {cell.name}",
+            f"vvdd VDD 0 {corner.vdd:g}",
+            "vvss VSS 0 0"]
+
+
+def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0):
+    """One ngspice deck for a batch of grid points of one run; the sources change by alter."""
+    vdd = corner.vdd
+    side = dict(run.side)
+    lines = _header(f"{cell.name} {run.label} at {corner.name}", cell, corner, netlist, pdk_root)
+    for pin in cell.inputs:
+        if pin == run.pin:
+            lines.append(f"v{pin} {pin} 0 pwl(0 0 1n 0)")
+        else:
+            lines.append(f"v{pin} {pin} 0 {vdd if side[pin] else 0:g}")
+    for output in cell.outputs:
+        lines.append(f"cload{output} {output} 0 1f")
+
+    lines.append(".control")
+    for index in points:
+        slew, load = SLEWS[index[0]], LOADS[index[1]]
+        ramp, settle, step = timing(slew, load, vdd, attempt)
+        ta = START
+        tb = ta + ramp + settle
+        stop = tb + ramp + settle
+        times = [0, ta, ta + ramp, tb, tb + ramp]
+        levels = [0, 0, vdd, vdd, 0]
+        wave = " ".join(f"{time_:.6g}n {level:g}" for time_, level in zip(times, levels))
+        lines.append(f"alter @v{run.pin}[pwl] = [ {wave} ]")
+        lines += [f"alter cload{output} = {load:g}p" for output in cell.outputs]
+        lines += [f"tran {step:.6g}n {stop + step:.6g}n 0 {step:.6g}n",
+                  f"echo POINT {index[0]} {index[1]}",
+                  f"meas tran in_r when v({run.pin})={MIDDLE * vdd:g} rise=1",
+                  f"meas tran in_f when v({run.pin})={MIDDLE * vdd:g} fall=1"]
+        for output, sense in run.senses:
+            up, down = (ta, tb) if sense == "positive" else (tb, ta)
+            for name, share in (("r20", LOW), ("r50", MIDDLE), ("r80", HIGH)):
+                lines.append(f"meas tran {output}_{name} when v({output})={share * vdd:g} rise=1 td={up:.6g}n")
+            for name, share in (("f80", HIGH), ("f50", MIDDLE), ("f20", LOW)):
+                lines.append(f"meas tran {output}_{name} when v({output})={share * vdd:g} fall=1 td={down:.6g}n")
+            lines.append(f"meas tran {output}_mid find v({output}) at={tb:.6g}n")
+            lines.append(f"meas tran {output}_end find v({output}) at={stop:.6g}n")
+        lines += [f"meas tran e_up integ i(vvdd) from={ta:.6g}n to={tb:.6g}n",
+                  f"meas tran e_down integ i(vvdd) from={tb:.6g}n to={stop:.6g}n",
+                  f"meas tran q_up integ i(v{run.pin}) from={ta:.6g}n to={tb:.6g}n",
+                  f"meas tran q_down integ i(v{run.pin}) from={tb:.6g}n to={stop:.6g}n",
+                  f"echo WINDOW {ta:.6g} {tb:.6g} {stop:.6g}",
+                  f"echo END {index[0]} {index[1]}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_deck(cell, corner, netlist, pdk_root):
+    lines = _header(f"{cell.name} leakage at {corner.name}", cell, corner, netlist, pdk_root)
+    lines += [f"v{pin} {pin} 0 0" for pin in cell.inputs]
+    lines.append(".control")
+    for number, state in enumerate(logic.states(cell.inputs)):
+        lines += [f"alter v{pin} {corner.vdd if value else 0:g}" for pin, value in state.items()]
+        # Power from each source: the supply's, and that of the inputs held at VDD (gate leakage)
+        held = [f"i(v{pin})" for pin, value in state.items() if value]
+        lines += ["op",
+                  f"let supply = -{corner.vdd:g} * i(vvdd)",
+                  f"let inputs = -{corner.vdd:g} * ({' + '.join(held)})" if held else "let inputs = 0",
+                  f"echo STATE {number}",
+                  "print supply",
+                  "print inputs"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# RESULTS OF ONE RUN
+
+def read_points(text):
+    """Measurements of each grid point that the log closes with its END line."""
+    points, current, values = {}, None, {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["POINT"] and len(words) == 3:
+            current, values = (int(words[1]), int(words[2])), {}
+        elif words[:1] == ["WINDOW"] and current is not None and len(words) == 4:
+            values["window"] = tuple(float(word) * 1e-9 for word in words[1:])
+        elif words[:1] == ["END"] and current is not None:
+            if (int(words[1]), int(words[2])) == current:
+                points[current] = values
+            current = None
+        elif current is not None:
+            match = MEASURE.match(line.strip())
+            if match:
+                values[match.group(1).lower()] = float(match.group(2))
+    return points
+
+
+def figures(run, values, vdd):
+    """Delays, slews (s), supply energies (J) and input charges (C) of one grid point.
+
+    Raises CharacteriseError where a measurement is missing, a crossing lies in the wrong edge
+    window or an output has not settled before the next edge, which a longer window may mend.
+    """
+    def get(name):
+        if name not in values:
+            raise CharacteriseError(f"no measurement {name}")
+        return values[name]
+
+    if "window" not in values:
+        raise CharacteriseError("no window line")
+    ta, tb, stop = values["window"]
+    edges = {"positive": (get("in_r"), get("in_f")), "negative": (get("in_f"), get("in_r"))}
+    result = {"outputs": {}}
+    for output, sense in run.senses:
+        output_name = output.lower()
+        causes = edges[sense]
+        rise = [get(f"{output_name}_{name}") for name in ("r20", "r50", "r80")]
+        fall = [get(f"{output_name}_{name}") for name in ("f80", "f50", "f20")]
+        first, second = (rise, fall) if sense == "positive" else (fall, rise)
+        if not all(ta < time_ < tb for time_ in first) or not all(tb < time_ < stop for time_ in second):
+            raise CharacteriseError(f"{output} crosses outside its edge window")
+        mid, end = get(f"{output_name}_mid"), get(f"{output_name}_end")
+        after_first = vdd if sense == "positive" else 0.0
+        if abs(mid - after_first) > SETTLED * vdd or abs(end - (vdd - after_first)) > SETTLED * vdd:
+            raise CharacteriseError(f"{output} has not settled before the next edge")
+        result["outputs"][output] = {
+            "cell_rise": rise[1] - causes[0],
+            "cell_fall": fall[1] - causes[1],
+            "rise_transition": rise[2] - rise[0],
+            "fall_transition": fall[2] - fall[0],
+        }
+    result["energy_up"] = -vdd * get("e_up")
+    result["energy_down"] = -vdd * get("e_down")
+    result["charge_up"] = -get("q_up")
+    result["charge_down"] = get("q_down")
+    result["window"] = (ta, tb, stop)
+    return result
+
+
+def read_leakage(text, count):
+    """State number: (power from the supply, power from the inputs held at VDD), in W."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["STATE"] and len(words) == 2:
+            current = int(words[1])
+            found[current] = {}
+        elif current is not None:
+            match = re.match(r"^\s*(supply|inputs)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", line)
+            if match:
+                found[current][match.group(1)] = float(match.group(2))
+    missing = [number for number in range(count) if set(found.get(number, {})) != {"supply", "inputs"}]
+    if missing:
+        raise CharacteriseError(f"no static power for input states {missing}")
+    return {number: (found[number]["supply"], found[number]["inputs"]) for number in range(count)}
+
+
+# WORKERS
+
+class Pool:
+    """Batches on a pool of workers, each with its own folder and one ngspice thread."""
+
+    def __init__(self, work, jobs, pdk_root):
+        self.work = Path(work)
+        self.jobs = jobs
+        self.pdk_root = pdk_root
+        self.folders = queue.Queue()
+        for number in range(jobs):
+            folder = self.work / f"worker{number}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+            self.folders.put(folder)
+        self.environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.seconds = {}
+        self.transients = {}
+
+    def _simulate(self, name, deck, account, transients):
+        folder = self.folders.get()
+        try:
+            (folder / f"{name}.sp").write_text(deck)
+            log = folder / f"{name}.log"
+            start = time.monotonic()
+            # ngspice's progress lines on stderr carry no newline, so they go to a file of their own
+            with open(log, "w") as output, open(folder / f"{name}.err", "w") as errors:
+                status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                        stderr=errors, env=self.environment).returncode
+            seconds = time.monotonic() - start
+            self.seconds[account] = self.seconds.get(account, 0.0) + seconds
+            self.transients[account] = self.transients.get(account, 0) + transients
+            text = log.read_text(errors="replace")
+            if status != 0:
+                raise CharacteriseError(f"ngspice exited with {status} on {folder / name}.sp "
+                                        f"(log {log})")
+            return text, log
+        finally:
+            self.folders.put(folder)
+
+    def map(self, tasks):
+        """Runs (name, deck, account, transients) tasks; returns (text, log) in the same order."""
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as executor:
+            futures = [executor.submit(self._simulate, *task) for task in tasks]
+            return [future.result() for future in futures]
+
+
+# ONE CELL AT ONE CORNER
+
+@dataclass
+class CellResult:
+    cell: library.Cell
+    runs: list
+    leakage: dict = field(default_factory=dict)   # state number: (supply, inputs) static power (W)
+    points: dict = field(default_factory=dict)    # run: {(i, j): figures}
+    full: set = field(default_factory=set)        # runs with the full grid
+
+
+def _batches(points):
+    return [points[start:start + BATCH] for start in range(0, len(points), BATCH)]
+
+
+def simulate(pool, results, corner, netlists, stage, wanted):
+    """Fills results[...].points for the wanted (cell, run, points), with retries on unsettled points."""
+    pending = [(name, run, list(points)) for name, run, points in wanted]
+    for attempt in range(ATTEMPTS):
+        tasks, owners = [], []
+        for name, run, points in pending:
+            result = results[name]
+            for number, batch in enumerate(_batches(points)):
+                deck = transient_deck(result.cell, corner, netlists[name], run, batch, pool.pdk_root, attempt)
+                tasks.append((f"{name}_{run.label}_{stage}{number}_try{attempt}", deck, name, len(batch)))
+                owners.append((name, run, batch))
+        outputs = pool.map(tasks)
+
+        retry, last_errors = [], {}
+        for (name, run, batch), (text, log) in zip(owners, outputs):
+            measured = read_points(text)
+            again = []
+            for index in batch:
+                try:
+                    if index not in measured:
+                        raise CharacteriseError("no measurements")
+                    results[name].points.setdefault(run, {})[index] = figures(run, measured[index], corner.vdd)
+                except CharacteriseError as error:
+                    again.append(index)
+                    last_errors[(name, run, index)] = (str(error), log)
+            if again:
+                retry.append((name, run, again))
+        if not retry:
+            return
+        pending = retry
+    name, run, points = pending[0]
+    message, log = last_errors[(name, run, points[0])]
+    raise CharacteriseError(f"{name} {run.label} at slew {SLEWS[points[0][0]]} ns, load "
+                            f"{LOADS[points[0][1]]} pF, {corner.name}: {message} after {ATTEMPTS} "
+                            f"attempts (log {log})")
+
+
+def groups(cell, result_runs):
+    """(pin, output, sense): runs, in the order of the runs."""
+    found = {}
+    for run in result_runs:
+        for output, sense in run.senses:
+            found.setdefault((run.pin, output, sense), []).append(run)
+    return found
+
+
+def select(result):
+    """Runs that need the full grid, and the fastest runs that get their own when arcs."""
+    full, own = set(), set()
+    for (pin, output, sense), members in groups(result.cell, result.runs).items():
+        for table in ("cell_rise", "cell_fall"):
+            screens = {run: [result.points[run][index]["outputs"][output][table] for index in SCREEN_GRID]
+                       for run in members}
+            slowest, fastest = extremes(screens)
+            full |= slowest | fastest
+            if len(members) > 1:
+                own |= {(run, output) for run in fastest}
+    return full, own
+
+
+def table(result, run, output, kind):
+    points = result.points[run]
+    return [[points[(i, j)]["outputs"][output][kind] * 1e9 for j in range(len(LOADS))]
+            for i in range(len(SLEWS))]
+
+
+def energies(result, run, corner, supply_power):
+    """Internal energy (pJ) of each output of the run for its rise and fall, on the full grid.
+
+    The supply energy of an edge, less leakage over the window and the CV2 of each load that
+    the supply charges, is shared equally among the outputs that switch on that edge.
+    """
+    vdd = corner.vdd
+    side = dict(run.side)
+    states = logic.states(result.cell.inputs)
+    number = {tuple(sorted(state.items())): index for index, state in enumerate(states)}
+    high_state = number[tuple(sorted({**side, run.pin: 1}.items()))]
+    low_state = number[tuple(sorted({**side, run.pin: 0}.items()))]
+    tables = {output: {"rise": [[0.0] * len(LOADS) for _ in SLEWS], "fall": [[0.0] * len(LOADS) for _ in SLEWS]}
+              for output, _ in run.senses}
+    for (i, j), point in result.points[run].items():
+        ta, tb, stop = point["window"]
+        load = LOADS[j] * 1e-12
+        rising_up = [output for output, sense in run.senses if sense == "positive"]
+        rising_down = [output for output, sense in run.senses if sense == "negative"]
+        up = point["energy_up"] - supply_power[high_state] * (tb - ta) - len(rising_up) * load * vdd ** 2
+        down = point["energy_down"] - supply_power[low_state] * (stop - tb) - len(rising_down) * load * vdd ** 2
+        share = len(run.senses)
+        for output, sense in run.senses:
+            first, second = ("rise", "fall") if sense == "positive" else ("fall", "rise")
+            tables[output][first][i][j] = up / share * 1e12
+            tables[output][second][i][j] = down / share * 1e12
+    return tables
+
+
+def cell_data(result, corner, area):
+    cell = result.cell
+    vdd = corner.vdd
+    states = logic.states(cell.inputs)
+    supply_power = {number: supply for number, (supply, _) in result.leakage.items()}
+
+    data = liberty.CellData(name=cell.name, area=area, footprint=cell.footprint)
+    for number, state in enumerate(states):
+        data.leakage.append((logic.when(state), sum(result.leakage[number]) * 1e12))
+
+    # INPUT CAPACITANCE
+    for pin in cell.inputs:
+        rise = max(result.points[run][CAPACITANCE_POINT]["charge_up"] for run in result.runs if run.pin == pin)
+        fall = max(result.points[run][CAPACITANCE_POINT]["charge_down"] for run in result.runs if run.pin == pin)
+        data.inputs[pin] = (rise / vdd * 1e12, fall / vdd * 1e12)
+
+    # ARCS
+    found = groups(cell, result.runs)
+    _, own = select(result)
+    for output in cell.outputs:
+        pin_data = liberty.OutputData(function=cell.texts[output])
+        for pin in cell.inputs:
+            members = {sense: [run for run in found.get((pin, output, sense), []) if run in result.full]
+                       for sense in ("positive", "negative")}
+            everyone = members["positive"] + members["negative"]
+            if not everyone:
+                continue
+            energy = {run: energies(result, run, corner, supply_power)[output] for run in everyone}
+            for sense in ("positive", "negative"):
+                runs_ = members[sense]
+                if not runs_:
+                    continue
+                condition = liberty.Condition([dict(run.side) for run in found[(pin, output, sense)]])
+                pin_data.timing.append(liberty.Arc(
+                    pin, f"{sense}_unate", condition,
+                    {kind: envelope([table(result, run, output, kind) for run in runs_]) for kind in TABLES}))
+                pin_data.power.append(liberty.Power(
+                    pin, condition,
+                    mean([energy[run]["rise"] for run in runs_]), mean([energy[run]["fall"] for run in runs_])))
+                for run in runs_:
+                    if (run, output) in own:
+                        pin_data.timing.append(liberty.Arc(
+                            pin, f"{sense}_unate", liberty.Condition([dict(run.side)]),
+                            {kind: table(result, run, output, kind) for kind in TABLES}, fastest=True))
+            senses = {sense for sense in ("positive", "negative") if members[sense]}
+            sense = f"{senses.pop()}_unate" if len(senses) == 1 else "non_unate"
+            pin_data.timing.append(liberty.Arc(
+                pin, sense, None,
+                {kind: envelope([table(result, run, output, kind) for run in everyone]) for kind in TABLES}))
+            pin_data.power.append(liberty.Power(
+                pin, None,
+                mean([energy[run]["rise"] for run in everyone]), mean([energy[run]["fall"] for run in everyone])))
+        data.outputs[output] = pin_data
+    return data
+
+
+# ALL CELLS AT ONE CORNER
+
+def lef_area(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: {error.strerror}") from None
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.MULTILINE)
+    if not match:
+        raise CharacteriseError(f"{path}: no SIZE statement")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def characterise(names, corner, netlists, areas, work, jobs, pdk_root, report=print):
+    pool = Pool(work, jobs, pdk_root)
+    results = {}
+    for name in names:
+        cell = library.load(name)
+        netlist = Path(netlists[name])
+        if not netlist.is_file():
+            raise CharacteriseError(f"{netlist}: no extracted netlist (signoff extract)")
+        text = netlist.read_text(errors="replace")
+        if not re.search(rf"^\.subckt\s+{re.escape(name)}\s+" + r"\s+".join(map(re.escape, cell.ports)) + r"\s*$",
+                         text, re.MULTILINE | re.IGNORECASE):
+            raise CharacteriseError(f"{netlist}: no subcircuit {name} with the ports {' '.join(cell.ports)}")
+        results[name] = CellResult(cell, runs(cell))
+    start = time.monotonic()
+
+    # LEAKAGE
+    tasks = [(f"{name}_leakage", leakage_deck(results[name].cell, corner, netlists[name], pdk_root), name, 0)
+             for name in names]
+    for name, (text, log) in zip(names, pool.map(tasks)):
+        try:
+            results[name].leakage = read_leakage(text, 2 ** len(results[name].cell.inputs))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{name} at {corner.name}: {error} (log {log})") from None
+
+    # SCREENING, THEN THE FULL GRID FOR THE SLOWEST AND FASTEST STATES
+    simulate(pool, results, corner, netlists, "screen",
+             [(name, run, SCREEN_GRID) for name in names for run in results[name].runs])
+    wanted = []
+    for name in names:
+        full, _ = select(results[name])
+        results[name].full = full
+        rest = [index for index in GRID if index not in SCREEN_GRID]
+        wanted += [(name, run, rest) for run in results[name].runs if run in full]
+    simulate(pool, results, corner, netlists, "grid", wanted)
+
+    cells = [cell_data(results[name], corner, areas[name]) for name in names]
+    wall = time.monotonic() - start
+    for name in names:
+        result = results[name]
+        report(f"{name} {corner.name}: {len(result.runs)} side states, {len(result.full)} on the full grid, "
+               f"{pool.transients.get(name, 0)} transients, {pool.seconds.get(name, 0.0):.1f} s of ngspice")
+    report(f"{corner.name}: {sum(pool.transients.values())} transients, "
+           f"{sum(pool.seconds.values()):.1f} s of ngspice, {wall:.1f} s on {jobs} workers")
+    return cells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ucan.characterise", description=__doc__)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--limits", default="signoff/ucan.limits.toml")
+    parser.add_argument("--netlists", default="build/extracted/{cell}.spice")
+    parser.add_argument("--lef", default="cells/{cell}/{cell}.lef")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--work", default="build/characterise/{corner}")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args(argv)
+
+    out = Path(arguments.out)
+    out.unlink(missing_ok=True)
+    pdk_root = os.environ.get("PDK_ROOT")
+    try:
+        if not pdk_root or not (Path(pdk_root) / MODELS).is_file():
+            raise CharacteriseError(f"no ihp-sg13g2 models under PDK_ROOT ({pdk_root or 'unset'})")
+        corner = read_corner(arguments.limits, arguments.corner)
+        netlists = {name: arguments.netlists.format(cell=name) for name in arguments.cells}
+        areas = {name: lef_area(arguments.lef.format(cell=name)) for name in arguments.cells}
+        cells = characterise(arguments.cells, corner, netlists, areas,
+                             arguments.work.format(corner=corner.name), max(1, arguments.jobs), pdk_root)
+        text = liberty.write(f"ucan_{corner.name}", corner, cells, SLEWS, LOADS)
+    except (CharacteriseError, library.LibraryError, liberty.LibertyError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    temporary = out.with_suffix(".partial")
+    temporary.write_text(text)
+    temporary.replace(out)
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+"""The cells' logic functions and pins, as the characteriser and the Verilog writer read them."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ucan import cdl, logic
+
+SUPPLIES = ("VDD", "VSS")
+
+# Output functions in Liberty's syntax, with a one-line description for the Verilog model
+CELLS = {
+    "ucan_maj3_1": ("Majority of three", {"X": "(A&B)|(A&C)|(B&C)"}),
+    "ucan_fa_1": ("Full adder", {"CO": "(A&B)|(A&CI)|(B&CI)", "S": "A^B^CI"}),
+    "ucan_ha_1": ("Half adder", {"CO": "A&B", "S": "A^B"}),
+}
+
+
+class LibraryError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    description: str
+    ports: list     # the CDL's order, supplies included
+    inputs: list
+    outputs: list
+    functions: dict  # output: parse tree
+    texts: dict      # output: function as written
+
+    def value(self, output, state):
+        return logic.evaluate(self.functions[output], state)
+
+    @property
+    def footprint(self):
+        return self.name.rsplit("_", 1)[0]
+
+
+def load(name, cdl_path=None):
+    if name not in CELLS:
+        raise LibraryError(f"{name}: no function in ucan/library.py")
+    description, texts = CELLS[name]
+    cdl_path = Path(cdl_path or f"cells/{name}/{name}.cdl")
+    subckt = cdl.read(cdl_path, name)
+
+    directions = subckt.directions
+    inputs = [port for port in subckt.ports if directions.get(port) == "INPUT"]
+    outputs = [port for port in subckt.ports if directions.get(port) == "OUTPUT"]
+    others = [port for port in subckt.ports
+              if port not in inputs and port not in outputs and port not in SUPPLIES]
+    if others:
+        raise LibraryError(f"{name}: ports {', '.join(others)} are neither inputs, outputs nor supplies")
+    if sorted(outputs) != sorted(texts):
+        raise LibraryError(f"{name}: the CDL's outputs {outputs} differ from the functions' {sorted(texts)}")
+
+    functions = {}
+    for output, text in texts.items():
+        try:
+            functions[output] = logic.parse(text)
+        except logic.LogicError as error:
+            raise LibraryError(f"{name}.{output}: {error}") from None
+        unknown = logic.names(functions[output]) - set(inputs)
+        if unknown:
+            raise LibraryError(f"{name}.{output}: function names {', '.join(sorted(unknown))}, "
+                               f"which are not inputs")
+    return Cell(name, description, list(subckt.ports), inputs, outputs, functions, dict(texts))
