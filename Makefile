@@ -1,4 +1,6 @@
 CELLS = ucan_maj3_1 ucan_fa_1 ucan_ha_1
+CORNERS = typ_1p20V_25C slow_1p08V_125C
+TYPICAL = typ_1p20V_25C
 
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 RUN = PYTHONPATH=. $(PYTHON)
@@ -8,23 +10,47 @@ SHELL = bash
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
-GENERATOR_INPUTS = $(wildcard ucan/*.py) tech/sg13g2_rules.toml tech/row_template.toml
+NETLISTS = $(CELLS:%=build/extracted/%.spice)
+LIBERTY = $(CORNERS:%=build/lib/ucan_%.lib)
+VERILOG = $(CELLS:%=build/verilog/%.v)
+GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/rules.py \
+	tech/sg13g2_rules.toml tech/row_template.toml
+CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
+	signoff/ucan.limits.toml
 
-.PHONY: all views template template-check test signoff check clean widths
+.PHONY: all layout liberty views template template-check test signoff check clean widths
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF)
+all: layout liberty
 
-# LAYOUT AND LEF
+layout: $(GDS) $(LEF) $(NETLISTS)
+
+liberty: $(LIBERTY) $(VERILOG)
+
+# LAYOUT, LEF AND EXTRACTED NETLIST
 define CELL_RULE
 build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).py cells/$(1)/$(1).cdl $$(GENERATOR_INPUTS)
 	@mkdir -p build/gds build/lef
 	$$(RUN) cells/$(1)/$(1).py --gds build/gds/$(1).gds --lef build/lef/$(1).lef
+
+# The extracted netlist, which the characteriser simulates
+build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
+	signoff extract signoff/ucan.toml $(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
 
-views: $(LEF)
+# LIBERTY AND VERILOG
+build/lib/ucan_%.lib: $(NETLISTS) $(LEF) $(CHARACTERISER_INPUTS)
+	$(RUN) -m ucan.characterise $(CELLS) --corner $* --lef 'build/lef/{cell}.lef' --out $@
+
+build/verilog/%.v: build/lib/ucan_$(TYPICAL).lib ucan/verilog.py ucan/library.py ucan/liberty.py ucan/logic.py
+	$(RUN) -m ucan.verilog $* --liberty $< --out $@
+
+views: $(LEF) $(LIBERTY) $(VERILOG)
 	$(foreach cell,$(CELLS),cp build/lef/$(cell).lef cells/$(cell)/$(cell).lef;)
+	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v cells/$(cell)/$(cell).v;)
+	@mkdir -p lib
+	$(foreach corner,$(CORNERS),cp build/lib/ucan_$(corner).lib lib/ucan_$(corner).lib;)
 
 # ROW TEMPLATE
 template:
@@ -53,7 +79,7 @@ signoff:
 # Each step's wall time is printed, and the steps stop at the first failure.
 check:
 	@times=(); status=0; \
-	for step in all template-check test signoff; do \
+	for step in layout liberty template-check test signoff; do \
 		start=$$SECONDS; \
 		$(MAKE) --no-print-directory $$step || status=$$?; \
 		times+=("$$step" "$$((SECONDS - start))"); \

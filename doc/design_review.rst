@@ -69,9 +69,11 @@ Findings
      - Every side state is screened on a 3 by 3 grid, the full grid is run
        for each state that is slowest at any screening point, and the
        point-wise maximum is written.
-     - A unit test with two crossing tables in both orders, and every side
-       state at 3 slews by 2 loads against its table. Not built: the
-       characteriser.
+     - tests/test_characterise.py takes the point-wise maximum of two
+       crossing tables in both orders and picks the slowest and fastest
+       states with unequal values in both orders. signoff's arcs check holds
+       each ``when`` to its slowest side state at one grid point. Not built:
+       a run of every side state at 3 slews by 2 loads against its table.
    * - R5
      - Weak paths are slowest cold, but the blocks were to be timed only at
        the hot slow corner. A weak-level edge took 0.44 ns at 125 C and
@@ -106,8 +108,10 @@ Findings
        are screened, 5 by 5 grids with the kit's end points are allowed, and
        the budget is checked by a timed two-core run.
      - ``.ci/run`` under ``taskset -c 0,1`` within 60 minutes, with each
-       step's time. ``make check`` prints each step's time now. Not built:
-       the characteriser and its timed two-core run.
+       step's time. ``make check`` prints the characterisation's time, and
+       doc/results.rst holds it for two corners of three cells. Not built:
+       the cold slow and fast corners and the kit cells, and the timed run
+       at four corners.
    * - R8
      - Issues were too large for real flow times. A full iteration took
        near 45 minutes on eight cores, and step 1 held the template, the
@@ -139,8 +143,9 @@ Findings
        where only benches run. Correlation runs where both libraries have
        Liberty, the kit's cold Liberty being our own.
      - ``signoff run --only spec,liberty`` shows no failure from a missing
-       Liberty. The six corners are declared in signoff's configuration.
-       Not built: the characteriser and the kit cells' Liberty
+       Liberty. The six corners are declared in signoff's configuration, and
+       the liberty check notes the four without Liberty. Not built: the cold
+       corners of the characteriser and the kit cells' Liberty
        configuration.
    * - R11
      - ucan_xnfa_1's pins came out inverted through one restore stage,
@@ -215,11 +220,14 @@ trusted. Severity uses the same scale.
        Liberty says 110 ps. If hold needs 80 ps, OpenSTA shows 30 ps of slack
        while the real path is 30 ps short.
      - high: STA would sign off a hold failure.
-     - Not built yet.
+     - Built with the characteriser.
      - The specification, section Characterisation: the full grid also runs
        for every state that is fastest at any screening point, and true
        minimum delays reach hold analysis through separate ``when`` arcs
-       that are never merged by maximum.
+       that are never merged by maximum. The characteriser gives every
+       state that is fastest at any screening point an arc of its own, and
+       tests/test_characterise.py checks that such an arc carries that
+       state's table and not the maximum.
    * - C3
      - At the skewed corners (sf and fs, 1.08 V, -40 C), which have no
        Liberty, a cell can be slower than any Liberty says and still pass

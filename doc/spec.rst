@@ -429,14 +429,25 @@ fit the same total.
 What is checked
 ===============
 
-The area aims of ucan_maj3_1, ucan_fa_1 and ucan_ha_1 are the only limits
-encoded so far, as goals in signoff/ucan.limits.toml that signoff's goals check
-judges. The six corners are declared there too. At each of them signoff's logic
-check runs the extracted netlist of each cell through every input vector
-against its Verilog model, which is a check of function, not of any limit here.
+The area aims of ucan_maj3_1, ucan_fa_1 and ucan_ha_1 are encoded as goals in
+signoff/ucan.limits.toml, which signoff's goals check judges. The six corners
+are declared there too. At each of them signoff's logic check runs the
+extracted netlist of each cell through every input vector against its Verilog
+model and Liberty function.
+
+At typ_1p20V_25C and slow_1p08V_125C signoff's liberty check reads our
+Liberty with OpenSTA and Yosys and compares its pins, area, senses and
+specify delays with the other views. Its arcs check simulates every table
+at one grid point, and each ``when`` against its slowest side state, within
+5% or 2 ps, and pin capacitance, leakage and energy within a factor of 1.35.
+The characterisation form above (units, thresholds, index, ``when`` arcs,
+the point-wise maximum and the fastest states' own arcs) is written by the
+characteriser and held by its unit tests, not by a limit in
+signoff/ucan.limits.toml. slow_1p08V_m40C and fast_1p32V_m40C have no Liberty
+yet, and signoff notes them as corners without one.
 
 Nothing encodes or checks any other limit in this document: the weak-level
-rules and margin, the number of diffusion pins per net, every bench limit, the
-characterisation form, the rated periods, the CI budget and the drive strength.
-The unit tests of the transition list check its coverage only, not any bench.
+rules and margin, the number of diffusion pins per net, every bench limit,
+the rated periods, the CI budget and the drive strength. The unit tests of
+the transition list check its coverage only, not any bench.
 signoff/pending holds a row for each part that will bring these checks.

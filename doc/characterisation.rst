@@ -1,0 +1,143 @@
+================
+Characterisation
+================
+
+Liberty for the UCAN cells comes from our own ngspice runs on the netlists
+that ``signoff extract`` writes, so that the tables describe exactly the
+circuit that signoff simulates again. ``python3 -m ucan.characterise`` takes
+the cells and one corner and writes lib/ucan_CORNER.lib. It reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - source
+   * - logic function of each output
+     - the table in ucan/library.py
+   * - ports, their order and directions
+     - the cell's CDL (``*.PININFO``)
+   * - netlist
+     - build/extracted/CELL.spice, written by ``signoff extract``
+   * - area
+     - the SIZE of the cell's LEF
+   * - process, VDD and temperature
+     - the corner's entry in signoff/ucan.limits.toml
+   * - device models
+     - the kit's cornerMOSlv.lib, section mos_tt, mos_ss, mos_ff, mos_sf or
+       mos_fs
+
+``make liberty`` builds build/lib/ucan_typ_1p20V_25C.lib and
+build/lib/ucan_slow_1p08V_125C.lib, then the Verilog models, and
+``make views`` copies them to lib/ and cells/CELL/. signoff's rebuilt check
+compares the committed files with a fresh build. The cold slow and the fast
+corners are not characterised yet.
+
+The Liberty form (units, thresholds, index, ``when`` arcs, leakage, internal
+power, pin capacitance) is the one in the specification, section
+Characterisation.
+
+Arcs and side states
+====================
+
+For every input pin, each state of the other inputs (a side state) in which
+an output follows the pin is one run. The run's sense for that output is
+positive when the output follows the pin and negative when it inverts it.
+ucan_fa_1 has 12 runs, ucan_ha_1 4 and ucan_maj3_1 6.
+
+The runs of one input, output and sense form a group, and the group's side
+states, as a sum of products, are the ``when`` of one timing arc. Each group
+is handled as follows:
+
+1. Every run is simulated on a 3 by 3 screening grid, the slew and load
+   indices 0, 3 and 6 of the 7 by 7 grid. Screened points are part of the
+   full grid, so they are not run twice.
+2. For cell_rise and cell_fall at each screening point, the slowest and the
+   fastest run of the group are found. Every run that is slowest or fastest
+   anywhere runs the rest of the grid.
+3. The group's arc holds the point-wise maximum over those runs, for delays
+   and slews alike.
+4. Every run that is fastest anywhere also gets an arc of its own, whose
+   ``when`` is its single side state and whose tables are its own. These
+   carry the true minimum delays into hold analysis and are never merged.
+5. The default arc of the input and output, without ``when``, holds the
+   point-wise maximum over all runs of both senses, and is non_unate where
+   the senses differ.
+
+No group of the present cells holds more than two side states, so every run
+takes the full grid. Screening saves runs in cells with more side inputs,
+such as ucan_xnfa_1.
+
+Transients
+==========
+
+One transient serves one grid point of one run. The pin rises at 0.05 ns,
+stays high until every output has settled, falls, and settles again. Every
+output that follows the pin is measured on both edges, and every output
+carries the grid point's load. The input is a straight ramp whose 20 to 80%
+time is the slew index, so the whole ramp lasts slew / 0.6.
+
+Each edge window is the ramp plus a settle time of 0.6 ns plus three times
+the output's estimated 20 to 80% time, taken as 0.03 ns + 8 ns/pF times the
+load, scaled by (1.2 V / VDD)^2. An output must be within 2% of VDD of its
+rail at the end of each window, and each crossing must lie in its own
+window. A point that fails is run again up to three times in all. Each
+retry doubles the settle time and shortens the step by a tenth, which also
+moves any time step that met a ramp breakpoint (ngspice stopped once with
+"timestep too small" there).
+
+The largest step is the output's estimated 20 to 80% time divided by 20,
+within 2 ps and 50 ps. It follows the output rather than the input, because
+a slow input ramp still drives a sharp output edge. A probe run outside the
+project compared this rule with a 0.5 ps step on the 49 points of
+ucan_fa_1 with A toggling (B = 0, CI = 1). The largest difference in any
+delay or slew was 0.6% at typ_1p20V_25C and 1.0% at slow_1p08V_125C, against
+the 5% that signoff's arcs check allows. A step of the ramp time divided by
+100 was 25% off in the output slew at the slowest ramp and least load.
+
+Power and capacitance
+=====================
+
+- Leakage is the static power from every source, from an operating point in
+  each input state. It includes the inputs held at VDD, because their gate
+  leakage was up to 100 pW of 170 pW (ucan_maj3_1 with every input high at
+  typ_1p20V_25C). ``cell_leakage_power`` is the mean over the states.
+- Internal energy of an edge is the energy from the VDD supply over its
+  window, less the supply's leakage over the window and less C x VDD^2 for
+  each output whose load the edge charges. Where two outputs switch on one
+  edge, each is given half.
+- Pin capacitance is the charge from the input's source over one edge,
+  divided by VDD, at slew 0.3294 ns and load 0.001 pF, taken as the largest
+  over the pin's side states. ``capacitance`` is the larger of the rise and
+  fall values.
+
+Workers
+=======
+
+A pool of workers, one for each CPU that the process may use (two under
+``taskset -c 0,1``, or ``--jobs``), runs the batches side by side. Each worker
+has its own folder under build/characterise/CORNER/ with a .spiceinit that
+loads the kit's PSP models. Every deck sets ``.options num_threads=1``,
+because ngspice otherwise starts two OpenMP threads per run. A batch is up
+to 20 grid points of one run, so the models load once per batch, and
+sources and loads change between points by ``alter``.
+
+Verilog models
+==============
+
+``python3 -m ucan.verilog`` writes cells/CELL/CELL.v from the function and
+the typical Liberty. Each specify path is the default arc's cell_rise and
+cell_fall at slew index 1 and load index 1 (0.0966 ns and 0.0234 pF).
+
+Checks
+======
+
+signoff's liberty check reads the Liberty with OpenSTA and Yosys and compares
+it with the other views. Its arcs check simulates every table at one grid
+point, and pin capacitance, leakage and energy within a factor of 1.35. The
+unit tests cover what signoff does not simulate or bounds loosely: the
+point-wise maximum and the choice of states, the crossing times and settle
+limit, the sharing of energy, which table entry each specify delay is,
+max_capacitance, a missing or garbled netlist and a failed or silent
+ngspice run (each stops the characteriser with no Liberty left), and, by a
+second simulation written apart from the characteriser, the leakage of one
+state and the energy of one event of ucan_ha_1.

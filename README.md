@@ -12,7 +12,7 @@ Every cell is drawn by a Python generator on a row template that is measured fro
 | ucan_ha_1 | S = A^B, CO = A&B |
 | ucan_maj3_1 | X = maj(A,B,C) |
 
-Each cell has its own folder under cells/ with the CDL schematic, the layout generator, the committed LEF and a Verilog model.
+Each cell has its own folder under cells/ with the CDL schematic, the layout generator, the committed LEF and the Verilog model. lib/ holds the Liberty of all cells at typ_1p20V_25C and slow_1p08V_125C, characterised with ngspice on the extracted netlists (doc/characterisation.rst).
 
 ## Requirements
 
@@ -28,15 +28,15 @@ The project needs the following on the machine:
 After cloning, two commands are used:
 
 ```
-make          # layouts and LEFs in build/gds and build/lef
+make          # layouts, LEFs, extracted netlists, Liberty and Verilog in build/
 make check    # every test, then signoff run
 ```
 
-`make check` builds the views, compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`. It stops at the first failure. The Makefile runs build/venv/bin/python when that exists and python3 otherwise, and `PYTHON=...` overrides the choice.
+`make check` builds the layouts, LEFs and extracted netlists (`make layout`), characterises the cells and writes their Verilog (`make liberty`, a few minutes on two cores), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`. It stops at the first failure. The Makefile runs build/venv/bin/python when that exists and python3 otherwise, and `PYTHON=...` overrides the choice.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs the packages and build/venv, runs the same steps, and prints signoff/pending and the time of each step.
 
-After a cell is changed, `make views` copies the built LEFs over the committed ones, which signoff compares with a fresh build. After a kit update, `make template` measures the row template again. `make clean` removes build/, including the venv.
+After a cell is changed, `make views` copies the built LEFs, Liberty and Verilog over the committed ones, which signoff compares with a fresh build. After a kit update, `make template` measures the row template again. `make clean` removes build/, including the venv.
 
 ## Repository layout
 
@@ -44,7 +44,8 @@ After a cell is changed, `make views` copies the built LEFs over the committed o
 |---|---|
 | cells/ | one folder per cell |
 | tech/ | layer numbers and rule values taken from the kit's layout rules, and the row template |
-| ucan/ | Python package shared by the layout generators |
+| lib/ | Liberty, one file per corner |
+| ucan/ | Python package: layout and LEF code, characteriser, Liberty and Verilog writers |
 | signoff/ | signoff configuration and the pending list |
 | doc/ | engineering notes |
 | tests/ | unit tests |
