@@ -7,6 +7,7 @@ import queue
 import re
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -350,6 +351,7 @@ class Pool:
             (folder / ".spiceinit").write_text(spiceinit(pdk_root))
             self.folders.put(folder)
         self.environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.lock = threading.Lock()
         self.seconds = {}
         self.transients = {}
 
@@ -364,8 +366,9 @@ class Pool:
                 status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
                                         stderr=errors, env=self.environment).returncode
             seconds = time.monotonic() - start
-            self.seconds[account] = self.seconds.get(account, 0.0) + seconds
-            self.transients[account] = self.transients.get(account, 0) + transients
+            with self.lock:
+                self.seconds[account] = self.seconds.get(account, 0.0) + seconds
+                self.transients[account] = self.transients.get(account, 0) + transients
             text = log.read_text(errors="replace")
             if status != 0:
                 raise CharacteriseError(f"ngspice exited with {status} on {folder / name}.sp "
@@ -433,10 +436,10 @@ def simulate(pool, results, corner, netlists, stage, wanted):
                             f"attempts (log {log})")
 
 
-def groups(cell, result_runs):
+def groups(candidates):
     """(pin, output, sense): runs, in the order of the runs."""
     found = {}
-    for run in result_runs:
+    for run in candidates:
         for output, sense in run.senses:
             found.setdefault((run.pin, output, sense), []).append(run)
     return found
@@ -445,7 +448,7 @@ def groups(cell, result_runs):
 def select(result):
     """Runs that need the full grid, and the fastest runs that get their own when arcs."""
     full, own = set(), set()
-    for (pin, output, sense), members in groups(result.cell, result.runs).items():
+    for (pin, output, sense), members in groups(result.runs).items():
         for table in ("cell_rise", "cell_fall"):
             screens = {run: [result.points[run][index]["outputs"][output][table] for index in SCREEN_GRID]
                        for run in members}
@@ -508,8 +511,9 @@ def cell_data(result, corner, area):
         data.inputs[pin] = (rise / vdd * 1e12, fall / vdd * 1e12)
 
     # ARCS
-    found = groups(cell, result.runs)
+    found = groups(result.runs)
     _, own = select(result)
+    energy = {run: energies(result, run, corner, supply_power) for run in result.full}
     for output in cell.outputs:
         pin_data = liberty.OutputData(function=cell.texts[output])
         for pin in cell.inputs:
@@ -518,19 +522,19 @@ def cell_data(result, corner, area):
             everyone = members["positive"] + members["negative"]
             if not everyone:
                 continue
-            energy = {run: energies(result, run, corner, supply_power)[output] for run in everyone}
             for sense in ("positive", "negative"):
-                runs_ = members[sense]
-                if not runs_:
+                chosen = members[sense]
+                if not chosen:
                     continue
                 condition = liberty.Condition([dict(run.side) for run in found[(pin, output, sense)]])
                 pin_data.timing.append(liberty.Arc(
                     pin, f"{sense}_unate", condition,
-                    {kind: envelope([table(result, run, output, kind) for run in runs_]) for kind in TABLES}))
+                    {kind: envelope([table(result, run, output, kind) for run in chosen]) for kind in TABLES}))
                 pin_data.power.append(liberty.Power(
                     pin, condition,
-                    mean([energy[run]["rise"] for run in runs_]), mean([energy[run]["fall"] for run in runs_])))
-                for run in runs_:
+                    mean([energy[run][output]["rise"] for run in chosen]),
+                    mean([energy[run][output]["fall"] for run in chosen])))
+                for run in chosen:
                     if (run, output) in own:
                         pin_data.timing.append(liberty.Arc(
                             pin, f"{sense}_unate", liberty.Condition([dict(run.side)]),
@@ -542,7 +546,8 @@ def cell_data(result, corner, area):
                 {kind: envelope([table(result, run, output, kind) for run in everyone]) for kind in TABLES}))
             pin_data.power.append(liberty.Power(
                 pin, None,
-                mean([energy[run]["rise"] for run in everyone]), mean([energy[run]["fall"] for run in everyone])))
+                mean([energy[run][output]["rise"] for run in everyone]),
+                mean([energy[run][output]["fall"] for run in everyone])))
         data.outputs[output] = pin_data
     return data
 
