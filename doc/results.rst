@@ -46,6 +46,74 @@ signoff/ucan.limits.toml. Every cell meets its aim.
      - 13
      - 23.59
 
+Characterisation time
+=====================
+
+``CI=true bash .ci/run`` on a fresh clone of commit 43455e0 under
+``taskset -c 0,1``, with an empty HOME. The characteriser ran two workers,
+one ngspice thread each, and printed the following (seconds of ngspice are
+summed over both workers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - side states
+     - transients per corner
+     - ngspice s, typ_1p20V_25C
+     - ngspice s, slow_1p08V_125C
+   * - ucan_maj3_1
+     - 6
+     - 294
+     - 64.0
+     - 54.6
+   * - ucan_fa_1
+     - 12
+     - 588
+     - 267.9
+     - 252.0
+   * - ucan_ha_1
+     - 4
+     - 196
+     - 44.8
+     - 46.4
+   * - wall time on two workers
+     -
+     - 1078
+     - 191.2
+     - 179.7
+
+The step ``make liberty`` took 372 s, Verilog included. The specification
+gives characterisation 25 minutes for five cells and the kit cells at four
+corners, which is about 12 minutes for two corners of five cells, or 7.2
+minutes for three. The run took 6.2 minutes, inside that share.
+
+ucan_fa_1 costs 0.45 s of ngspice per transient, and the two smaller cells
+0.2 s. Half of ucan_fa_1's time steps fall on the least load (1 fF), where
+the 2 ps step runs through the whole of a slow input ramp, and 18% on the
+single point of the slowest ramp and least load.
+
+Scaled to release 1, the projection misses the line. These are estimates
+from the figures above, not runs:
+
+- ucan_fa14_1 has the 12 side states of ucan_fa_1 and fewer devices, so it
+  was taken at ucan_fa_1's 260 s per corner.
+- ucan_xnfa_1 has six inputs, 32 side states for each, 192 runs and 1,728
+  screening transients. Its groups of S hold 16 states and those of CO 8.
+  If two to sixteen states in a group are slowest or fastest somewhere, the
+  full grid adds 1,000 to 7,700 transients. At about 0.9 s each, for twice
+  ucan_fa_1's devices, that is 2,500 to 8,500 s per corner.
+- The kit cells that the blocks and compositions use, about eight small
+  cells, were taken at 320 s per corner.
+
+Release 1 then needs 3,400 to 9,400 s of ngspice per corner, or 114 to 314
+minutes at four corners on two workers, against 25. ucan_xnfa_1 is most of
+it. The allowed 5 by 5 grid, which roughly halves the full grid, still
+leaves at least three times the line. A cheaper transient at the least load
+and slow ramps, and fewer screened points for wide cells, are the levers
+left, and the characteriser's own budget row stays open
+(part:characteriser in signoff/pending).
+
 CI time
 =======
 
@@ -79,5 +147,31 @@ print them.
      - 124
 
 Of the two-core signoff run, logic took 104 s, abutment 40 s and drc 30 s,
-partly side by side. The budget for release 1 is 60 minutes on two cores.
-Characterisation and neuron16, which take most of it, do not exist yet.
+partly side by side.
+
+With the characteriser, the same command on a fresh clone of commit 43455e0
+under ``taskset -c 0,1`` took the times below. Of its signoff run, logic
+took 122 s and arcs 112 s, side by side with drc and abutment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - two cores
+   * - install (apt, venv, pip)
+     - 17
+   * - layout, LEF and extraction, three cells
+     - 7
+   * - Liberty at two corners and Verilog
+     - 372
+   * - template comparison
+     - 0
+   * - unit tests (286)
+     - 17
+   * - signoff run
+     - 124
+   * - total
+     - 537
+
+The budget for release 1 is 60 minutes on two cores. neuron16 through ORFS
+does not exist yet.
