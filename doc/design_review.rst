@@ -254,3 +254,74 @@ trusted. Severity uses the same scale.
      - The specification, section chain_xnfa transition list: 133 steps,
        estimated at 186 s on two cores (``python3 -m ucan.transitions``).
        The measured time waits for the bench.
+
+Review of the keeper change
+===========================
+
+A schematic probe showed that a minimum half keeper beats the pass PMOS of
+ucan_fa14_1 whenever a pin is driven by sg13g2_nor4_1. The plan was changed:
+a keeper weaker than one minimum device is a stack of minimum-length devices
+or a conditional keeper, and buffering the inputs is the other lever. One
+reviewer who had no part in the change checked it with ngspice on the kit's
+models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 20 25
+
+   * - id
+     - case
+     - severity
+     - fix
+     - test or run that covers it
+   * - K1
+     - STA cannot see a keeper's DC load on the driving net. At mos_ss and
+       -40 C with sg13g2_nor4_1 driving A, the delay from nor4_1 to the
+       reader was 1.04 ns against 0.56 ns for a capacitive load (four-stack
+       keeper), 0.83 ns (eight-stack) and 0.74 ns (conditional). A correlate
+       bench driven only by sg13g2_inv_1 passes anyway.
+     - high
+     - The correlate bench drives every diffusion-driving pin from nor4_1
+       (rising) and nand4_1 (falling), with two such pins on the net. Input
+       pins that drive only gates are preferred.
+     - Not built: the correlate bench, and the keeper study's driver slews
+       against a capacitive load, with ucan_fa14_1's study.
+   * - K2
+     - A keeper stack's inner nodes float when it is off, and the XOR's
+       NMOS series node sits at a weak 1 with no reader, so a float rule on
+       every node fails and the finder and bench cannot agree.
+     - high
+     - The float, weak and keeper rules apply to nodes that drive a gate.
+       Gate-less nodes inside series stacks are stack nodes, checked only
+       for charge sharing.
+     - tests/test_weak.py runs the finder on a 4T XOR with a keeper stack of
+       three: the node is kept, its inner nodes are stack nodes, and nothing
+       floats. Not built: the finder and weak bench agreement on
+       ucan_fa14_1.
+   * - K3
+     - With two cells on one nor4_1 net a four-stack keeper failed at mos_ss
+       and mos_fs, -40 C, while an eight-stack (30 devices) and a conditional
+       keeper (29) passed.
+     - medium
+     - At most two diffusion-driving pins of any UCAN cells share a net. The
+       specification says so, and every netlist that the project makes is
+       checked.
+     - tests/test_fanout.py passes two pins on a net and refuses three, in
+       SPICE and in Verilog. Not built: the weak bench with two cells on the
+       net, and a netlist of cells to check.
+   * - K4
+     - A conditional keeper cannot be off before the pass device drives. Only
+       in-cell inverses of the inputs can gate it, and they release one
+       inverter delay late.
+     - medium
+     - The conditional keeper's fight and its inverters are counted in the
+       study.
+     - Not built: the keeper study's table, with ucan_fa14_1.
+   * - K5
+     - ucan_xnfa_1's XNOR keeper has the same fight on the falling edge. A
+       0.15 um PMOS keeper failed at mos_sf and -40 C with one nand4_1 per
+       net, and a two-PMOS stack failed with two cells on the net.
+     - medium
+     - ucan_xnfa_1 gets its own keeper study before its layout.
+     - Not built: the weak bench on ucan_xnfa_1 at mos_sf and -40 C with
+       nand4_1 drivers.

@@ -165,9 +165,22 @@ rules hold for every cell:
 - The margin is at least 10% of VDD at every corner.
 - An input pin may drive diffusion, as a 4T XOR's inputs do. The correlation
   bench must show that STA times paths through such a pin correctly.
+- At most two input pins that drive diffusion, of any UCAN cells, share one
+  net. Every netlist that the project makes is checked for this. Input pins
+  that drive only gates are preferred, because no flow can enforce the limit
+  and STA cannot see a keeper's DC load on the driving net.
+
+The rules on floating, weak levels and keepers apply to every node that
+drives a gate. A node inside a series stack that drives no gate (the inner
+node of an NMOS pair or of a keeper stack) is a stack node. It may float or
+sit at a weak level, and it is checked only for charge sharing onto the
+gate-driving node that it touches.
 
 The weak nodes of each cell are found from its CDL by a switch-level pass over
-every input state, and the finder lists kept nodes too. The weak bench flags
+every input state (``python3 -m ucan.weak CDL CELL``), and the finder lists
+kept nodes and stack nodes too. A keeper is a series path from the node to a
+rail, through stack nodes only, with a device gated by an output of the
+node's reader, and it counts only where the node is weak without it. The weak bench flags
 every node of the extracted netlist that settles more than 10% of VDD from both
 rails in any state. The two lists must agree.
 
@@ -446,8 +459,16 @@ characteriser and held by its unit tests, not by a limit in
 signoff/ucan.limits.toml. slow_1p08V_m40C and fast_1p32V_m40C have no Liberty
 yet, and signoff notes them as corners without one.
 
+The weak-node finder (``python3 -m ucan.weak``) refuses a floating
+gate-driving node, a state that joins the rails, a node with both weak levels
+and a weak output pin, and ``python3 -m ucan.fanout`` refuses a net with more
+than two diffusion-driving pins. Both are held by unit tests on small cases.
+None of the three built cells has a weak node or a diffusion-driving pin, and
+the project makes no netlist of cells yet, so neither check has a cell or a
+block to judge.
+
 Nothing encodes or checks any other limit in this document: the weak-level
-rules and margin, the number of diffusion pins per net, every bench limit,
-the rated periods, the CI budget and the drive strength. The unit tests of
-the transition list check its coverage only, not any bench.
+margin, every bench limit, the rated periods, the CI budget and the drive
+strength. The unit tests of the transition list check its coverage only, not
+any bench.
 signoff/pending holds a row for each part that will bring these checks.
