@@ -1,0 +1,89 @@
+import importlib.util
+import os
+
+import pytest
+
+from ucan import ROOT, cdl
+
+spec = importlib.util.spec_from_file_location("weak_bench", ROOT / "benches" / "weak.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_walk_takes_every_one_input_change_once(count):
+    states = bench.walk(count)
+    steps = list(zip(states, states[1:]))
+    assert states[0] == states[-1] == (0,) * count
+    assert len(steps) == count * 2 ** count
+    assert len(set(steps)) == len(steps)
+    assert all(sum(a != b for a, b in zip(before, after)) == 1 for before, after in steps)
+
+
+def test_readers_of_the_xor_node():
+    subckt = cdl.read(CASES / "xor4_stack.cdl", "xor4_stack")
+    found = bench.readers(subckt, "X")
+    assert [(kind, [device.name for device in devices]) for kind, *devices in found] == [("inverter", ["MN2", "MP2"])]
+
+
+def test_pass_devices_are_readers_of_their_own():
+    text = (CASES / "xor4.cdl").read_text().replace(".ENDS", "MN9 Q X A VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1\n.ENDS")
+    found = bench.readers(cdl.parse(text, "xor4"), "X")
+    assert [(kind, devices[0].name) for kind, *devices in found] == [("inverter", "MN2"), ("device", "MN9")]
+
+
+@pytest.mark.parametrize("level, voltage, expected", [
+    (0, 0.48, 0.12), (0, 0.72, -0.12), (1, 0.72, 0.12), (1, 0.48, -0.12)])
+def test_signed_margin_by_level(level, voltage, expected):
+    assert bench.signed(level, 0.6, voltage) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("voltage, flagged", [(0.4799, False), (0.4801, True)])
+def test_margin_just_either_side_of_ten_percent(voltage, flagged):
+    vdd = 1.2
+    assert (bench.signed(0, 0.6, voltage) < bench.FLAG * vdd) is flagged
+
+
+def test_value_and_crossing_by_hand():
+    rows = [[0.0, 0.0], [1e-9, 1.0], [2e-9, 0.0]]
+    assert bench.value_at(rows, 1, 0.5e-9) == pytest.approx(0.5)
+    assert bench.crossing(rows, 1, 0.0, 0.25) == pytest.approx(0.25e-9)
+    assert bench.crossing(rows, 1, 1e-9, 0.25) == pytest.approx(1.75e-9)
+    with pytest.raises(bench.BenchError, match="no sample at 3.000 ns"):
+        bench.value_at(rows, 1, 3e-9)
+
+
+@pytest.mark.parametrize("text, message", [("", "no data"), ("0 1 0\n", "a line with 3 columns for 2 vectors")])
+def test_garbled_data_is_refused(tmp_path, text, message):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_data(path, ["v(a)", "v(b)"])
+
+
+def test_missing_cdl_and_corner_fail(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bench.main(["--cell", "none", "--cdl", str(tmp_path / "none.cdl"), "--corner", "typ_1p20V_25C",
+                       "--period", "5", "--work", str(tmp_path)]) == 1
+    assert "none.cdl" in capsys.readouterr().err
+    assert bench.main(["--cell", "xor4", "--cdl", str(CASES / "xor4.cdl"), "--period", "5",
+                       "--work", str(tmp_path)]) == 1
+    assert "no corner" in capsys.readouterr().err
+
+
+def test_failed_ngspice_run_fails(tmp_path, capsys, monkeypatch):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'fake ngspice'\nexit 1\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    status = bench.main(["--cell", "xor4_stack", "--cdl", str(CASES / "xor4_stack.cdl"), "--corner",
+                         "typ_1p20V_25C", "--period", "5", "--work", str(tmp_path / "work")])
+    assert status == 1
+    assert "ngspice failed" in capsys.readouterr().err
