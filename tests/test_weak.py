@@ -78,3 +78,11 @@ def test_main_prints_the_report(capsys):
     printed = capsys.readouterr().out
     assert "weak 0  X          kept      in A=0 B=0" in printed
     assert "stack nodes: k1 k2 n1" in printed
+
+
+def test_mux_on_the_weak_node_adds_no_keeper_and_no_stack_node():
+    report = find("xor4_mux")
+    assert report.keepers == {"X": ["MN3"]}
+    assert report.stack == ["n1"]
+    assert report.weak == {"X": (0, ["A=0 B=0"])}
+    assert report.kept == {"X": ["A=0 B=0"]}

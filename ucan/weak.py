@@ -44,11 +44,16 @@ def label(state):
 # NETWORK
 
 def _network(subckt):
+    """Devices, gate-driving nodes, and stack nodes: gate-less inner nodes among devices of one kind."""
     devices = list(subckt.devices.values())
     gates = {device.gate for device in devices}
     ports = set(subckt.ports)
-    nodes = {terminal for device in devices for terminal in (device.drain, device.source)} | gates
-    stack = {node for node in nodes if node not in ports and node not in gates}
+    kinds = {}
+    for device in devices:
+        for terminal in (device.drain, device.source):
+            kinds.setdefault(terminal, set()).add(device.kind)
+    stack = {node for node, found in kinds.items()
+             if node not in ports and node not in gates and len(found) == 1}
     return devices, gates, stack
 
 
@@ -66,10 +71,11 @@ def keepers(subckt):
     for node in {device.gate for device in devices}:
         if node in SUPPLIES:
             continue
+        # Outputs of static stages that read the node; pass devices gated by it drive no keeper
         outputs = set()
         for reader in devices:
-            if reader.gate == node:
-                outputs |= {terminal for terminal in (reader.drain, reader.source) if terminal not in SUPPLIES}
+            if reader.gate == node and (reader.drain in SUPPLIES) != (reader.source in SUPPLIES):
+                outputs.add(reader.source if reader.drain in SUPPLIES else reader.drain)
         outputs.discard(node)
 
         # Walk series paths from the node to a rail
