@@ -1,0 +1,177 @@
+=========================
+ucan_fa14_1 keeper study
+=========================
+
+ucan_fa14_1 is the full adder of An Efficient LSI Implementation of the
+Summation of Products in Convolution Operation for Binarized Neural Networks
+(Section II.D, the 14-transistor adder), restored so that S and CO are true
+polarity and full swing. This note chooses its circuit at L 0.13 um. The
+chosen CDL is cells/ucan_fa14_1/ucan_fa14_1.cdl, and every candidate is kept
+beside it in cells/ucan_fa14_1/candidates/.
+
+The circuit
+===========
+
+Every candidate shares one core:
+
+- A 4T XOR gives X = A^B, with a 0.84 um PMOS pass pair and a 0.42 um NMOS
+  series pair. With A = B = 0 both PMOS pass a weak 0.
+- A reader inverter (NMOS 0.30 um, PMOS 1.12 um) gives XN and feeds the half
+  keeper on X.
+- Transmission gates (0.42 um) form SN = X ? CI : CIN and
+  CON = X ? CIN : AN, from in-cell inverses CIN and AN.
+- Output inverters of sg13g2_inv_1 size (0.74 um and 1.12 um) drive S and CO.
+
+A, B and CI all drive diffusion: A and B through the XOR, CI through the sum
+mux. The candidates differ in the keeper and in whether A and B are buffered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - keeper
+     - devices
+     - total width (um)
+   * - no_keeper
+     - none
+     - 22
+     - 13.14
+   * - one_keeper
+     - one minimum NMOS (0.15 um) gated by XN
+     - 23
+     - 13.29
+   * - stack4
+     - four minimum NMOS in series, all gated by XN
+     - 26
+     - 13.74
+   * - stack8
+     - eight minimum NMOS in series
+     - 30
+     - 14.34
+   * - conditional
+     - three minimum NMOS in series, gated by XN, AN and BN (BN's inverter
+       counted)
+     - 27
+     - 14.65
+   * - buffered
+     - one minimum NMOS; A and B reach the XOR through in-cell inverters
+     - 25
+     - 14.75
+
+ucan_fa_1, the static mirror adder, has 28 devices and 18.96 um.
+
+Method
+======
+
+Each candidate ran the weak bench (benches/weak.py) at the six corners. Every
+diffusion-driving pin was driven by sg13g2_nor4_1 in one run and by
+sg13g2_nand4_1 in the other, with two copies of the cell on each net. Each
+output carried 3 fF. The walk covers every one-input change of every state,
+24 edges. The margin of X against each reader was sampled 10 ns after each
+pin edge. The readers are the inverter, with its DC switching voltage, and
+the mux devices gated by X, with their constant-current threshold. A
+candidate passes at a corner if every margin is at least 10% of VDD and
+every output is within 10% of VDD of its rail at every sample.
+
+The run was ``python3 benches/fa14_study.py`` on the six candidate CDLs with
+``--period 10 --jobs 2``, at commit 56d6159 with the candidates as committed
+next. It took 15 minutes on two workers while other jobs shared the cores.
+
+Results
+=======
+
+Margins are in % of VDD. The settle time is the slowest edge at
+slow_1p08V_m40C, from the pin's edge until every reader's margin stays
+above 10%. A failing candidate shows 10 ns there, because its margin never
+held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+     - sf_1p08V_m40C
+     - fs_1p08V_m40C
+     - settle (ns)
+   * - no_keeper
+     - fail, 1.6
+     - fail, 4.5
+     - fail, 0.9
+     - fail, -0.6
+     - fail, 8.3
+     - fail, -5.9
+     - 10
+   * - one_keeper
+     - fail, -61.5
+     - fail, -58.0
+     - fail, -47.9
+     - fail, -65.1
+     - fail, -55.5
+     - fail, -50.9
+     - 10
+   * - stack4
+     - fail, -35.4
+     - pass, 35.6
+     - fail, -23.7
+     - pass, 27.6
+     - pass, 38.0
+     - fail, -35.2
+     - 10
+   * - stack8
+     - pass, 32.7
+     - pass, 35.6
+     - pass, 47.5
+     - pass, 27.6
+     - pass, 38.0
+     - pass, 38.1
+     - 4.31
+   * - conditional
+     - pass, 32.7
+     - pass, 35.6
+     - pass, 47.5
+     - pass, 27.6
+     - pass, 38.0
+     - pass, 38.1
+     - 3.18
+   * - buffered
+     - pass, 32.7
+     - pass, 35.6
+     - pass, 47.5
+     - pass, 27.6
+     - pass, 38.0
+     - fail, -30.1
+     - 3.17
+
+Observations:
+
+- Without a keeper the weak 0 misses everywhere, by the most at fs and
+  fast -40 C. That is the case of finding R3 of the design review.
+- A single minimum keeper holds X low at every corner where X must rise
+  through a pass PMOS from a net that nor4_1 holds high, so X never rises
+  and the outputs are wrong. Four in series lose the same fight at
+  typ_1p20V_25C, slow_1p08V_m40C and fs_1p08V_m40C.
+- Buffering A and B passes at every corner but fs_1p08V_m40C (fast NMOS,
+  slow PMOS). There the one-device keeper wins on the edge that lifts X
+  through a pass PMOS from an in-cell inverter (A falling into !A&B&CI).
+- stack8 and the conditional keeper pass everywhere with the same smallest
+  margin, 27.6% at fast_1p32V_m40C. That margin belongs to X at a strong 1
+  against the mux PMOS threshold, not to the weak state.
+
+The conditional keeper wins with 27 devices, one fewer than ucan_fa_1, and
+14.65 um of device width against 18.96 um. Its slowest weak edge settles in
+3.18 ns at slow_1p08V_m40C and 0.78 ns at slow_1p08V_125C.
+
+The single-stage rated period is 1.25 times the slower of these, 3.97 ns,
+rounded up to 4.00 ns. It is written into the specification once, and the
+weak bench samples at it.
+
+Not measured
+============
+
+The driver's slew on a diffusion pin with the keeper, against a capacitive
+load of the same size (finding K1 of the keeper review), was not run. Nor was
+the conditional keeper's fight time measured on its own. Both stay open
+in signoff/pending (review:K1, review:K4).
