@@ -1,9 +1,13 @@
 CELLS = ucan_maj3_1 ucan_fa_1 ucan_ha_1
+ALL_CORNERS = typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C sf_1p08V_m40C fs_1p08V_m40C
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
 
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 RUN = PYTHONPATH=. $(PYTHON)
+
+# One job for each CPU that the process may use (two under taskset -c 0,1)
+JOBS ?= $(shell nproc)
 
 # The recipes for signoff and check need pipefail and SECONDS.
 SHELL = bash
@@ -18,7 +22,7 @@ GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/
 CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
 	signoff/ucan.limits.toml
 
-.PHONY: all layout liberty views template template-check test signoff check clean widths
+.PHONY: all layout liberty views template template-check test weak signoff check clean widths
 .DELETE_ON_ERROR:
 
 all: layout liberty
@@ -67,6 +71,20 @@ template-check:
 test:
 	$(RUN) -m pytest -q tests
 
+# The weak bench on ucan_fa14_1's schematic at every corner, against the specification's 10% of
+# VDD at the single-stage rated period (4.00 ns). It stands in for signoff's weak_margin/schematic
+# item, which signoff does not give (signoff/pending, ucan:spec:weak_margin).
+WEAK_RUNS = $(ALL_CORNERS:%=build/weak/ucan_fa14_1/%.txt)
+weak:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(WEAK_RUNS)
+	@cat $(WEAK_RUNS)
+
+build/weak/ucan_fa14_1/%.txt: cells/ucan_fa14_1/ucan_fa14_1.cdl benches/weak.py ucan/weak.py ucan/fanout.py
+	@mkdir -p $(@D)
+	$(RUN) benches/weak.py --cell ucan_fa14_1 --corner $* --period 4.0 --require 10 \
+		--work build/weak/ucan_fa14_1/$* > $@.partial
+	@{ echo "$*:"; cat $@.partial; } > $@ && rm $@.partial
+
 # The verdict is kept in build/signoff.log, whose last line .ci/run reads.
 signoff:
 	@mkdir -p build
@@ -79,7 +97,7 @@ signoff:
 # Each step's wall time is printed, and the steps stop at the first failure.
 check:
 	@times=(); status=0; \
-	for step in layout liberty template-check test signoff; do \
+	for step in layout liberty template-check test weak signoff; do \
 		start=$$SECONDS; \
 		$(MAKE) --no-print-directory $$step || status=$$?; \
 		times+=("$$step" "$$((SECONDS - start))"); \

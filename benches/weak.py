@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucan import cdl, characterise, logic, weak  # noqa: E402
+from ucan import cdl, characterise, fanout, logic, weak  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 RAMP = 0.05        # ns, the ideal stimulus into each driver
@@ -204,6 +204,8 @@ def run(cdl_path, cell, netlist, header, vdd, period, work, drivers=("nor4", "na
         saved = [f"v({name})" for name in pins + nodes]
         deck = transient_deck(header, netlist, subckt, pins, report.diffusion_pins, driver, states, period, vdd,
                               saved, f"{driver}.txt")
+        known = {cell: (list(subckt.ports), report.diffusion_pins)}
+        fanout.check(fanout.spice_instances(deck, known), known)
         (work / f"{driver}.sp").write_text(deck)
         simulate(work, f"{driver}.sp")
         rows = read_data(work / f"{driver}.txt", saved)
@@ -281,6 +283,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="the cell's SPICE; default: $SIGNOFF_NETLIST, else the CDL")
     parser.add_argument("--period", type=float, required=True, help="ns from the pin's edge to the sample")
     parser.add_argument("--work", help="default: $SIGNOFF_DIR, else build/weak/CELL/CORNER")
+    parser.add_argument("--require", type=float, help="exit 1 where weak_margin is below this (%% of VDD)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -302,7 +305,7 @@ def main(argv=None):
         netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST") or \
             cdl_as_spice(cdl_path, work / f"{arguments.cell}.spice")
         results = run(cdl_path, arguments.cell, Path(netlist).resolve(), header, vdd, arguments.period, work)
-    except (BenchError, cdl.CdlError, weak.WeakError, characterise.CharacteriseError) as error:
+    except (BenchError, cdl.CdlError, weak.WeakError, characterise.CharacteriseError, fanout.FanoutError) as error:
         print(f"weak bench: {error}", file=sys.stderr)
         return 1
     print(f"weak_margin = {results['margin']:.2f}")
@@ -310,6 +313,10 @@ def main(argv=None):
     print(f"weak_settle_ns = {results['settle']:.3f}")
     print(f"* smallest margin: {results['where']}")
     print(f"* flagged nodes: {' '.join(sorted(results['flagged'])) or 'none'}")
+    if arguments.require is not None and results["margin"] < arguments.require:
+        print(f"weak bench: weak_margin {results['margin']:.2f} is below {arguments.require:g}% of VDD at "
+              f"{corner_name}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -38,8 +38,8 @@ Findings
      - Each product is restored inside the cell by an inverter with a half
        keeper. No node may carry both weak levels.
      - The weak and chain_xnfa benches at slow_1p08V_m40C and
-       fs_1p08V_m40C. Not built: the weak bench, with ucan_fa14_1, and the
-       chain_xnfa bench, with ucan_xnfa_1.
+       fs_1p08V_m40C. The weak bench exists and runs on ucan_fa14_1. Not
+       built: ucan_xnfa_1 and its chain_xnfa bench.
    * - R2
      - A skewed reader cannot give a 10% margin. The highest inverter
        threshold at L 0.13 um is about 0.60 V at mos_ss and -40 C, while a
@@ -49,8 +49,9 @@ Findings
      - high
      - Every weak node has a half keeper fed from its reader. A pass device's
        threshold is its Vt at the corner. Keepers count in the device totals.
-     - The weak bench prints each reader's margin, gates of pass devices
-       included. Not built: the weak bench, with ucan_fa14_1.
+     - benches/weak.py takes each reader's margin, gates of pass devices
+       included (their constant-current threshold), and ``make weak`` runs it
+       on ucan_fa14_1's schematic at every corner.
    * - R3
      - "Steady state" was undefined. At mos_ss and -40 C a weak 0 read
        0.500 V at 20 ns (7.1% margin, a fail), 0.430 V at 200 ns and 0.282 V
@@ -58,8 +59,9 @@ Findings
      - medium
      - The margin is taken one rated period after the last input edge, with
        the node starting from the opposite level.
-     - The weak bench must fail on a 4T XOR without a keeper at
-       slow_1p08V_m40C. Not built: the weak bench, with ucan_fa14_1.
+     - The weak bench samples one period after each pin edge and fails on a
+       4T XOR without a keeper at slow_1p08V_m40C (tests/test_weak_bench.py,
+       and the no_keeper candidate of doc/fa14_study.rst).
    * - R4
      - A ``when`` that covers several side states, written from one state's
        table, is optimistic where their delays cross. A weak-level state took
@@ -296,8 +298,8 @@ models.
        for charge sharing.
      - tests/test_weak.py runs the finder on a 4T XOR with a keeper stack of
        three: the node is kept, its inner nodes are stack nodes, and nothing
-       floats. Not built: the finder and weak bench agreement on
-       ucan_fa14_1.
+       floats. tests/test_weak_bench.py checks that the finder and the weak
+       bench agree on a keeperless 4T XOR and on ucan_fa14_1.
    * - K3
      - With two cells on one nor4_1 net a four-stack keeper failed at mos_ss
        and mos_fs, -40 C, while an eight-stack (30 devices) and a conditional
@@ -307,8 +309,8 @@ models.
        specification says so, and every netlist that the project makes is
        checked.
      - tests/test_fanout.py passes two pins on a net and refuses three, in
-       SPICE and in Verilog. Not built: the weak bench with two cells on the
-       net, and a netlist of cells to check.
+       SPICE and in Verilog. The weak bench puts two cells on every net and
+       checks its own netlist the same way. No block netlist exists yet.
    * - K4
      - A conditional keeper cannot be off before the pass device drives. Only
        in-cell inverses of the inputs can gate it, and they release one
@@ -316,7 +318,9 @@ models.
      - medium
      - The conditional keeper's fight and its inverters are counted in the
        study.
-     - Not built: the keeper study's table, with ucan_fa14_1.
+     - doc/fa14_study.rst counts the conditional keeper's inverter in its 27
+       devices, and the weak bench's settle time and margin include its
+       fight with nor4_1 and nand4_1 drivers.
    * - K5
      - ucan_xnfa_1's XNOR keeper has the same fight on the falling edge. A
        0.15 um PMOS keeper failed at mos_sf and -40 C with one nand4_1 per

@@ -58,8 +58,9 @@ listed.
      - as ucan_fa_1
      - A B CI
      - S CO
-     - 14-device adder on a 4T XOR (the paper's Section II.D, Fig. 6(b)), a half keeper
-       on the XOR node, restoring output stages
+     - the adder on a 4T XOR of the paper's Section II.D, Fig. 6(b), a conditional half
+       keeper on the XOR node, transmission-gate muxes and static output stages (27
+       devices)
      - XOR node (weak 0)
    * - ucan_xnfa_1
      - 1
@@ -336,6 +337,12 @@ these rules, and so must ucan_xnfa_1 for its XNOR nodes on the falling edge:
 - If the cell fails so driven, its diffusion pins are buffered inside the
   cell.
 
+The single-stage rated period, at which the weak bench samples each node
+after each pin edge, is 4.00 ns. It is 1.25 times the slowest settle time of
+the chosen ucan_fa14_1 at the two slow corners (3.18 ns at slow_1p08V_m40C),
+rounded up to 50 ps, from the keeper study (doc/fa14_study.rst). It is not
+recomputed.
+
 chain_xnfa transition list
 --------------------------
 
@@ -467,8 +474,13 @@ None of the three built cells has a weak node or a diffusion-driving pin, and
 the project makes no netlist of cells yet, so neither check has a cell or a
 block to judge.
 
-Nothing encodes or checks any other limit in this document: the weak-level
-margin, every bench limit, the rated periods, the CI budget and the drive
-strength. The unit tests of the transition list check its coverage only, not
+The weak margin is encoded as the [[spec]] row weak_margin (at least 10% of
+VDD) in signoff/ucan.limits.toml, on the weak bench's figure. signoff judges
+it on the extracted netlist, which waits for ucan_fa14_1's layout. Until
+then ``make weak`` runs the same bench on the schematic at every corner and
+fails below 10%, because signoff gives no schematic item for the row.
+
+Nothing encodes or checks any other limit in this document: every other
+bench limit, the chain rated periods, the CI budget and the drive strength. The unit tests of the transition list check its coverage only, not
 any bench.
 signoff/pending holds a row for each part that will bring these checks.

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+from pathlib import Path
 
 import pytest
 
@@ -87,3 +88,56 @@ def test_failed_ngspice_run_fails(tmp_path, capsys, monkeypatch):
                          "typ_1p20V_25C", "--period", "5", "--work", str(tmp_path / "work")])
     assert status == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+# RUNS ON THE KIT'S MODELS
+
+def header(corner_name):
+    from ucan import characterise
+    corner = characterise.read_corner(ROOT / "signoff" / "ucan.limits.toml", corner_name)
+    lines = [f".lib {Path(os.environ['PDK_ROOT']) / characterise.MODELS} {corner.models}",
+             f".temp {corner.temp:g}", ".options num_threads=1"]
+    return lines, corner.vdd
+
+
+def run_case(tmp_path, name, corner_name, period):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    lines, vdd = header(corner_name)
+    netlist = bench.cdl_as_spice(CASES / f"{name}.cdl", tmp_path / f"{name}.spice")
+    return bench.run(CASES / f"{name}.cdl", name, netlist, lines, vdd, period, tmp_path)
+
+
+def test_keeperless_xor_fails_at_cold_slow(tmp_path):
+    results = run_case(tmp_path, "xor4", "slow_1p08V_m40C", 10.0)
+    assert results["margin"] < 10
+    assert results["where"].startswith("X after ")
+
+
+def test_finder_and_bench_agree_on_the_keeperless_xor(tmp_path):
+    from ucan import weak
+    report = weak.find(cdl.read(CASES / "xor4.cdl", "xor4"))
+    unkept = {node for node in report.weak if node not in report.kept}
+    assert run_case(tmp_path, "xor4", "typ_1p20V_25C", 10.0)["flagged"] == unkept == {"X"}
+
+
+def test_finder_and_bench_agree_on_ucan_fa14_1(tmp_path):
+    from ucan import weak
+    path = ROOT / "cells" / "ucan_fa14_1" / "ucan_fa14_1.cdl"
+    report = weak.find(cdl.read(path, "ucan_fa14_1"))
+    assert set(report.weak) == set(report.kept) == {"X"}
+    lines, vdd = header("typ_1p20V_25C")
+    netlist = bench.cdl_as_spice(path, tmp_path / "ucan_fa14_1.spice")
+    results = bench.run(path, "ucan_fa14_1", netlist, lines, vdd, 4.0, tmp_path)
+    assert results["flagged"] == set()
+    assert results["margin"] >= 10
+
+
+@pytest.mark.parametrize("margin, status", [(9.99, 1), (10.01, 0)])
+def test_require_just_either_side_of_the_limit(tmp_path, monkeypatch, capsys, margin, status):
+    fixed = {"margin": margin, "output_error": 0.0, "flagged": set(), "settle": 1.0, "where": "X"}
+    monkeypatch.setattr(bench, "run", lambda *arguments: fixed)
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bench.main(["--cell", "xor4", "--cdl", str(CASES / "xor4.cdl"), "--corner", "typ_1p20V_25C",
+                       "--period", "4", "--work", str(tmp_path), "--require", "10"]) == status
+    assert f"weak_margin = {margin:.2f}" in capsys.readouterr().out
