@@ -175,3 +175,15 @@ took 122 s and arcs 112 s, side by side with drc and abutment.
 
 The budget for release 1 is 60 minutes on two cores. neuron16 through ORFS
 does not exist yet.
+
+Weak bench time
+===============
+
+``CI=true bash .ci/run`` on a fresh clone of commit 16ef098 under
+``taskset -c 0,1``, with an empty HOME. ``make weak`` ran the weak bench on
+ucan_fa14_1's schematic at the six corners, two at a time, in 102 s. Each
+corner runs two transients of the 24-edge walk at the 4.00 ns rated period,
+one with nor4_1 and one with nand4_1 drivers. The other steps took: install
+13 s, layout 7 s, Liberty 364 s, template 0 s, unit tests (329) 66 s and
+signoff 131 s, 683 s in all.
+
