@@ -3,7 +3,11 @@ ALL_CORNERS = typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C sf_1
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
 
-PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
+# The project's Python is a venv in build/, made from PYTHON_EXE (or python3) on first use
+VENV = build/venv
+VENV_READY = $(VENV)/installed
+BASE_PYTHON = $(or $(PYTHON_EXE),python3)
+PYTHON ?= $(VENV)/bin/python
 RUN = PYTHONPATH=. $(PYTHON)
 
 # One job for each CPU that the process may use (two under taskset -c 0,1)
@@ -22,8 +26,16 @@ GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/
 CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
 	signoff/ucan.limits.toml
 
-.PHONY: all layout liberty views template template-check test weak signoff check clean widths
+.PHONY: all layout liberty views template template-check test weak signoff check clean widths venv
 .DELETE_ON_ERROR:
+
+# PYTHON VENV
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@test -x $(VENV)/bin/python || $(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --disable-pip-version-check --no-input -r requirements.txt
+	@touch $@
 
 all: layout liberty
 
@@ -33,7 +45,7 @@ liberty: $(LIBERTY) $(VERILOG)
 
 # LAYOUT, LEF AND EXTRACTED NETLIST
 define CELL_RULE
-build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).py cells/$(1)/$(1).cdl $$(GENERATOR_INPUTS)
+build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).py cells/$(1)/$(1).cdl $$(GENERATOR_INPUTS) | $$(VENV_READY)
 	@mkdir -p build/gds build/lef
 	$$(RUN) cells/$(1)/$(1).py --gds build/gds/$(1).gds --lef build/lef/$(1).lef
 
@@ -44,10 +56,10 @@ endef
 $(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
 
 # LIBERTY AND VERILOG
-build/lib/ucan_%.lib: $(NETLISTS) $(LEF) $(CHARACTERISER_INPUTS)
+build/lib/ucan_%.lib: $(NETLISTS) $(LEF) $(CHARACTERISER_INPUTS) | $(VENV_READY)
 	$(RUN) -m ucan.characterise $(CELLS) --corner $* --lef 'build/lef/{cell}.lef' --out $@
 
-build/verilog/%.v: build/lib/ucan_$(TYPICAL).lib ucan/verilog.py ucan/library.py ucan/liberty.py ucan/logic.py
+build/verilog/%.v: build/lib/ucan_$(TYPICAL).lib ucan/verilog.py ucan/library.py ucan/liberty.py ucan/logic.py | $(VENV_READY)
 	$(RUN) -m ucan.verilog $* --liberty $< --out $@
 
 views: $(LEF) $(LIBERTY) $(VERILOG)
@@ -57,10 +69,10 @@ views: $(LEF) $(LIBERTY) $(VERILOG)
 	$(foreach corner,$(CORNERS),cp build/lib/ucan_$(corner).lib lib/ucan_$(corner).lib;)
 
 # ROW TEMPLATE
-template:
+template: | $(VENV_READY)
 	$(RUN) tech/measure_template.py --out tech/row_template.toml
 
-template-check:
+template-check: | $(VENV_READY)
 	@mkdir -p build
 	$(RUN) tech/measure_template.py --out build/row_template.toml
 	@cmp tech/row_template.toml build/row_template.toml || { \
@@ -68,7 +80,7 @@ template-check:
 		exit 1; }
 
 # TESTS AND SIGNOFF
-test:
+test: | $(VENV_READY)
 	$(RUN) -m pytest -q tests
 
 # The weak bench on ucan_fa14_1's schematic at every corner, against the specification's 10% of
@@ -79,7 +91,7 @@ weak:
 	@$(MAKE) --no-print-directory -j$(JOBS) $(WEAK_RUNS)
 	@cat $(WEAK_RUNS)
 
-build/weak/ucan_fa14_1/%.txt: cells/ucan_fa14_1/ucan_fa14_1.cdl benches/weak.py ucan/weak.py ucan/fanout.py
+build/weak/ucan_fa14_1/%.txt: cells/ucan_fa14_1/ucan_fa14_1.cdl benches/weak.py ucan/weak.py ucan/fanout.py | $(VENV_READY)
 	@mkdir -p $(@D)
 	$(RUN) benches/weak.py --cell ucan_fa14_1 --corner $* --period 4.0 --require 10 \
 		--work build/weak/ucan_fa14_1/$* > $@.partial
@@ -110,5 +122,5 @@ clean:
 	rm -rf build
 
 # CELL WIDTHS
-widths:
+widths: | $(VENV_READY)
 	$(RUN) -m ucan.widths $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)

@@ -33,9 +33,9 @@ make          # layouts, LEFs, extracted netlists, Liberty and Verilog in build/
 make check    # every test, then signoff run
 ```
 
-`make check` builds the layouts, LEFs and extracted netlists (`make layout`), characterises the cells and writes their Verilog (`make liberty`, a few minutes on two cores), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests, runs the weak bench on ucan_fa14_1's schematic at every corner (`make weak`) and then runs `signoff run signoff/ucan.toml`. It stops at the first failure. The Makefile runs build/venv/bin/python when that exists and python3 otherwise, and `PYTHON=...` overrides the choice.
+`make check` builds the layouts, LEFs and extracted netlists (`make layout`), characterises the cells and writes their Verilog (`make liberty`, a few minutes on two cores), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests, runs the weak bench on ucan_fa14_1's schematic at every corner (`make weak`) and then runs `signoff run signoff/ucan.toml`. It stops at the first failure. On first use the Makefile makes a venv in build/venv from `$PYTHON_EXE` (or python3) and installs requirements.txt into it, and `PYTHON=...` overrides the choice.
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs the packages and build/venv, runs the same steps, and prints signoff/pending and the time of each step.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs the apt packages and build/venv, runs the same steps, and prints signoff/pending and the time of each step.
 
 After a cell is changed, `make views` copies the built LEFs, Liberty and Verilog over the committed ones, which signoff compares with a fresh build. After a kit update, `make template` measures the row template again. `make clean` removes build/, including the venv.
 
