@@ -26,7 +26,7 @@ GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/
 CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
 	signoff/ucan.limits.toml
 
-.PHONY: all layout liberty views template template-check test weak signoff check clean widths venv
+.PHONY: all layout liberty views template template-check test weak signoff check clean widths venv neuron16
 .DELETE_ON_ERROR:
 
 # PYTHON VENV
@@ -37,7 +37,7 @@ $(VENV_READY): requirements.txt
 	$(VENV)/bin/python -m pip install --disable-pip-version-check --no-input -r requirements.txt
 	@touch $@
 
-all: layout liberty
+all: layout liberty build/neuron16/neuron16.v
 
 layout: $(GDS) $(LEF) $(NETLISTS)
 
@@ -67,6 +67,18 @@ views: $(LEF) $(LIBERTY) $(VERILOG)
 	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v cells/$(cell)/$(cell).v;)
 	@mkdir -p lib
 	$(foreach corner,$(CORNERS),cp build/lib/ucan_$(corner).lib lib/ucan_$(corner).lib;)
+
+# NEURON16
+# The generated netlist, which signoff's rebuilt check compares with the committed one, and the
+# block through ORFS. The flow is not yet part of make check: it stops in global routing (see
+# ucan:routed in signoff/pending).
+build/neuron16/neuron16.v: blocks/neuron16/generate.py
+	@mkdir -p $(@D)
+	python3 blocks/neuron16/generate.py --out $@
+
+neuron16: build/neuron16/neuron16.v $(GDS) $(LEF)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/neuron16/config.mk \
+		WORK_HOME=$(CURDIR)/build/neuron16 UCAN_ROOT=$(CURDIR)
 
 # ROW TEMPLATE
 template: | $(VENV_READY)
