@@ -199,6 +199,26 @@ uncontacted slot takes a pad flush with its own far edge, which grows away
 from the neighbour. Where a pad is moved, its neighbour's pad moves too or
 sits two tracks away.
 
+Input pins on channel tracks cannot be reached in ORFS
+-------------------------------------------------------
+
+An input pin that runs along t2 or t3 is 0.16 high with a neighbour 0.18
+above and below, so no Via1 landing fits on it. Via1 (0.19) needs 0.01 of
+Metal1 on two sides and 0.05 on the other two, so its landing is at least
+0.21 by 0.29, and growing the pin to 0.21 leaves 0.155 to each neighbour
+against M1.b (0.18). The router then has no access point. The ihp-sg13g2
+platform of ORFS puts Metal2 tracks on a 0.42 pitch from x = 0, so where a
+pin can be reached depends on where the cell is placed.
+
+``make neuron16`` at commit b108097 stopped in global routing with no access
+point for A of ucan_fa_1 in 5 of its 11 instances. In a probe run outside the
+project, a hand-edited LEF gave A a 0.40 by 0.34 tab down into the gap in t1
+(x 3.64 to 4.04). The flow then placed the block differently, and B had no
+access point in 7 instances of ucan_fa_1 and 3 of ucan_ha_1. The input pins of
+ucan_fa_1 and ucan_ha_1 need landings that every placement reaches, which
+means a change to their channel routing. ucan_maj3_1's pins were reached in
+both runs.
+
 ucan_maj3_1
 ===========
 
