@@ -70,15 +70,25 @@ views: $(LEF) $(LIBERTY) $(VERILOG)
 
 # NEURON16
 # The generated netlist, which signoff's rebuilt check compares with the committed one, and the
-# block through ORFS. The flow is not yet part of make check: it stops in global routing (see
-# ucan:routed in signoff/pending).
+# block through ORFS into build/neuron16, whose final odb and GDS signoff's routed check reads
 build/neuron16/neuron16.v: blocks/neuron16/generate.py
 	@mkdir -p $(@D)
 	python3 blocks/neuron16/generate.py --out $@
 
-neuron16: build/neuron16/neuron16.v $(GDS) $(LEF)
+# ORFS does not see a changed LEF or GDS, so every run starts from an empty work folder
+NEURON16_INPUTS = blocks/neuron16/neuron16.v blocks/neuron16/config.mk blocks/neuron16/constraint.sdc \
+	$(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(GDS) lib/ucan_$(TYPICAL).lib
+NEURON16_DONE = build/neuron16/results/ihp-sg13g2/neuron16/base/6_final.odb
+
+neuron16: $(NEURON16_DONE) build/neuron16/neuron16.v
+
+$(NEURON16_DONE): $(NEURON16_INPUTS)
+	rm -rf build/neuron16/results build/neuron16/logs build/neuron16/objects build/neuron16/reports
+	@mkdir -p build/neuron16
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/neuron16/config.mk \
-		WORK_HOME=$(CURDIR)/build/neuron16 UCAN_ROOT=$(CURDIR)
+		WORK_HOME=$(CURDIR)/build/neuron16 UCAN_ROOT=$(CURDIR) > build/neuron16/flow.log 2>&1 || \
+		{ tail -n 30 build/neuron16/flow.log; exit 1; }
+	@grep -A40 "^Log " build/neuron16/flow.log | grep -E "^(Log|[0-9]_[0-9a-z_]+ |Total)" || true
 
 # ROW TEMPLATE
 template: | $(VENV_READY)
@@ -121,7 +131,7 @@ signoff:
 # Each step's wall time is printed, and the steps stop at the first failure.
 check:
 	@times=(); status=0; \
-	for step in layout liberty template-check test weak signoff; do \
+	for step in layout liberty neuron16 template-check test weak signoff; do \
 		start=$$SECONDS; \
 		$(MAKE) --no-print-directory $$step || status=$$?; \
 		times+=("$$step" "$$((SECONDS - start))"); \

@@ -199,125 +199,55 @@ uncontacted slot takes a pad flush with its own far edge, which grows away
 from the neighbour. Where a pad is moved, its neighbour's pad moves too or
 sits two tracks away.
 
-Input pins on channel tracks cannot be reached in ORFS
--------------------------------------------------------
+Via1 landings on input pins
+---------------------------
 
 An input pin that runs along t2 or t3 is 0.16 high with a neighbour 0.18
 above and below, so no Via1 landing fits on it. Via1 (0.19) needs 0.01 of
 Metal1 on two sides and 0.05 on the other two, so its landing is at least
 0.21 by 0.29, and growing the pin to 0.21 leaves 0.155 to each neighbour
-against M1.b (0.18). The router then has no access point. The ihp-sg13g2
-platform of ORFS puts Metal2 tracks on a 0.42 pitch from x = 0, so where a
-pin can be reached depends on where the cell is placed.
+against M1.b (0.18). The ihp-sg13g2 platform of ORFS puts Metal2 tracks on a
+0.42 pitch from x = 0, so whether such a pin can be reached at all depended
+on where the cell was placed.
 
 ``make neuron16`` at commit b108097 stopped in global routing with no access
 point for A of ucan_fa_1 in 5 of its 11 instances. In a probe run outside the
-project, a hand-edited LEF gave A a 0.40 by 0.34 tab down into the gap in t1
-(x 3.64 to 4.04). The flow then placed the block differently, and B had no
-access point in 7 instances of ucan_fa_1 and 3 of ucan_ha_1. The input pins of
-ucan_fa_1 and ucan_ha_1 need landings that every placement reaches, which
-means a change to their channel routing. ucan_maj3_1's pins were reached in
-both runs.
+project, a hand-edited LEF gave A a landing in the gap of t1, and B then had
+no access point in 7 instances of ucan_fa_1 and 3 of ucan_ha_1.
 
-ucan_maj3_1
-===========
-
-The cell is a mirror carry stage, CN = !maj(A,B,C), and an output inverter
-(NMOS 0.74 um, PMOS 1.12 um, the sizes of sg13g2_inv_1). The mirror stage uses
-NMOS of 0.64 um and PMOS of 1.00 um. Both rows hold the same sequence, left to
-right::
-
-   X | inv | VSS | B | n1 | A | CN | C | n2 | A | VSS | B | n2
-
-with VDD and p1, p2 in the PMOS row. The n1 slot carries no contact. The two
-n2 pieces are joined by a Metal1 band along the top edge of the NMOS strip, and
-p2 by a band along the bottom edge of the PMOS strip, while the supply
-contacts sit at the outer edges under the rails. CN runs along the same inner
-edges, leftwards from its slot, to a riser through the inverter's gate contact.
-The channel between the rows then holds two Metal1 tracks: A joins its two
-gates on the low track (y 1.23 to 1.49), and the pads of C and B sit on the
-high track (y 1.67 to 1.93). The two B columns are joined in poly above the
-PMOS strip, which is why the mirror PMOS is held to 1.00 um. Every pin covers
-a point of the routing grid, and each pad is widened to Metal1's least area
-(M1.d).
-
-The cell is 8 sites wide (3.84 um). The devices and slots need 3.30 um of
-Activ, of which 0.14 um is added beside the inverter to fit its gate contact.
-Even without that addition, seven sites (3.36 um) would leave 0.20 um for both
-Activ margins, where Act.b needs 0.21 um between abutted cells, so 8 sites is
-the least for this circuit and this diffusion order.
-
-ucan_fa_1
-=========
-
-The cell is the 24-device mirror adder, CON = !maj(A,B,CI) and
-SN = !(A&B&CI | CON&(A|B|CI)), with an output inverter on each (NMOS 0.74 um,
-PMOS 1.12 um). The mirror devices are NMOS 0.55 um, under the 0.61 um that a
-gate contacted on t2 allows, and PMOS 0.72 um, the most that lets the sum
-stage's CON gate take its contact on t5.
-
-The NMOS network has four nets of odd degree (VSS, n2, CO and S), so no single
-diffusion order covers it, and the cell takes two strips::
-
-   CO | inv | VSS | A | n1 | B | CON | CI | n2 | A | VSS | B | n2
-   || VSS | A | n5 | B | VSS | CI | n5 | CON | SN | B | n4 | CI | n3 | A | VSS | inv | S
-
-with VDD and p1 to p5 in the PMOS row. n2 and n5 each sit in two slots and are
-joined on t1, and p2 and p5 on the band. CON runs from its NMOS slot along t1
-and from its PMOS slot down to t5, and both meet at a riser beside the CO
-strap that carries the inverter's gate contact. t5 takes CON on to the sum
-stage's CON gate. SN reaches a riser beside the S strap in the same way, on t1
-and the band. A, B and CI run on t2, t3 and t4 from their first gate to their
-last, between the two risers.
-
-The cell is 17 sites wide (8.16 um). The devices, slots and break need
-7.72 um of Activ, which with half of Act.b at each cell edge is more than 16
-sites (7.68 um). The slots beside the inverters are 0.10 um wider, so that
-each riser is M1.b from its output strap and from the A contact beside it,
-and the slot between the last two gates of the series stack is 0.17 um wider,
-so that the CI gate between two uncontacted slots has room for its pad. Each
-output strap covers a grid column 0.02 um inside its edge (0.48 for CO, 7.68
-for S).
-
-ucan_ha_1
-=========
-
-The circuit was chosen by area at drive strength 1. Both outputs must come
-from a stage no weaker than sg13g2_inv_1, and S must be of true polarity:
+Each input pin of ucan_fa_1 and ucan_ha_1 now carries a landing of Metal1
+(``Cell.landing``), part of the pin, in a gap of the tracks beside it and
+M1.b from everything else. The generator refuses a landing smaller than
+0.21 by 0.29.
 
 .. list-table::
    :header-rows: 1
 
-   * - Circuit
-     - Devices
-     - Drawn
-   * - CN = NAND2(A,B), CO = !CN, SN = OAI21(A,B,CN), S = !SN
-     - 14
-     - 10 sites
-   * - CO as above; S from an AOI21 on A, B and NOR2(A,B), as in sg13g2_xor2_1
-     - 16
-     - no
-   * - the same with the AOI21 sized to drive strength 1
-     - more than 16
-     - no
+   * - cell
+     - pin
+     - landing (x0 y0 x1 y1)
+     - where
+   * - ucan_fa_1
+     - A
+     - 3.64 0.89 4.04 1.23
+     - below t2, in the gap of t1
+   * - ucan_fa_1
+     - B
+     - 1.02 1.73 1.83 2.10
+     - above t3, left of CI's start on t4
+   * - ucan_fa_1
+     - CI
+     - 5.94 2.10 6.66 2.55
+     - above t4, past the end of t5
+   * - ucan_ha_1
+     - A
+     - 1.80 2.10 2.60 2.55
+     - above t4, between the pieces of t5
+   * - ucan_ha_1
+     - B
+     - 2.965 1.57 3.81 2.10
+     - past A's right end
 
-The second circuit drives S through two 0.74 um NMOS in series, weaker than
-sg13g2_inv_1. Sized to drive strength 1, the AOI21's series devices are twice
-the inverter's width, 1.48 um NMOS and 2.24 um PMOS, wider than either row, so
-each must be split into fingers. The first circuit has the fewest devices and
-was drawn. The NAND2 and the OAI21 share no diffusion order, so the
-cell takes two strips::
-
-   CO | inv | VSS | A | n1 | B | CN  ||  n2 | A | SN | B | n2 | CN | VSS | inv | S
-
-with VDD, CN, p1 and SN in the PMOS row. The OAI21's two n2 slots lie either
-side of SN, so n2 is joined by a band along the bottom edge of the NMOS row,
-under SN's contact on t1. SN's slot must then reach M1.b above that band, which
-is why the OAI21's A and B NMOS are 0.64 um and contacted on t3 and t4. CN runs to
-its riser beside the CO strap on t1 and t5 and on to the OAI21's CN gate on
-t2. SN reaches its riser beside the S strap on t1 and t5.
-
-The cell is 10 sites wide (4.80 um), with 4.42 um of Activ. The output straps
-lie between grid columns, so each has an arm on the grid row at 2.94 that
-reaches 0.05 um past the next column (0.48 for CO, 4.32 for S), beside the
-VDD contact of the neighbouring slot.
+ucan_maj3_1's pins were reached in every run and are unchanged. With the
+landings, a run outside the project on the same netlist routed neuron16 to
+the end with no pin-access error.

@@ -237,3 +237,15 @@ def test_arm_on_a_strap_that_covers_the_grid_is_refused(tmp_path):
     cell.draw_rows()
     with pytest.raises(LayoutError, match="the Y strap covers the grid and needs no arm"):
         cell.output(0, "Y", arm=nm(2.94))
+
+
+@pytest.mark.parametrize("size, refused", [((0.21, 0.29), False), ((0.20, 0.29), True), ((0.21, 0.28), True),
+                                           ((0.29, 0.21), False)])
+def test_landing_just_either_side_of_a_via1_landing(tmp_path, size, refused):
+    cell = pair_cell(tmp_path)
+    box = (0, nm(0.89), nm(size[0]), nm(0.89 + size[1]))
+    if refused:
+        with pytest.raises(LayoutError, match="smaller than a Via1 landing"):
+            cell.landing("A", box)
+    else:
+        cell.landing("A", box)

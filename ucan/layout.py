@@ -567,6 +567,15 @@ class Cell:
         self.top.shapes(self.layer("Metal1_text")).insert(text)
         self.pins[net] = box
 
+    def landing(self, net, box):
+        """A Via1 landing on an input pin, as part of the pin: Metal1 at least 0.21 by 0.29, clear of
+        the tracks beside the pin, so that a router can reach a pin that runs between two tracks."""
+        x0, y0, x1, y1 = box
+        if min(x1 - x0, y1 - y0) < nm(0.21) or max(x1 - x0, y1 - y0) < nm(0.29):
+            raise LayoutError(f"{self.name}: the landing of {net} is smaller than a Via1 landing")
+        self.box("Metal1", x0, y0, x1, y1)
+        self.box("Metal1_pin", x0, y0, x1, y1)
+
     def pad(self, box, left_limit=None, right_limit=None):
         """Widen a Metal1 pad sideways to M1.d's area and until it covers a routing grid column."""
         x0, y0, x1, y1 = box

@@ -121,6 +121,12 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     for net, track in (("A", tracks["t2"]), ("B", tracks["t3"]), ("CI", tracks["t4"])):
         cell.track_input(net, track, GROW, between)
 
+    # Via1 landings, each in a gap of the tracks beside its pin and M1.b from them: A into the
+    # gap of t1, B above its left end where CI has not begun, CI above its right end past t5
+    for net, box in (("A", (3.64, 0.89, 4.04, 1.23)), ("B", (1.02, 1.73, 1.83, 2.10)),
+                     ("CI", (5.94, 2.10, 6.66, 2.55))):
+        cell.landing(net, tuple(nm(value) for value in box))
+
     cell.check_nets()
     return cell
 

@@ -103,6 +103,11 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     for net, track in (("B", tracks["t3"]), ("A", tracks["t4"])):
         cell.track_input(net, track, between=between)
 
+    # Via1 landings, each in a gap of the tracks beside its pin and M1.b from them: A above it
+    # between the pieces of t5, B past A's right end
+    for net, box in (("A", (1.80, 2.10, 2.60, 2.55)), ("B", (2.965, 1.57, 3.81, 2.10))):
+        cell.landing(net, tuple(nm(value) for value in box))
+
     cell.check_nets()
     return cell
 
