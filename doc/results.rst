@@ -187,3 +187,68 @@ one with nor4_1 and one with nand4_1 drivers. The other steps took: install
 13 s, layout 7 s, Liberty 364 s, template 0 s, unit tests (329) 66 s and
 signoff 131 s, 683 s in all.
 
+neuron16
+========
+
+neuron16 is the routed block of signoff's routed check (blocks/neuron16/).
+The figures below come from ``CI=true bash .ci/run`` on a fresh clone of
+commit 4d2b102 under ``taskset -c 0,1``, whose ORFS step (``make neuron16``)
+took 238 s. They are read from its final report and odb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - role
+     - count
+   * - sg13g2_dfrbp_1
+     - registers of a, w, t and y
+     - 38
+   * - sg13g2_xnor2_1
+     - products
+     - 16
+   * - ucan_fa_1
+     - popcount, carry-save and final adders
+     - 11
+   * - ucan_ha_1
+     - popcount half adders
+     - 5
+   * - ucan_maj3_1
+     - threshold compare, ripple carry of count + ~t + 1
+     - 5
+   * - sg13g2_tiehi
+     - the compare's carry in
+     - 1
+   * - sg13g2_buf_1, sg13g2_buf_4, sg13g2_inv_1
+     - added by ORFS
+     - 44, 9, 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die and core
+     - 140 by 140 um, core 100 by 100 um
+   * - cell area and core utilisation
+     - 3202 um2, 34%
+   * - worst setup slack, typ_1p20V_25C, 10 ns clock
+     - 7.48 ns (shortest period 2.52 ns)
+   * - worst hold slack, register to register
+     - 0.32 ns
+   * - worst removal slack (rst_n)
+     - 2.01 ns
+   * - signoff routed check
+     - 5 of 6 items: the block's DRC and LVS (3086 devices), and each of the
+       three drawn cells used as drawn; the sixth is ucan_fa14_1, which has
+       no layout yet
+
+A probe script outside the project read the final odb. Every one of the 21
+UCAN instances had a neighbour at its left or right edge, among them
+sg13g2_xnor2_1, sg13g2_buf_1, sg13g2_buf_4 and other UCAN cells as well as
+decap cells.
+
+The earlier run of commit b108097 stopped in global routing, because the
+input pins of ucan_fa_1 and ucan_ha_1 had no Via1 landing (doc/layout_rules.rst,
+Via1 landings on input pins).
+
