@@ -106,7 +106,7 @@ test: | $(VENV_READY)
 	$(RUN) -m pytest -q tests
 
 # The weak bench on ucan_fa14_1's schematic at every corner, against the specification's 10% of
-# VDD at the single-stage rated period (4.00 ns). It stands in for signoff's weak_margin/schematic
+# VDD at the single-stage rated period (3.45 ns). It stands in for signoff's weak_margin/schematic
 # item, which signoff does not give (signoff/pending, ucan:spec:weak_margin).
 WEAK_RUNS = $(ALL_CORNERS:%=build/weak/ucan_fa14_1/%.txt)
 weak:
@@ -115,7 +115,7 @@ weak:
 
 build/weak/ucan_fa14_1/%.txt: cells/ucan_fa14_1/ucan_fa14_1.cdl benches/weak.py ucan/weak.py ucan/fanout.py | $(VENV_READY)
 	@mkdir -p $(@D)
-	$(RUN) benches/weak.py --cell ucan_fa14_1 --corner $* --period 4.0 --require 10 \
+	$(RUN) benches/weak.py --cell ucan_fa14_1 --corner $* --period 3.45 --require 10 \
 		--work build/weak/ucan_fa14_1/$* > $@.partial
 	@{ echo "$*:"; cat $@.partial; } > $@ && rm $@.partial
 

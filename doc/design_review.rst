@@ -320,7 +320,8 @@ models.
        study.
      - doc/fa14_study.rst counts the conditional keeper's inverter in its 27
        devices, and the weak bench's settle time and margin include its
-       fight with nor4_1 and nand4_1 drivers.
+       fight with nor4_1 and nand4_1 drivers. The study chose a buffered
+       cell with fewer devices.
    * - K5
      - ucan_xnfa_1's XNOR keeper has the same fight on the falling edge. A
        0.15 um PMOS keeper failed at mos_sf and -40 C with one nand4_1 per

@@ -57,6 +57,15 @@ mux. The candidates differ in the keeper and in whether A and B are buffered.
      - one minimum NMOS; A and B reach the XOR through in-cell inverters
      - 25
      - 14.75
+   * - buffered_keep2
+     - two minimum NMOS in series; A and B buffered
+     - 26
+     - 14.90
+   * - buffered_wide
+     - one minimum NMOS; A and B buffered, with 1.12 um buffer PMOS and
+       pass pair
+     - 25
+     - 15.87
 
 ucan_fa_1, the static mirror adder, has 28 devices and 18.96 um.
 
@@ -73,9 +82,12 @@ the mux devices gated by X, with their constant-current threshold. A
 candidate passes at a corner if every margin is at least 10% of VDD and
 every output is within 10% of VDD of its rail at every sample.
 
-The run was ``python3 benches/fa14_study.py`` on the six candidate CDLs with
-``--period 10 --jobs 2``, at commit 56d6159 with the candidates as committed
-next. It took 15 minutes on two workers while other jobs shared the cores.
+The run was ``python3 benches/fa14_study.py`` on the first six candidate CDLs
+with ``--period 10 --jobs 2``, at commit 56d6159 with the candidates as
+committed next. It took 15 minutes on two workers while other jobs shared the
+cores. buffered_keep2 and buffered_wide came from a helper's probe outside the
+project, which found them passing in a bench of its own. The same command on
+those two, with ``--jobs 6``, took 92 s at commit c14c207.
 
 Results
 =======
@@ -144,6 +156,22 @@ held.
      - pass, 38.0
      - fail, -30.1
      - 3.17
+   * - buffered_keep2
+     - pass, 32.7
+     - pass, 35.6
+     - pass, 47.5
+     - pass, 27.6
+     - pass, 38.0
+     - pass, 38.1
+     - 3.43
+   * - buffered_wide
+     - pass, 32.7
+     - pass, 35.6
+     - pass, 47.5
+     - pass, 27.6
+     - pass, 38.0
+     - pass, 38.1
+     - 2.74
 
 Observations:
 
@@ -156,22 +184,31 @@ Observations:
 - Buffering A and B passes at every corner but fs_1p08V_m40C (fast NMOS,
   slow PMOS). There the one-device keeper wins on the edge that lifts X
   through a pass PMOS from an in-cell inverter (A falling into !A&B&CI).
-- stack8 and the conditional keeper pass everywhere with the same smallest
-  margin, 27.6% at fast_1p32V_m40C. That margin belongs to X at a strong 1
-  against the mux PMOS threshold, not to the weak state.
+- stack8, the conditional keeper, buffered_keep2 and buffered_wide pass
+  everywhere with the same smallest margin, 27.6% at fast_1p32V_m40C. That
+  margin belongs to X at a strong 1 against the mux PMOS threshold, not to
+  the weak state.
+- Widening the buffer PMOS and the pass pair to 1.12 um lets a one-device
+  keeper pass at fs_1p08V_m40C, where buffered fails.
 
-The conditional keeper wins with 27 devices, one fewer than ucan_fa_1, and
-14.65 um of device width against 18.96 um. Its slowest weak edge settles in
-3.18 ns at slow_1p08V_m40C and 0.78 ns at slow_1p08V_125C.
+buffered_wide wins with 25 devices, three fewer than ucan_fa_1, and
+15.87 um of device width against 18.96 um. A and B drive gates only, which
+the specification prefers, and CI is its one diffusion-driving pin. Its
+slowest weak edge settles in 2.74 ns at slow_1p08V_m40C and 0.56 ns at
+slow_1p08V_125C. The first run chose the conditional keeper (27 devices),
+because buffered_keep2 and buffered_wide had not been run yet. The helper's
+probe also found that buffered_wide fails at fs_1p08V_m40C once its keeper
+is 0.25 um wide (1.14 times the current of 0.15 um), so its keeper has the
+least room of the passing candidates. That probe is not part of the project.
 
-The single-stage rated period is 1.25 times the slower of these, 3.97 ns,
-rounded up to 4.00 ns. It is written into the specification once, and the
+The single-stage rated period is 1.25 times the slower of these, 3.43 ns,
+rounded up to 3.45 ns. It is written into the specification once, and the
 weak bench samples at it.
 
 Not measured
 ============
 
 The driver's slew on a diffusion pin with the keeper, against a capacitive
-load of the same size (finding K1 of the keeper review), was not run. Nor was
-the conditional keeper's fight time measured on its own. Both stay open
-in signoff/pending (review:K1, review:K4).
+load of the same size (finding K1 of the keeper review), was not run by the
+project, and it stays open in signoff/pending (review:K1). With A and B
+buffered, the keeper no longer loads a pin net.

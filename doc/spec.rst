@@ -58,9 +58,9 @@ listed.
      - as ucan_fa_1
      - A B CI
      - S CO
-     - the adder on a 4T XOR of the paper's Section II.D, Fig. 6(b), a conditional half
-       keeper on the XOR node, transmission-gate muxes and static output stages (27
-       devices)
+     - the adder on a 4T XOR of the paper's Section II.D, Fig. 6(b), fed by in-cell
+       inverters of A and B, a half keeper on the XOR node, transmission-gate muxes and
+       static output stages (25 devices)
      - XOR node (weak 0)
    * - ucan_xnfa_1
      - 1
@@ -338,8 +338,8 @@ these rules, and so must ucan_xnfa_1 for its XNOR nodes on the falling edge:
   cell.
 
 The single-stage rated period, at which the weak bench samples each node
-after each pin edge, is 4.00 ns. It is 1.25 times the slowest settle time of
-the chosen ucan_fa14_1 at the two slow corners (3.18 ns at slow_1p08V_m40C),
+after each pin edge, is 3.45 ns. It is 1.25 times the slowest settle time of
+the chosen ucan_fa14_1 at the two slow corners (2.74 ns at slow_1p08V_m40C),
 rounded up to 50 ps, from the keeper study (doc/fa14_study.rst). It is not
 recomputed.
 

@@ -127,7 +127,7 @@ def test_finder_and_bench_agree_on_ucan_fa14_1(tmp_path):
     assert set(report.weak) == set(report.kept) == {"X"}
     lines, vdd = header("typ_1p20V_25C")
     netlist = bench.cdl_as_spice(path, tmp_path / "ucan_fa14_1.spice")
-    results = bench.run(path, "ucan_fa14_1", netlist, lines, vdd, 4.0, tmp_path)
+    results = bench.run(path, "ucan_fa14_1", netlist, lines, vdd, 3.45, tmp_path)
     assert results["flagged"] == set()
     assert results["margin"] >= 10
 

@@ -11,7 +11,7 @@ Every cell is drawn by a Python generator on a row template that is measured fro
 | ucan_fa_1 | S = A^B^CI, CO = maj(A,B,CI) |
 | ucan_ha_1 | S = A^B, CO = A&B |
 | ucan_maj3_1 | X = maj(A,B,C) |
-| ucan_fa14_1 | as ucan_fa_1, on a 4T XOR with a conditional keeper; schematic only so far |
+| ucan_fa14_1 | as ucan_fa_1, on a 4T XOR with a half keeper; schematic only so far |
 
 Each cell has its own folder under cells/ with the CDL schematic, the layout generator, the committed LEF and the Verilog model. lib/ holds the Liberty of all cells at typ_1p20V_25C and slow_1p08V_125C, characterised with ngspice on the extracted netlists (doc/characterisation.rst).
 
