@@ -22,7 +22,7 @@ def typical():
 def simulate(folder, body):
     """A deck of its own, not the characteriser's, with the same models and netlist."""
     pdk_root = Path(os.environ["PDK_ROOT"])
-    (folder / ".spiceinit").write_text(characteriser_init(pdk_root))
+    (folder / ".spiceinit").write_text(characterise.spiceinit(pdk_root))
     deck = "\n".join([
         "* second simulation of ucan_ha_1",
         f".lib {pdk_root / characterise.MODELS} mos_tt",
@@ -44,10 +44,6 @@ def simulate(folder, body):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
-
-
-def characteriser_init(pdk_root):
-    return "".join(f"osdi '{pdk_root / path}'\n" for path in characterise.OSDI)
 
 
 def test_leakage_of_one_state_against_an_operating_point(typical, tmp_path):
