@@ -1,4 +1,4 @@
-CELLS = ucan_maj3_1 ucan_fa_1 ucan_ha_1
+CELLS = ucan_maj3_1 ucan_fa_1 ucan_fa14_1 ucan_ha_1
 ALL_CORNERS = typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C sf_1p08V_m40C fs_1p08V_m40C
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
@@ -106,8 +106,8 @@ test: | $(VENV_READY)
 	$(RUN) -m pytest -q tests
 
 # The weak bench on ucan_fa14_1's schematic at every corner, against the specification's 10% of
-# VDD at the single-stage rated period (3.45 ns). It stands in for signoff's weak_margin/schematic
-# item, which signoff does not give (signoff/pending, ucan:spec:weak_margin).
+# VDD at the single-stage rated period (3.45 ns), for design work; signoff's spec check runs the
+# same bench on the extracted netlist.
 WEAK_RUNS = $(ALL_CORNERS:%=build/weak/ucan_fa14_1/%.txt)
 weak:
 	@$(MAKE) --no-print-directory -j$(JOBS) $(WEAK_RUNS)
@@ -131,7 +131,7 @@ signoff:
 # Each step's wall time is printed, and the steps stop at the first failure.
 check:
 	@times=(); status=0; \
-	for step in layout liberty neuron16 template-check test weak signoff; do \
+	for step in layout liberty neuron16 template-check test signoff; do \
 		start=$$SECONDS; \
 		$(MAKE) --no-print-directory $$step || status=$$?; \
 		times+=("$$step" "$$((SECONDS - start))"); \

@@ -80,8 +80,21 @@ Each edge window is the ramp plus a settle time of 0.6 ns plus three times
 the output's estimated 20 to 80% time, taken as 0.03 ns + 8 ns/pF times the
 load, scaled by (1.2 V / VDD)^2. An output must be within 2% of VDD of its
 rail at the end of each window, and each crossing must lie in its own
-window. A point that fails is run again up to three times in all. Each
-retry doubles the settle time and shortens the step by a tenth, which also
+window. Each weak node that the finder (ucan/weak.py) reports in the cell's
+CDL must be within 2% of VDD of a rail at the end of each window too, so
+that the next edge starts from a state that its keeper has restored.
+
+The check was added for ucan_fa14_1, where A to CO falling at 18.6 ps and
+1 fF came out 350.2 ps in the table against 288.5 ps in signoff's arcs
+check. It found X settled at that point. The characteriser's own runs show
+the two side states of that arc crossing there: B=1 and CI=0 took 350.2 ps,
+and B=0 and CI=1 took 288.4 ps. The table holds the slower one. signoff
+holds the arc to B=0 and CI=1 alone, the slowest state at its own reference
+point, so the two items stay in
+signoff/pending with a 'tool:' reason. We have not studied why the B=1,
+CI=0 edge is slower at that point.
+
+A point that fails is run again up to three times in all. Each retry doubles the settle time and shortens the step by a tenth, which also
 moves any time step that met a ramp breakpoint (ngspice stopped once with
 "timestep too small" there).
 

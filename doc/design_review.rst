@@ -208,7 +208,10 @@ trusted. Severity uses the same scale.
        PMOS in series, does the same to a single cell.
      - high: the cell as planned fails in an ordinary netlist while its own
        bench passes.
-     - Not built yet.
+     - ucan_fa14_1 buffers A and B and is drawn. signoff's spec check runs
+       the weak bench on its extracted netlist at every corner, with nor4_1
+       and nand4_1 on CI and two cells a net, and the margin passes. The
+       datasheet's pin count is not written yet.
      - The specification, section Weak bench and ucan_fa14_1: keeper and
        pass pair sized for the weakest kit driver and a stated, enforced
        number of diffusion pins per net, the weak bench run that way at

@@ -212,3 +212,174 @@ The driver's slew on a diffusion pin with the keeper, against a capacitive
 load of the same size (finding K1 of the keeper review), was not run by the
 project, and it stays open in signoff/pending (review:K1). With A and B
 buffered, the keeper no longer loads a pin net.
+
+Layout
+======
+
+cells/ucan_fa14_1/ucan_fa14_1.py draws the cell in 20 sites. It passes drc,
+lvs, pex, lef, abutment and original in ``signoff run``, and its weak bench
+runs on the extracted netlist. The layout led to one change of the circuit,
+a second reader PMOS (MP12, 1.12 um), which brings the cell to 26 devices.
+
+Rows and wiring
+---------------
+
+The devices stand in four strips: the S and CI inverters, the two muxes, the
+XOR core with the reader, the keeper and the A inverter, and the B and CO
+inverters. S and CO sit at the two cell edges.
+
+Each mux column holds the NMOS and the PMOS of one transmission gate, on two
+poly pieces that take X and XN. Every mux slot then holds one net in both
+rows (CI, SN, CIN, CON and AN), and the four X pieces and four XN pieces
+alternate along the strip. X reaches its pieces on two Metal1 tracks, and
+XN joins its pieces in a poly line between them. A first attempt paired an
+NMOS and a PMOS of one gate net in each column, as the other cells do. SN
+and CON, and AN and CI, then swap rows between the two mux strips, and a
+track assignment in a scratch script outside the project found no wiring
+for it.
+
+Most nets join the two rows in Metal2, because a Metal1 strap through the
+channel would cut every track that passes it. The LEF carries the Metal2 as
+an OBS (doc/layout_rules.rst, ucan_fa14_1).
+
+Width
+-----
+
+``python -m ucan.arrangement cells/ucan_fa14_1/ucan_fa14_1.cdl --cell
+ucan_fa14_1`` tries every pairing of the devices into columns of one gate
+net, and every order and orientation of the columns. It printed six
+diffusion nets of odd degree in each row, so at least three strips, and at
+least three breaks for the 13 columns of the 25-device circuit. That alone
+takes 8.80 um, or 19 sites, with the keeper's two wider slots. The drawn cell
+has three breaks too, with split mux columns, and needs 20 sites for the
+reader's second PMOS, which has a column of its own.
+
+A single strip of the 25-device circuit, with only n0 left without a
+contact, would take 6.94 um (15 sites). The aim of 12 sites therefore cannot
+be met with this circuit in one row of this height, and the goal
+ucan_fa14_1.area_um2 stays open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - sites
+     - aim (sites)
+   * - ucan_fa14_1
+     - 26
+     - 20
+     - 12 (missed)
+   * - ucan_fa_1
+     - 28
+     - 17
+     - 17 (met)
+   * - kit composition (2 xor2_1, a22oi_1, inv_1)
+     - 
+     - 25
+     - 
+
+These are the widths that ``make widths`` printed (doc/results.rst).
+
+Weak bench on the extracted netlist
+-----------------------------------
+
+signoff's spec check runs the weak bench (benches/weak.py) on the extracted
+netlist at the six corners, with the drivers and the 3.45 ns sample time of
+the schematic runs. The first drawn cell, with the study's single reader
+PMOS, failed at slow_1p08V_m40C with a margin of -2.36% (X after A into
+A&B&!CI, nand4_1 on CI). It passed at the other five corners.
+
+The schematic has no wiring capacitance. In the extracted netlist X carries
+3.2 fF and XN 2.6 fF of it, 0.84 fF of which couples X to XN. After A rises,
+X falls through the pass PMOS to about 0.55 V, where the reader barely
+switches, and XN rises at about 0.2 V/ns until the keeper takes over. We
+ran the bench at slow_1p08V_m40C on edited copies of that extracted netlist
+(``benches/weak.py --netlist``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the extracted netlist
+     - weak_margin (%)
+     - settle (ns)
+   * - none
+     - -2.36
+     - 3.45
+   * - keeper 0.20 um / 0.25 um
+     - -2.42 / -2.43
+     - 3.45
+   * - reader NMOS 0.15 um
+     - -1.86
+     - 3.45
+   * - reader PMOS 1.24 um
+     - -1.99
+     - 3.45
+   * - reader PMOS 2.24 um
+     - 47.14
+     - 3.13
+   * - no wiring capacitance on X / on XN
+     - 47.48 / 47.48
+     - 2.67 / 2.29
+   * - no wiring capacitance at all
+     - 47.48
+     - 2.05
+
+The keeper's width does not matter, because XN, which drives its gate, is
+what is late, and a 0.25 um keeper failed at fs_1p08V_m40C (-14.67%). The
+reader's PMOS does matter, so the drawn cell carries a second one beside the
+first. With the layout redrawn for it, ``signoff run signoff/ucan.toml --only
+spec`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - weak_margin (%)
+     - settle (ns)
+     - outputs at the sample
+   * - typ_1p20V_25C
+     - 31.90
+     - 0.42
+     - within 10%
+   * - slow_1p08V_125C
+     - 34.85
+     - 0.66
+     - within 10%
+   * - slow_1p08V_m40C
+     - 24.81
+     - 3.37
+     - 101% off
+   * - fast_1p32V_m40C
+     - 27.17
+     - 0.26
+     - within 10%
+   * - sf_1p08V_m40C
+     - 37.25
+     - 0.57
+     - within 10%
+   * - fs_1p08V_m40C
+     - 38.11
+     - 1.52
+     - within 10%
+
+The margin passes the specification's 10% at every corner. At
+slow_1p08V_m40C, however, X settles 3.37 ns after A rises into A&B&!CI, and
+the outputs have not followed it at the 3.45 ns sample, so the bench flags
+CON, SN and X there. That part of the study's pass rule fails, and it is
+listed in signoff/pending. A third reader PMOS, drawn and extracted the
+same way, did worse (12.78%, 3.43 ns), because each PMOS adds its gate to
+X's load. The single-stage rated period therefore needs the extracted
+settle time, about 3.4 ns at slow_1p08V_m40C, rather than the schematic's
+2.74 ns, before chain_fa14 rates the period of a chain.
+
+Faults
+------
+
+Two deliberate test bugs under tests/faults/ guard the drawn cell, and
+signoff's faults check plants each in a copy of the project. keeper_deleted
+removes the keeper from the CDL and the generator, whose column becomes a
+break, and must fail spec:weak_margin. inner_node_cut cuts X's Metal1 track
+between the reader and the XOR in the generator only, and must fail
+lvs:ucan_fa14_1. ``signoff run signoff/ucan.toml`` on the working tree
+before the commit that brought them reported both caught (faults, 2 of 2).

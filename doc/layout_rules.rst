@@ -251,3 +251,30 @@ M1.b from everything else. The generator refuses a landing smaller than
 ucan_maj3_1's pins were reached in every run and are unchanged. With the
 landings, a run outside the project on the same netlist routed neuron16 to
 the end with no pin-access error.
+
+ucan_fa14_1
+-----------
+
+ucan_fa14_1 needs three kinds of column that the other cells do not. The
+keeper (0.15 um) is an NMOS with no PMOS above it, and the reader's second
+PMOS has no NMOS below it. The poly of such a column stops Gat.c past its
+device, and the other row ends Cnt.c past the centred contact on each side,
+which leaves 0.21 um of Activ gap with contacted slots of 0.38 um. The keeper
+cannot enclose a contact (0.30 um), so each slot beside it is 0.06 um wider,
+and the wider neighbour's Activ runs on Cnt.c past the contact and stops
+Gat.d short of the keeper's poly. Each mux column is split: its NMOS and PMOS
+belong to one transmission gate and take X and XN, on two poly pieces that
+the generator contacts on their own.
+
+Its channel holds five tracks at 1.12, 1.515, 1.91, 2.325 and 2.69 um. The
+mux pieces of XN meet in a poly line at 1.515 um, Gat.b from the X pads at
+1.12 and 1.91 um. The inputs' landings reach the grid row at 1.26 um.
+
+Most of its nets join the two rows, or cross the channel, in Metal2, which
+the LEF carries as an OBS. The architecture allows this for a cell that
+cannot be routed in Metal1, and doc/fa14_study.rst (Layout) gives the
+reason. Each Metal2 link runs straight up through Via1s, 0.20 um wide, and
+grows to Mn.d (0.144 um2) where it is short. A Via1 on a horizontal track has
+its Metal1 endcaps along the track (0.29 by 0.21 um), so a track with a Via1
+needs 0.365 um to the next track, and 0.39 um where both carry one. A Via1 on
+a slot contact sits in Metal1 of 0.26 by 0.36 um, for M1.d.

@@ -10,9 +10,11 @@ gives the same function. Widths are in 0.48 um sites of the 3.78 um row. The
 table below was printed by ``make widths`` (``python3 -m ucan.widths``, which
 reads the committed LEF of each cell and the kit's LEF). signoff's lvs check
 reports the same areas (``ucan_maj3_1.area_um2=14.515``,
-``ucan_fa_1.area_um2=30.845`` and ``ucan_ha_1.area_um2=18.144`` in
-``signoff run signoff/ucan.toml``), and each aim is bound by a goal in
-signoff/ucan.limits.toml. Every cell meets its aim.
+``ucan_fa_1.area_um2=30.845``, ``ucan_fa14_1.area_um2=36.288`` and
+``ucan_ha_1.area_um2=18.144`` in ``signoff run signoff/ucan.toml``), and each
+aim is bound by a goal in signoff/ucan.limits.toml. ucan_fa14_1 misses its
+aim of 12 sites by 8, and its goal stays open in signoff/pending
+(doc/fa14_study.rst, Width). The other cells meet theirs.
 
 .. list-table::
    :header-rows: 1
@@ -35,6 +37,13 @@ signoff/ucan.limits.toml. Every cell meets its aim.
      - 17
      - 30.84
      - 17 (met)
+     - 2 xor2_1, 1 a22oi_1, 1 inv_1
+     - 25
+     - 45.36
+   * - ucan_fa14_1
+     - 20
+     - 36.29
+     - 12 (missed)
      - 2 xor2_1, 1 a22oi_1, 1 inv_1
      - 25
      - 45.36

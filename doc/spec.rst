@@ -60,7 +60,7 @@ listed.
      - S CO
      - the adder on a 4T XOR of the paper's Section II.D, Fig. 6(b), fed by in-cell
        inverters of A and B, a half keeper on the XOR node, transmission-gate muxes and
-       static output stages (25 devices)
+       static output stages (26 devices, the reader's PMOS doubled after extraction)
      - XOR node (weak 0)
    * - ucan_xnfa_1
      - 1
@@ -341,7 +341,9 @@ The single-stage rated period, at which the weak bench samples each node
 after each pin edge, is 3.45 ns. It is 1.25 times the slowest settle time of
 the chosen ucan_fa14_1 at the two slow corners (2.74 ns at slow_1p08V_m40C),
 rounded up to 50 ps, from the keeper study (doc/fa14_study.rst). It is not
-recomputed.
+recomputed here. On the extracted layout the same edge settles in 3.37 ns,
+which leaves the outputs no room before the sample (doc/fa14_study.rst, Layout),
+and signoff/pending holds that as study:fa14_extracted_settle.
 
 chain_xnfa transition list
 --------------------------
@@ -470,15 +472,14 @@ The weak-node finder (``python3 -m ucan.weak``) refuses a floating
 gate-driving node, a state that joins the rails, a node with both weak levels
 and a weak output pin, and ``python3 -m ucan.fanout`` refuses a net with more
 than two diffusion-driving pins. Both are held by unit tests on small cases.
-None of the three built cells has a weak node or a diffusion-driving pin, and
-the project makes no netlist of cells yet, so neither check has a cell or a
-block to judge.
+ucan_fa14_1 has one weak node (X) and one diffusion-driving pin (CI), and a
+unit test runs the fanout check on neuron16's netlist.
 
 The weak margin is encoded as the [[spec]] row weak_margin (at least 10% of
-VDD) in signoff/ucan.limits.toml, on the weak bench's figure. signoff judges
-it on the extracted netlist, which waits for ucan_fa14_1's layout. Until
-then ``make weak`` runs the same bench on the schematic at every corner and
-fails below 10%, because signoff gives no schematic item for the row.
+VDD) in signoff/ucan.limits.toml, on the weak bench's figure, and signoff
+judges it on ucan_fa14_1's extracted netlist at every corner. ``make weak``
+runs the same bench on the schematic. The bench's output error and flagged
+nodes are printed but not encoded as a row.
 
 Nothing encodes or checks any other limit in this document: every other
 bench limit, the chain rated periods, the CI budget and the drive strength. The unit tests of the transition list check its coverage only, not

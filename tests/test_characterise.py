@@ -485,3 +485,28 @@ def test_main_ngspice_prints_no_measurement(kit, tmp_path, capsys, monkeypatch):
     error = capsys.readouterr().err
     assert "ucan_ha_1 A_0 at slew 0.0186 ns, load 0.001 pF, typ_1p20V_25C: no measurement in_r" in error
     assert f"after {characterise.ATTEMPTS} attempts" in error
+
+
+# WEAK NODES
+
+@pytest.mark.parametrize("name, rail", [("weak_x_mid", 0.0), ("weak_x_end", VDD)])
+@pytest.mark.parametrize("share, settled", [(0.019, True), (0.021, False)])
+def test_figures_weak_node_settle_limit(half_adder_run, name, rail, share, settled):
+    values = half_adder_values()
+    values["weak_x_mid"], values["weak_x_end"] = 0.0, VDD
+    values[name] = abs(rail - share * VDD)
+    if settled:
+        characterise.figures(half_adder_run, values, VDD)
+    else:
+        with pytest.raises(CharacteriseError, match="weak node x has not settled before the next edge"):
+            characterise.figures(half_adder_run, values, VDD)
+
+
+def test_deck_samples_each_weak_node(half_adder_run):
+    corner = characterise.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+    deck = characterise.transient_deck(load("ucan_ha_1"), corner, "ha.spice", half_adder_run, [(0, 0)],
+                                       "/pdk", weak_nodes=("x",))
+    assert "meas tran weak_x_mid find v(xdut.x) at=" in deck
+    assert "meas tran weak_x_end find v(xdut.x) at=" in deck
+    plain = characterise.transient_deck(load("ucan_ha_1"), corner, "ha.spice", half_adder_run, [(0, 0)], "/pdk")
+    assert "weak_" not in plain

@@ -10,7 +10,7 @@ from ucan.layout import Cell, Gate, LayoutError, Slot, nm
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MAJ3 = ROOT / "cells" / "ucan_maj3_1"
-CELLS = ("ucan_maj3_1", "ucan_fa_1", "ucan_ha_1")
+CELLS = ("ucan_maj3_1", "ucan_fa_1", "ucan_fa14_1", "ucan_ha_1")
 
 
 def load_generator(name="ucan_maj3_1"):
@@ -137,6 +137,7 @@ def test_missing_cdl_is_refused(tmp_path):
     ("ucan_maj3_1", "3.84", ["X", "A", "B", "C", "VDD", "VSS"]),
     ("ucan_fa_1", "8.16", ["CO", "S", "A", "B", "CI", "VDD", "VSS"]),
     ("ucan_ha_1", "4.8", ["CO", "S", "A", "B", "VDD", "VSS"]),
+    ("ucan_fa14_1", "9.6", ["CO", "S", "A", "B", "CI", "VDD", "VSS"]),
 ])
 def test_generator_writes_gds_and_lef(tmp_path, name, size, pins):
     gds, lef = tmp_path / f"{name}.gds", tmp_path / f"{name}.lef"
@@ -175,6 +176,15 @@ def test_ha_antenna_areas_by_hand():
     assert areas["CO"] == areas["S"] == ("diff", pytest.approx(0.34 * (0.74 + 1.12)))
 
 
+def test_fa14_antenna_areas_by_hand():
+    areas = load_generator("ucan_fa14_1").build().antenna_areas()
+    # A and B each gate their own inverter (0.42 um NMOS, 1.12 um PMOS), CI its inverter (0.42, 0.64)
+    assert areas["A"] == ("gate", pytest.approx((0.42 + 1.12) * 0.13))
+    assert areas["B"] == areas["A"]
+    assert areas["CI"] == ("gate", pytest.approx((0.42 + 0.64) * 0.13))
+    assert areas["CO"] == areas["S"] == ("diff", pytest.approx(0.34 * (0.74 + 1.12)))
+
+
 def test_a_size_change_in_the_fa_cdl_reaches_the_layout(tmp_path):
     text = (ROOT / "cells" / "ucan_fa_1" / "ucan_fa_1.cdl").read_text()
     assert text.count("w=550.00n") == 12
@@ -190,6 +200,8 @@ def test_a_size_change_in_the_fa_cdl_reaches_the_layout(tmp_path):
      "device MP9 is not in the CDL"),
     ("ucan_ha_1", "MN3 SN A n2 VSS", "MN3 SN B n2 VSS", "devices MN3 and MP3 share a poly column"),
     ("ucan_ha_1", "w=640.00n", "w=1.2u", "MN3 (1.2 um) does not fit in its row"),
+    ("ucan_fa14_1", "MP12 XN X VDD VDD", "MP12 XN X AN VDD", "MP12 joins ['AN', 'XN'] but sits between slots"),
+    ("ucan_fa14_1", "MP6 SN XN CI VDD", "MP6 SN XN CIN VDD", "MP6 joins ['CIN', 'SN'] but sits between slots"),
 ])
 def test_wrong_fa_and_ha_schematics_are_refused(tmp_path, name, old, new, message):
     text = (ROOT / "cells" / name / f"{name}.cdl").read_text()

@@ -112,6 +112,15 @@ def test_metal2_is_obstruction():
     assert macro["obs"]["Metal2"] == [("0.2", "2", "1.7", "2.2"), ("1.5", "2.2", "1.7", "2.6")]
 
 
+def test_via1_under_metal2_is_not_written():
+    layout, cell = inverter()
+    draw(layout, cell, "Metal2", (1500, 1000, 1700, 2000))
+    draw(layout, cell, "Via1", (1505, 1805, 1695, 1995))
+    text = lef_text(cell, RULES, DIRECTIONS)
+    assert "Via1" not in text
+    assert parse(text)["obs"]["Metal2"] == [("1.5", "1", "1.7", "2")]
+
+
 def test_repeatable(tmp_path):
     layout, cell = inverter()
     write_lef(cell, tmp_path / "first.lef", RULES, DIRECTIONS)
@@ -153,8 +162,8 @@ def diagonal_metal(layout, cell):
     cell.shapes(index).insert(db.Polygon([db.Point(1500, 2300), db.Point(1700, 2500), db.Point(1700, 2300)]))
 
 
-def via1(layout, cell):
-    cell.shapes(layout.layer(19, 0)).insert(db.Box(1550, 1050, 1740, 1240))
+def via2(layout, cell):
+    cell.shapes(layout.layer(29, 0)).insert(db.Box(1550, 1050, 1740, 1240))
 
 
 @pytest.mark.parametrize(
@@ -169,7 +178,7 @@ def via1(layout, cell):
         (unknown_label, DIRECTIONS, True, "label B has no pin direction"),
         (uncovered_pin, DIRECTIONS, True, "pin shape at (1.75, 1) is not covered"),
         (diagonal_metal, DIRECTIONS, True, "is not Manhattan"),
-        (via1, DIRECTIONS, True, "layer 19/0 holds shapes"),
+        (via2, DIRECTIONS, True, "layer 29/0 holds shapes"),
     ],
 )
 def test_fault(tmp_path, fault, directions, boundary, message):

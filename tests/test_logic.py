@@ -7,6 +7,8 @@ REFERENCES = {
     ("ucan_maj3_1", "X"): ({"A", "B", "C"}, lambda p: int(p["A"] + p["B"] + p["C"] >= 2)),
     ("ucan_fa_1", "CO"): ({"A", "B", "CI"}, lambda p: int(p["A"] + p["B"] + p["CI"] >= 2)),
     ("ucan_fa_1", "S"): ({"A", "B", "CI"}, lambda p: (p["A"] + p["B"] + p["CI"]) % 2),
+    ("ucan_fa14_1", "CO"): ({"A", "B", "CI"}, lambda p: int(p["A"] + p["B"] + p["CI"] >= 2)),
+    ("ucan_fa14_1", "S"): ({"A", "B", "CI"}, lambda p: (p["A"] + p["B"] + p["CI"]) % 2),
     ("ucan_ha_1", "CO"): ({"A", "B"}, lambda p: p["A"] & p["B"]),
     ("ucan_ha_1", "S"): ({"A", "B"}, lambda p: p["A"] ^ p["B"]),
 }

@@ -6,10 +6,17 @@ import tomllib
 
 import pytest
 
-from ucan import ROOT
+from ucan import ROOT, fanout
 
 NETLIST = ROOT / "blocks" / "neuron16" / "neuron16.v"
 BENCH = ROOT / "tests" / "cases" / "neuron16_tb.v"
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s+\((\s*\..*)\);$", re.MULTILINE)
+
+
+def instances(netlist):
+    """(cell, name, {pin: net}) for every instance of a netlist."""
+    return [(cell, name, dict(re.findall(r"\.(\w+)\(([^()]*)\)", body)))
+            for cell, name, body in INSTANCE.findall(netlist.read_text())]
 
 
 def kit_models(folder):
@@ -36,6 +43,9 @@ def kit_models(folder):
 
 def simulate(folder, netlist):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not on PATH"
+    used = {cell for cell, _, _ in instances(netlist) if cell.startswith("ucan_")}
+    missing = sorted(cell for cell in used if not (ROOT / "cells" / cell / f"{cell}.v").is_file())
+    assert missing == [], "no Verilog model (python -m ucan.verilog) of " + ", ".join(missing)
     cells = sorted(str(path) for path in (ROOT / "cells").glob("ucan_*/ucan_*.v"))
     binary = folder / "neuron16.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(BENCH), str(netlist), *cells,
@@ -75,3 +85,33 @@ def test_committed_netlist_is_the_generators(tmp_path):
     subprocess.run(["python3", str(ROOT / "blocks" / "neuron16" / "generate.py"), "--out", str(out)], check=True,
                    capture_output=True)
     assert out.read_text() == NETLIST.read_text()
+
+
+def test_carry_save_adders_are_ucan_fa14_1_and_the_ripple_ucan_fa_1():
+    # Sums of the reduction are named r<stage>w<weight>n<index>_s, those of the ripple c<weight>_s
+    roles = {}
+    for cell, name, pins in instances(NETLIST):
+        if "CI" in pins:
+            if re.fullmatch(r"r\d+w\d+n\d+_s", pins["S"]):
+                role = "reduction"
+            elif re.fullmatch(r"c\d+_s", pins["S"]):
+                role = "ripple"
+            else:
+                role = name
+            roles.setdefault(role, set()).add(cell)
+    assert roles == {"reduction": {"ucan_fa14_1"}, "ripple": {"ucan_fa_1"}}
+
+
+def test_diffusion_pins_keep_to_the_fanout_limit():
+    cells = sorted({cell for cell, _, _ in instances(NETLIST) if cell.startswith("ucan_")})
+    known = fanout.diffusion(cells, str(ROOT / "cells" / "{cell}" / "{cell}.cdl"))
+    found = fanout.verilog_instances(NETLIST.read_text(), known)
+    assert len(found) == len([cell for cell, _, _ in instances(NETLIST) if cell in known])
+    assert fanout.count(found, known), "no UCAN cell of neuron16 drives diffusion, so the check is empty"
+    fanout.check(found, known)
+
+
+def test_flow_places_every_ucan_cell_of_the_netlist():
+    config = (ROOT / "blocks" / "neuron16" / "config.mk").read_text()
+    listed = re.search(r"^UCAN_CELLS\s*=(.*)$", config, re.MULTILINE).group(1).split()
+    assert sorted(listed) == sorted({cell for cell, _, _ in instances(NETLIST) if cell.startswith("ucan_")})

@@ -249,3 +249,169 @@ def test_landing_just_either_side_of_a_via1_landing(tmp_path, size, refused):
             cell.landing("A", box)
     else:
         cell.landing("A", box)
+
+
+# A COLUMN WITHOUT A PMOS
+
+def keeper_cell(tmp_path, keeper="150n", sites=8):
+    text = (CASES / "keeper_row.cdl").read_text().replace("W_K", keeper)
+    path = tmp_path / "keeper_row.cdl"
+    path.write_text(text)
+    return Cell("keeper_row", cdl.read(path, "keeper_row"), sites)
+
+
+def keeper_columns(extra=0.06):
+    return [Slot("VSS", "VDD"), Gate("MN0", "MP0"), Slot("Y", "Y", extra=extra), Gate("MN1", None),
+            Slot("VSS", "VDD", extra=extra), Gate("MN2", "MP2"), Slot("Z", "Z")]
+
+
+def test_pmos_row_breaks_beside_a_column_without_a_pmos(tmp_path):
+    cell = keeper_cell(tmp_path)
+    columns = cell.place(keeper_columns(), nm(0.24))
+    cell.draw_rows()
+    # Each PMOS piece ends Cnt.c past its centred contact, which leaves 0.27 um (Act.b is 0.21)
+    pieces = activ_boxes(cell, "p")
+    assert [box[:2] for box in pieces] == [(0.24, 1.08), (1.35, 2.19)]
+    assert [cell.half_end(i, "p") for i in (2, 4)] == [1, -1]
+    assert [cell.half_end(i, "n") for i in (2, 4)] == [0, 0]
+    # The keeper's poly stops Gat.c above its device, short of the PMOS row
+    keeper = columns[3]
+    poly = [p.bbox() for p in cell.region("GatPoly").each() if p.bbox().left == keeper.x0]
+    assert [(um(b.bottom), um(b.top)) for b in poly] == [(0.3, 0.81)]
+
+
+def test_contacts_beside_a_narrow_keeper_sit_in_the_wide_activ(tmp_path):
+    cell = keeper_cell(tmp_path)
+    cell.place(keeper_columns(), nm(0.24))
+    cell.draw_rows()
+    contacts = [cell.slot_contacts(i, "n", "low", 1)[0] for i in (2, 4)]
+    activ = cell.region("Activ")
+    enclosure = cell.r("Cnt.c")
+    for box in contacts:
+        grown = db.Region(db.Box(*box)).sized(enclosure)
+        assert (grown - activ).is_empty(), box
+    # The wide Activ stops Gat.d short of the keeper's poly
+    keeper = cell.columns[3]
+    wide = [b.bbox() for b in activ.each() if b.bbox().bottom == cell.row_limits()["n"][0]]
+    assert len(wide) == 1
+    narrow = db.Region(db.Box(keeper.x0 - cell.r("Gat.d") + 1, nm(0.64), keeper.x1 + cell.r("Gat.d") - 1, nm(0.90)))
+    assert (narrow & activ).is_empty()
+
+
+@pytest.mark.parametrize("extra, refused", [(0.06, False), (0.055, True)])
+def test_keeper_slot_just_either_side_of_its_width(tmp_path, extra, refused):
+    cell = keeper_cell(tmp_path)
+    if refused:
+        cell.place(keeper_columns(extra), nm(0.24))
+        with pytest.raises(LayoutError, match="too narrow for the step from MN0 to the narrower MN1"):
+            cell.draw_rows()
+    else:
+        cell.place(keeper_columns(extra), nm(0.24))
+        cell.draw_rows()
+
+
+def test_keeper_that_holds_a_contact_needs_no_wider_slot(tmp_path):
+    cell = keeper_cell(tmp_path, keeper="300n")
+    cell.place(keeper_columns(0.0), nm(0.24))
+    cell.draw_rows()
+    assert cell.activ_extent(2, "n") == cell.device_extent("n", nm(0.30))
+
+
+def test_slot_without_a_device_in_its_row_is_refused(tmp_path):
+    cell = keeper_cell(tmp_path)
+    cell.place(keeper_columns(), nm(0.24))
+    cell.draw_rows()
+    cell.columns[1].widths.pop("p")
+    with pytest.raises(LayoutError, match="slot 2 has no P device on either side"):
+        cell.slot_contacts(2, "p", "high", 1)
+
+
+def test_column_without_a_device_is_refused(tmp_path):
+    cell = keeper_cell(tmp_path)
+    columns = keeper_columns()
+    columns[3] = Gate(None, None)
+    with pytest.raises(LayoutError, match="every poly column holds a device"):
+        cell.place(columns, nm(0.24))
+
+
+def test_nmos_row_breaks_beside_a_column_without_an_nmos(tmp_path):
+    text = (CASES / "keeper_row.cdl").read_text().replace(
+        "MN1 Y Z VSS VSS sg13_lv_nmos m=1 w=W_K l=130.00n ng=1", "MP1 Y Z VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1")
+    path = tmp_path / "keeper_row.cdl"
+    path.write_text(text)
+    cell = Cell("keeper_row", cdl.read(path, "keeper_row"), 8)
+    columns = keeper_columns(0.0)
+    columns[3] = Gate(None, "MP1")
+    cell.place(columns, nm(0.24))
+    cell.draw_rows()
+    # Each piece ends 0.15 past its slot's middle (0.90 and 1.41), which leaves Act.b exactly
+    assert [box[:2] for box in activ_boxes(cell, "n")] == [(0.24, 1.05), (1.26, 2.07)]
+    assert len(activ_boxes(cell, "p")) == 1
+    column = cell.columns[3]
+    poly = [p.bbox() for p in cell.region("GatPoly").each() if p.bbox().left == column.x0]
+    assert [um(b.bottom) for b in poly] == [1.88]  # Gat.c below the PMOS at the low edge of its row (2.06)
+
+
+def test_gate_contact_on_a_column_without_a_pmos_reaches_down_to_it(tmp_path):
+    cell = keeper_cell(tmp_path)
+    cell.place(keeper_columns(), nm(0.24))
+    cell.draw_rows()
+    keeper = cell.columns[3]
+    box = cell.gate_contact(3, nm(1.5))
+    poly = [p.bbox() for p in cell.region("GatPoly").each() if p.bbox().left <= keeper.x0 < p.bbox().right]
+    assert len(poly) == 1 and um(poly[0].bottom) == 0.3 and um(poly[0].top) == 1.65
+    assert um(box[1]) == 1.42
+
+
+# METAL2 LINKS
+
+def test_via1_covers_by_hand(tmp_path):
+    cell = pair_cell(tmp_path)
+    cover = cell.via1(nm(1.0), nm(1.5))
+    assert tuple(um(v) for v in cover) == (0.9, 1.355, 1.1, 1.645)
+    via = next(cell.region("Via1").each()).bbox()
+    metal1 = next(cell.region("Metal1").each()).bbox()
+    assert (um(via.width()), um(via.height())) == (0.19, 0.19)
+    assert (um(metal1.width()), um(metal1.height())) == (0.21, 0.29)
+
+
+@pytest.mark.parametrize("length, grown", [(0.43, False), (0.425, True)])
+def test_link_just_either_side_of_the_metal2_area(tmp_path, length, grown):
+    cell = pair_cell(tmp_path)
+    cell.link(nm(1.0), nm(1.0), nm(1.0 + length))
+    box = next(cell.region("Metal2").each()).bbox()
+    assert um(box.width()) == 0.2
+    # 0.20 um wide needs 0.72 um of length for Mn.d (0.144 um2); 0.715 grows one grid step each end
+    assert um(box.height()) == (0.725 if grown else 0.72)
+    assert um(box.bottom) == (0.85 if grown else 0.855)
+
+
+def test_link_through_three_vias(tmp_path):
+    cell = pair_cell(tmp_path)
+    cell.link(nm(1.0), nm(0.6), nm(3.2), nm(1.5))
+    assert cell.region("Via1").count() == 3
+    box = next(cell.region("Metal2").each()).bbox()
+    assert (um(box.bottom), um(box.top)) == (0.455, 3.345)
+
+
+def test_link_with_one_height_is_refused(tmp_path):
+    cell = pair_cell(tmp_path)
+    with pytest.raises(LayoutError, match="needs two heights"):
+        cell.link(nm(1.0), nm(1.0))
+
+
+# UCAN_FA14_1 ROWS
+
+def test_fa14_places_every_device_in_twenty_sites():
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "cells" / "ucan_fa14_1" / "ucan_fa14_1.py"
+    spec = importlib.util.spec_from_file_location("ucan_fa14_1_generator", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    cell = module.build()
+    assert cell.sites == 20
+    placed = {name for item in cell.columns if isinstance(item, Gate) for name in (item.n, item.p) if name}
+    assert placed == set(cell.subckt.devices) and len(placed) == 26
+    # Activ ends Act.b/2 inside the cell on the right, as on the left
+    right = max(box[1] for box in activ_boxes(cell, "n") + activ_boxes(cell, "p"))
+    assert right <= um(cell.width - cell.r("Act.b") // 2)

@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ucan import library, liberty, logic
+from ucan import cdl, library, liberty, logic, weak
 
 # THE KIT'S INDEX AND THRESHOLDS
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)  # ns, 20 to 80%
@@ -188,8 +188,12 @@ def _header(title, cell, corner, netlist, pdk_root):
             "vvss VSS 0 0"]
 
 
-def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0):
-    """One ngspice deck for a batch of grid points of one run; the sources change by alter."""
+def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0, weak_nodes=()):
+    """One ngspice deck for a batch of grid points of one run; the sources change by alter.
+
+    Each weak node of the cell is sampled with the outputs, because a node that its keeper has
+    not yet restored when the next edge comes would change that edge's delay.
+    """
     vdd = corner.vdd
     side = dict(run.side)
     lines = _header(f"{cell.name} {run.label} at {corner.name}", cell, corner, netlist, pdk_root)
@@ -225,6 +229,9 @@ def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0):
                 lines.append(f"meas tran {output}_{name} when v({output})={share * vdd:g} fall=1 td={down:.6g}n")
             lines.append(f"meas tran {output}_mid find v({output}) at={tb:.6g}n")
             lines.append(f"meas tran {output}_end find v({output}) at={stop:.6g}n")
+        for node in weak_nodes:
+            lines.append(f"meas tran weak_{node}_mid find v(xdut.{node}) at={tb:.6g}n")
+            lines.append(f"meas tran weak_{node}_end find v(xdut.{node}) at={stop:.6g}n")
         lines += [f"meas tran e_up integ i(vvdd) from={ta:.6g}n to={tb:.6g}n",
                   f"meas tran e_down integ i(vvdd) from={tb:.6g}n to={stop:.6g}n",
                   f"meas tran q_up integ i(v{run.pin}) from={ta:.6g}n to={tb:.6g}n",
@@ -309,6 +316,10 @@ def figures(run, values, vdd):
             "rise_transition": rise[2] - rise[0],
             "fall_transition": fall[2] - fall[0],
         }
+    for name, value in sorted(values.items()):
+        if name.startswith("weak_") and min(abs(value), abs(vdd - value)) > SETTLED * vdd:
+            node = name.removeprefix("weak_").rsplit("_", 1)[0]
+            raise CharacteriseError(f"weak node {node} has not settled before the next edge")
     result["energy_up"] = -vdd * get("e_up")
     result["energy_down"] = -vdd * get("e_down")
     result["charge_up"] = -get("q_up")
@@ -390,6 +401,7 @@ class Pool:
 class CellResult:
     cell: library.Cell
     runs: list
+    weak_nodes: tuple = ()
     leakage: dict = field(default_factory=dict)   # state number: (supply, inputs) static power (W)
     points: dict = field(default_factory=dict)    # run: {(i, j): figures}
     full: set = field(default_factory=set)        # runs with the full grid
@@ -407,7 +419,8 @@ def simulate(pool, results, corner, netlists, stage, wanted):
         for name, run, points in pending:
             result = results[name]
             for number, batch in enumerate(_batches(points)):
-                deck = transient_deck(result.cell, corner, netlists[name], run, batch, pool.pdk_root, attempt)
+                deck = transient_deck(result.cell, corner, netlists[name], run, batch, pool.pdk_root, attempt,
+                                      result.weak_nodes)
                 tasks.append((f"{name}_{run.label}_{stage}{number}_try{attempt}", deck, name, len(batch)))
                 owners.append((name, run, batch))
         outputs = pool.map(tasks)
@@ -577,7 +590,11 @@ def characterise(names, corner, netlists, areas, work, jobs, pdk_root, report=pr
         if not re.search(rf"^\.subckt\s+{re.escape(name)}\s+" + r"\s+".join(map(re.escape, cell.ports)) + r"\s*$",
                          text, re.MULTILINE | re.IGNORECASE):
             raise CharacteriseError(f"{netlist}: no subcircuit {name} with the ports {' '.join(cell.ports)}")
-        results[name] = CellResult(cell, runs(cell))
+        try:
+            found = weak.find(cdl.read(Path("cells") / name / f"{name}.cdl", name))
+        except (cdl.CdlError, weak.WeakError) as error:
+            raise CharacteriseError(f"{name}: {error}") from None
+        results[name] = CellResult(cell, runs(cell), tuple(sorted(node.lower() for node in found.weak)))
     start = time.monotonic()
 
     # LEAKAGE

@@ -65,9 +65,13 @@ class Slot:
 
 @dataclass
 class Gate:
-    """One poly column: an NMOS device below and a PMOS device above."""
-    n: str
-    p: str
+    """One poly column: an NMOS device below and a PMOS device above, or one of them alone (the
+    other None), whose poly stops in the channel and leaves a gap in the other row. A split
+    column holds devices of two gate nets on two poly pieces, each of which the generator
+    contacts."""
+    n: str | None
+    p: str | None
+    split: bool = False
     x0: int = 0
     x1: int = 0
     net: str = ""
@@ -202,7 +206,7 @@ class Cell:
         for index, item in enumerate(columns):
             if isinstance(item, Gate):
                 self._check_gate(item, columns[index - 1], columns[index + 1], devices, limits, grid)
-                used.update((item.n, item.p))
+                used.update(name for name in (item.n, item.p) if name)
         missing = set(devices) - used
         if missing:
             raise LayoutError(f"{self.name}: devices {sorted(missing)} of the CDL are not placed")
@@ -248,7 +252,9 @@ class Cell:
         return "start" if first else "end" if last else None
 
     def _check_gate(self, gate, left, right, devices, limits, grid):
-        for kind in ("n", "p"):
+        if not gate.n and not gate.p:
+            raise LayoutError(f"{self.name}: every poly column holds a device")
+        for kind in (kind for kind in ("n", "p") if getattr(gate, kind)):
             name = getattr(gate, kind)
             if name not in devices:
                 raise LayoutError(f"{self.name}: device {name} is not in the CDL")
@@ -279,10 +285,12 @@ class Cell:
             if gate.length and gate.length != length:
                 raise LayoutError(f"{self.name}: devices {gate.n} and {gate.p} differ in length")
             gate.length = length
-        if devices[gate.n].gate != devices[gate.p].gate:
+        if gate.split and not (gate.n and gate.p):
+            raise LayoutError(f"{self.name}: split column {gate.n or gate.p} has one device")
+        if gate.n and gate.p and not gate.split and devices[gate.n].gate != devices[gate.p].gate:
             raise LayoutError(f"{self.name}: devices {gate.n} and {gate.p} share a poly column "
                               f"but have different gates")
-        gate.net = devices[gate.n].gate
+        gate.net = None if gate.split else devices[gate.n or gate.p].gate
 
     def device_extent(self, kind, width):
         """Bottom and top of a device of this width in its row, as the row is aligned."""
@@ -291,13 +299,39 @@ class Cell:
             return low, low + width
         return high - width, high
 
+    def has_device(self, index, kind):
+        """Whether the column at `index` is a gate with a device in that row."""
+        if not 0 <= index < len(self.columns):
+            return False
+        item = self.columns[index]
+        return isinstance(item, Gate) and kind in item.widths
+
+    def half_end(self, index, kind):
+        """-1 or +1 for a slot whose row ends at its contact because the gate on that side has no
+        device in the row (the gap beside an NMOS-only column), else 0."""
+        if self.strip_end(index):
+            return 0
+        for side in (-1, +1):
+            if not self.has_device(index + side, kind):
+                if not self.has_device(index - side, kind):
+                    raise LayoutError(f"{self.name}: slot {index} has no {kind.upper()} device on either side")
+                return side
+        return 0
+
+    def contact_room(self):
+        return self.r("Cnt.a") + 2 * self.r("Cnt.c")
+
     def activ_extent(self, index, kind):
-        """Bottom and top of the Activ at a column; a slot takes the narrower of its gates."""
+        """Bottom and top of the Activ at a column; a slot takes the narrower of its gates, or the
+        wider where the narrower cannot hold a contact (the wider one's Activ then runs past it)."""
         item = self.columns[index]
         if isinstance(item, Gate):
             return self.device_extent(kind, item.widths[kind])
-        widths = [self.columns[i].widths[kind] for i in (index - 1, index + 1)
-                  if 0 <= i < len(self.columns) and isinstance(self.columns[i], Gate)]
+        widths = [self.columns[i].widths[kind] for i in (index - 1, index + 1) if self.has_device(i, kind)]
+        if not widths:
+            raise LayoutError(f"{self.name}: slot {index} has no {kind.upper()} device on either side")
+        if min(widths) < self.contact_room():
+            return self.device_extent(kind, max(widths))
         return self.device_extent(kind, min(widths))
 
     def _activ_step(self, index, kind, side):
@@ -309,11 +343,16 @@ class Cell:
         gate, slot = self.columns[index], self.columns[index + side]
         if self.strip_end(index + side) in ("start", "end"):
             return slot.x0 if side < 0 else slot.x1
+        if self.half_end(index + side, kind):
+            return slot.middle + side * (self.r("Cnt.a") // 2 + self.r("Cnt.c"))
         neighbour = self.columns[index + 2 * side]
         if gate.widths[kind] <= neighbour.widths[kind]:
             return slot.middle
         edge = gate.x0 if side < 0 else gate.x1
-        step = edge + side * max(abs(slot.middle - edge), self.r("Act.c"))
+        reach = max(abs(slot.middle - edge), self.r("Act.c"))
+        if neighbour.widths[kind] < self.contact_room():
+            reach = max(reach, abs(slot.middle - edge) + self.r("Cnt.a") // 2 + self.r("Cnt.c"))
+        step = edge + side * reach
         if abs(step - edge) > slot.x1 - slot.x0 - self.r("Gat.d"):
             raise LayoutError(f"{self.name}: slot {index + side} ({getattr(slot, kind)}) is too narrow for "
                               f"the step from {getattr(gate, kind)} to the narrower "
@@ -325,7 +364,7 @@ class Cell:
         for kind in ("n", "p"):
             region = db.Region()
             for index, item in enumerate(columns):
-                if not isinstance(item, Gate):
+                if not self.has_device(index, kind):
                     continue
                 x0 = self._activ_step(index, kind, -1)
                 x1 = self._activ_step(index, kind, +1)
@@ -335,10 +374,19 @@ class Cell:
                 self.top.shapes(self.layer("Activ")).insert(polygon)
 
         for item in columns:
-            if isinstance(item, Gate):
-                bottom = self.device_extent("n", item.widths["n"])[0]
-                top = self.device_extent("p", item.widths["p"])[1]
+            if not isinstance(item, Gate):
+                continue
+            if not item.n:
+                bottom, top = self.device_extent("p", item.widths["p"])
                 self.box("GatPoly", item.x0, bottom - self.r("Gat.c"), item.x1, top + self.r("Gat.c"))
+                continue
+            bottom, top = self.device_extent("n", item.widths["n"])
+            if item.split:
+                self.box("GatPoly", item.x0, bottom - self.r("Gat.c"), item.x1, top + self.r("Gat.c"))
+                bottom, top = self.device_extent("p", item.widths["p"])
+            elif item.p:
+                top = self.device_extent("p", item.widths["p"])[1]
+            self.box("GatPoly", item.x0, bottom - self.r("Gat.c"), item.x1, top + self.r("Gat.c"))
 
     def _contact_x(self, index):
         """Left edge of a slot's contacts: Cnt.c inside a strip's end, else centred."""
@@ -386,16 +434,19 @@ class Cell:
         self.box("Cont", x - half, y - half, x + half, y + half)
         return (x - half, y - half, x + half, y + half)
 
-    def gate_contact(self, index, y, grow=None, x=None):
+    def gate_contact(self, index, y, grow=None, x=None, piece=None):
         """A poly contact on the gate column at `index`, centred at height y.
 
         The pad is centred on the column, or flush with its left edge (grow="right") or right
         edge (grow="left") to keep clear of a close neighbour; with x, the poly jogs sideways
-        from the column to a pad centred there. Returns the contact box.
+        from the column to a pad centred there. On a split column, `piece` ("n" or "p") names
+        the poly piece, which is drawn on to the pad. Returns the contact box.
         """
         gate = self.columns[index]
         if not isinstance(gate, Gate):
             raise LayoutError(f"{self.name}: column {index} is not a gate")
+        if gate.split != (piece is not None) or piece not in (None, "n", "p"):
+            raise LayoutError(f"{self.name}: column {index} takes a piece (n or p) exactly when it is split")
         half = self.r("Cnt.a") // 2
         pad = half + self.r("Cnt.d")
         if x is not None:
@@ -408,11 +459,15 @@ class Cell:
             x = gate.middle
         else:
             raise LayoutError(f"{self.name}: a gate pad grows left or right, not {grow}")
-        n_top = self.device_extent("n", gate.widths["n"])[1]
-        p_bottom = self.device_extent("p", gate.widths["p"])[0]
+        n_top = self.device_extent("n", gate.widths["n"])[1] if gate.n else self.row_limits()["n"][1]
+        p_bottom = self.device_extent("p", gate.widths["p"])[0] if gate.p else self.row_limits()["p"][0]
         if y - half < n_top + self.r("Cnt.e") or y + half > p_bottom - self.r("Cnt.e"):
             raise LayoutError(f"{self.name}: the gate contact of column {index} at y {y * DBU:.3f} is "
                               f"closer than Cnt.e to its devices")
+        if not gate.p or piece == "n":
+            self.box("GatPoly", gate.x0, n_top, gate.x1, y)
+        elif not gate.n or piece == "p":
+            self.box("GatPoly", gate.x0, y, gate.x1, p_bottom)
         return self.poly_contact(x, y)
 
     def slot_contact(self, index, kind, y0):
@@ -575,6 +630,39 @@ class Cell:
             raise LayoutError(f"{self.name}: the landing of {net} is smaller than a Via1 landing")
         self.box("Metal1", x0, y0, x1, y1)
         self.box("Metal1_pin", x0, y0, x1, y1)
+
+    # METAL2, UNDER THE LEF'S OBS
+
+    def via1(self, x, y, along=False):
+        """A Via1 centred on (x, y) with a Metal2 cover whose endcaps are above and below, and a
+        Metal1 cover likewise, or with its endcaps left and right when it sits `along` a
+        horizontal track; returns the Metal2 cover, which a vertical Metal2 strap continues."""
+        half = self.r("V1.a") // 2
+        side, endcap = self.r("V1.c"), self.r("V1.c1")
+        self.box("Via1", x - half, y - half, x + half, y + half)
+        if along:
+            self.metal(x - half - endcap, y - half - side, x + half + endcap, y + half + side)
+        else:
+            self.metal(x - half - side, y - half - endcap, x + half + side, y + half + endcap)
+        side, endcap = self.r("Mn.c"), self.r("Mn.c1")
+        cover = (x - half - side, y - half - endcap, x + half + side, y + half + endcap)
+        self.box("Metal2", *cover)
+        return cover
+
+    def link(self, x, *heights, along=()):
+        """A vertical Metal2 link at x through Via1s centred at the given heights, for a net whose
+        Metal1 cannot cross the channel; the Via1s at heights in `along` sit on horizontal
+        tracks. A short link grows at both ends to Mn.d."""
+        if len(heights) < 2:
+            raise LayoutError(f"{self.name}: a Metal2 link needs two heights")
+        covers = [self.via1(x, y, along=y in along) for y in sorted(heights)]
+        x0, x1 = covers[0][0], covers[0][2]
+        y0, y1 = covers[0][1], covers[-1][3]
+        grid = nm(self.rules.grid)
+        least = -(-round(self.rules("Mn.d") / DBU / DBU) // (x1 - x0))
+        short = max(0, least - (y1 - y0))
+        grow = -(-short // (2 * grid)) * grid
+        self.box("Metal2", x0, y0 - grow, x1, y1 + grow)
 
     def pad(self, box, left_limit=None, right_limit=None):
         """Widen a Metal1 pad sideways to M1.d's area and until it covers a routing grid column."""

@@ -8,9 +8,11 @@ import klayout.db as db
 POWER_PINS = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
-# Vias and upper metals, which a row cell's LEF cannot carry
+# Vias and upper metals, which a row cell's LEF cannot carry. Via1 joins Metal1 to Metal2, whose
+# shapes the LEF carries, so it may stand inside a cell without being written.
 OTHER_CONDUCTORS = ("Via1", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
                     "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+INNER_VIAS = ("Via1",)
 
 
 # GEOMETRY
@@ -76,7 +78,7 @@ def _check_manhattan(cell, region, layer_name, um):
 
 
 def _check_layers(cell, rules):
-    allowed = {rules.layer(name) for name in ("Metal1", "Metal1_pin", "Metal1_text", "Metal2")}
+    allowed = {rules.layer(name) for name in ("Metal1", "Metal1_pin", "Metal1_text", "Metal2") + INNER_VIAS}
     conductors = {number for number, _ in allowed} | {rules.layer(name)[0] for name in OTHER_CONDUCTORS}
     layout = cell.layout()
     for index in layout.layer_indexes():
@@ -86,7 +88,7 @@ def _check_layers(cell, rules):
         if not cell.begin_shapes_rec(index).at_end():
             raise ValueError(
                 f"{cell.name}: layer {info.layer}/{info.datatype} holds shapes, but only "
-                f"Metal1 and Metal2 can be written to the LEF"
+                f"Metal1 and Metal2, joined by Via1, can be written to the LEF"
             )
 
 

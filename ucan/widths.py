@@ -14,6 +14,7 @@ ROW_HEIGHT = 3.78
 COMPOSITIONS = {
     "ucan_maj3_1": (["sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_o21ai_1"], 8),
     "ucan_fa_1": (["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"], 17),
+    "ucan_fa14_1": (["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"], 12),
     "ucan_ha_1": (["sg13g2_xor2_1", "sg13g2_and2_1"], 10),
 }
 

@@ -9,7 +9,7 @@ export SYNTH_NETLIST_FILES = $(UCAN_ROOT)/blocks/neuron16/neuron16.v
 export SDC_FILE = $(UCAN_ROOT)/blocks/neuron16/constraint.sdc
 
 # UCAN cells beside the kit's
-UCAN_CELLS = ucan_maj3_1 ucan_fa_1 ucan_ha_1
+UCAN_CELLS = ucan_maj3_1 ucan_fa_1 ucan_fa14_1 ucan_ha_1
 export ADDITIONAL_LEFS = $(foreach cell,$(UCAN_CELLS),$(UCAN_ROOT)/cells/$(cell)/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(UCAN_CELLS),$(UCAN_ROOT)/build/gds/$(cell).gds)
 export LIB_FILES = $(TYP_LIB_FILES) $(UCAN_ROOT)/lib/ucan_typ_1p20V_25C.lib

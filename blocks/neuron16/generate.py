@@ -11,7 +11,8 @@ COUNT_BITS = 5  # 0 to 16
 # ROLES
 # Each row cell of the library has a role here; a new cell gets one before it joins signoff's list.
 PRODUCT = "sg13g2_xnor2_1"   # until ucan_xnfa_1 exists
-FULL_ADDER = "ucan_fa_1"
+CARRY_SAVE_ADDER = "ucan_fa14_1"  # CI drives diffusion, and every bit feeds one adder
+RIPPLE_ADDER = "ucan_fa_1"
 HALF_ADDER = "ucan_ha_1"
 COMPARE = "ucan_maj3_1"      # ripple carry of count + ~t + 1
 FLIP_FLOP = "sg13g2_dfrbp_1"
@@ -34,9 +35,9 @@ class Netlist:
         pins = ", ".join(f".{pin}({net})" for pin, net in connections.items())
         self.instances.append(f"  {cell} {prefix}{number} ({pins});")
 
-    def full_adder(self, a, b, c, tag):
+    def full_adder(self, cell, a, b, c, tag):
         s, co = self.wire(f"{tag}_s"), self.wire(f"{tag}_co")
-        self.add(FULL_ADDER, "fa", {"CO": co, "S": s, "A": a, "B": b, "CI": c})
+        self.add(cell, "fa", {"CO": co, "S": s, "A": a, "B": b, "CI": c})
         return s, co
 
     def half_adder(self, a, b, tag):
@@ -55,7 +56,7 @@ def popcount(netlist, bits):
             column = columns[weight]
             index = 0
             while len(column) - index >= 3:
-                s, co = netlist.full_adder(*column[index:index + 3], f"r{stage}w{weight}n{index}")
+                s, co = netlist.full_adder(CARRY_SAVE_ADDER, *column[index:index + 3], f"r{stage}w{weight}n{index}")
                 reduced.setdefault(weight, []).append(s)
                 reduced.setdefault(weight + 1, []).append(co)
                 index += 3
@@ -79,7 +80,7 @@ def popcount(netlist, bits):
             bit, carry = netlist.half_adder(*column, f"c{weight}")
             result.append(bit)
         elif len(column) == 3:
-            bit, carry = netlist.full_adder(*column, f"c{weight}")
+            bit, carry = netlist.full_adder(RIPPLE_ADDER, *column, f"c{weight}")
             result.append(bit)
         else:
             raise ValueError(f"column {weight} holds {len(column)} bits after the reduction")

@@ -3,7 +3,8 @@
 * (Section II.D): a 4T XOR X = AN^BN of in-cell inverses of A and B, whose weak 0 (A = B = 1) is held
 * by a one-device half keeper, and transmission-gate muxes SN = X ? CI : CIN and CON = X ? CIN : AN
 * into static output inverters. A and B drive gates only; CI drives the sum mux's diffusion.
-* Chosen by the keeper study (doc/fa14_study.rst).
+* Chosen by the keeper study (doc/fa14_study.rst), with the reader's PMOS doubled after the
+* weak bench on the extracted layout (doc/fa14_study.rst, Layout).
 .SUBCKT ucan_fa14_1 CO S A B CI VDD VSS
 *.PININFO A:I B:I CI:I CO:O S:O VDD:B VSS:B
 * input buffers, A and B drive gates only
@@ -16,9 +17,10 @@ MP2 X AN BN VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP3 X BN AN VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MN2 X AN n0 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN3 n0 BN VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-* reader
+* reader, its PMOS doubled (MP12) after extraction so that XN rises in time from X's weak 0
 MN4 XN X VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP4 XN X VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP12 XN X VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * half keeper
 MN5 X XN VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 * input inverses

@@ -11,7 +11,7 @@ Every cell is drawn by a Python generator on a row template that is measured fro
 | ucan_fa_1 | S = A^B^CI, CO = maj(A,B,CI) |
 | ucan_ha_1 | S = A^B, CO = A&B |
 | ucan_maj3_1 | X = maj(A,B,C) |
-| ucan_fa14_1 | as ucan_fa_1, on a 4T XOR with a half keeper; schematic only so far |
+| ucan_fa14_1 | as ucan_fa_1, on a 4T XOR with a half keeper (26 devices); its layout uses Metal2 under an OBS |
 
 Each cell has its own folder under cells/ with the CDL schematic, the layout generator, the committed LEF and the Verilog model. lib/ holds the Liberty of all cells at typ_1p20V_25C and slow_1p08V_125C, characterised with ngspice on the extracted netlists (doc/characterisation.rst).
 
@@ -33,7 +33,7 @@ make          # layouts, LEFs, extracted netlists, Liberty and Verilog in build/
 make check    # every test, then signoff run
 ```
 
-`make check` builds the layouts, LEFs and extracted netlists (`make layout`), characterises the cells and writes their Verilog (`make liberty`, a few minutes on two cores), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests, runs the weak bench on ucan_fa14_1's schematic at every corner (`make weak`) and then runs `signoff run signoff/ucan.toml`. It stops at the first failure. On first use the Makefile makes a venv in build/venv from `$PYTHON_EXE` (or python3) and installs requirements.txt into it, and `PYTHON=...` overrides the choice.
+`make check` builds the layouts, LEFs and extracted netlists (`make layout`), characterises the cells and writes their Verilog (`make liberty`, a few minutes on two cores), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`, whose spec check runs the weak bench on ucan_fa14_1's extracted netlist at every corner (`make weak` runs it on the schematic). It stops at the first failure. On first use the Makefile makes a venv in build/venv from `$PYTHON_EXE` (or python3) and installs requirements.txt into it, and `PYTHON=...` overrides the choice.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs the apt packages and build/venv, runs the same steps, and prints signoff/pending and the time of each step.
 
@@ -50,5 +50,5 @@ After a cell is changed, `make views` copies the built LEFs, Liberty and Verilog
 | ucan/ | Python package: layout and LEF code, characteriser, Liberty and Verilog writers, weak-node finder |
 | signoff/ | signoff configuration and the pending list |
 | doc/ | engineering notes |
-| tests/ | unit tests |
+| tests/ | unit tests; tests/faults/ holds the deliberate test bugs that signoff's faults check plants in a copy |
 | build/ | built views and the venv (not committed) |
