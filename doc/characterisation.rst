@@ -86,7 +86,7 @@ that the next edge starts from a state that its keeper has restored.
 
 The check was added for ucan_fa14_1, where A to CO falling at 18.6 ps and
 1 fF came out 350.2 ps in the table against 288.5 ps in signoff's arcs
-check. It found X settled at that point. The characteriser's own runs show
+check (CI run of commit 3ace9cd). It found X settled at that point. The characteriser's own runs show
 the two side states of that arc crossing there: B=1 and CI=0 took 350.2 ps,
 and B=0 and CI=1 took 288.4 ps. The table holds the slower one. signoff
 holds the arc to B=0 and CI=1 alone, the slowest state at its own reference

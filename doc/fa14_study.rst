@@ -218,7 +218,8 @@ Layout
 
 cells/ucan_fa14_1/ucan_fa14_1.py draws the cell in 20 sites. It passes drc,
 lvs, pex, lef, abutment and original in ``signoff run``, and its weak bench
-runs on the extracted netlist. The layout led to one change of the circuit,
+runs on the extracted netlist, in the CI run of commit 3ace9cd. The layout
+led to one change of the circuit,
 a second reader PMOS (MP12, 1.12 um), which brings the cell to 26 devices.
 
 Rows and wiring
@@ -245,9 +246,11 @@ an OBS (doc/layout_rules.rst, ucan_fa14_1).
 Width
 -----
 
-``python -m ucan.arrangement cells/ucan_fa14_1/ucan_fa14_1.cdl --cell
-ucan_fa14_1`` tries every pairing of the devices into columns of one gate
-net, and every order and orientation of the columns. It printed six
+``python -m ucan.arrangement cells/ucan_fa14_1/candidates/buffered_wide.cdl
+--cell ucan_fa14_1`` tries every pairing of the 25 devices into columns of
+one gate net, and every order and orientation of the columns. It pairs each
+PMOS with an NMOS, so it refuses the drawn CDL, whose gate net X has four
+PMOS and three NMOS. On the study's circuit it took 4 minutes and printed six
 diffusion nets of odd degree in each row, so at least three strips, and at
 least three breaks for the 13 columns of the 25-device circuit. That alone
 takes 8.80 um, or 19 sites, with the keeper's two wider slots. The drawn cell
@@ -279,7 +282,8 @@ ucan_fa14_1.area_um2 stays open in signoff/pending.
      - 25
      - 
 
-These are the widths that ``make widths`` printed (doc/results.rst).
+These are the widths that ``make widths`` printed at commit 3ace9cd
+(doc/results.rst).
 
 Weak bench on the extracted netlist
 -----------------------------------
@@ -287,7 +291,8 @@ Weak bench on the extracted netlist
 signoff's spec check runs the weak bench (benches/weak.py) on the extracted
 netlist at the six corners, with the drivers and the 3.45 ns sample time of
 the schematic runs. The first drawn cell, with the study's single reader
-PMOS, failed at slow_1p08V_m40C with a margin of -2.36% (X after A into
+PMOS, which was not committed, failed at slow_1p08V_m40C with a margin of
+-2.36% (X after A into
 A&B&!CI, nand4_1 on CI). It passed at the other five corners.
 
 The schematic has no wiring capacitance. In the extracted netlist X carries
@@ -328,8 +333,8 @@ ran the bench at slow_1p08V_m40C on edited copies of that extracted netlist
 The keeper's width does not matter, because XN, which drives its gate, is
 what is late, and a 0.25 um keeper failed at fs_1p08V_m40C (-14.67%). The
 reader's PMOS does matter, so the drawn cell carries a second one beside the
-first. With the layout redrawn for it, ``signoff run signoff/ucan.toml --only
-spec`` gave:
+first. With the layout redrawn for it (commit 3ace9cd), ``signoff run
+signoff/ucan.toml --only spec`` gave:
 
 .. list-table::
    :header-rows: 1
@@ -381,5 +386,7 @@ signoff's faults check plants each in a copy of the project. keeper_deleted
 removes the keeper from the CDL and the generator, whose column becomes a
 break, and must fail spec:weak_margin. inner_node_cut cuts X's Metal1 track
 between the reader and the XOR in the generator only, and must fail
-lvs:ucan_fa14_1. ``signoff run signoff/ucan.toml`` on the working tree
-before the commit that brought them reported both caught (faults, 2 of 2).
+lvs:ucan_fa14_1. The CI run of commit 3ace9cd reported both caught (faults,
+2 of 2). A copy of that commit with keeper_deleted applied, extracted and run
+through ``benches/weak.py --netlist``, gave -1.84% at slow_1p08V_m40C and
+-0.47% at slow_1p08V_125C.

@@ -182,8 +182,41 @@ took 122 s and arcs 112 s, side by side with drc and abutment.
    * - total
      - 537
 
-The budget for release 1 is 60 minutes on two cores. neuron16 through ORFS
-does not exist yet.
+With ucan_fa14_1 drawn and characterised, neuron16 through ORFS, and the
+faults check, the same command on a fresh clone of commit 3ace9cd under
+``taskset -c 0,1`` exited 0 after 1531 s. Its signoff run reported 12 checks
+passed, arcs and goals open, and faults 2 of 2. Of that run, logic took
+312 s and arcs 316 s, side by side with the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - two cores
+   * - install (apt, venv, pip)
+     - 17
+   * - layout, LEF and extraction, four cells
+     - 11
+   * - Liberty at two corners and Verilog
+     - 705
+   * - neuron16 through ORFS
+     - 294
+   * - template comparison
+     - 0
+   * - unit tests (376)
+     - 45
+   * - signoff run
+     - 459
+   * - total
+     - 1531
+
+ucan_fa14_1 took 288.3 s of ngspice at typ_1p20V_25C and 284.4 s at
+slow_1p08V_125C, about as much as ucan_fa_1 (296.5 s and 298.2 s), and each
+corner took 352 s on two workers. The weak bench no longer runs on the
+schematic in ``make check``, because signoff's spec check runs it on the
+extracted netlist.
+
+The budget for release 1 is 60 minutes on two cores.
 
 Weak bench time
 ===============
@@ -201,8 +234,9 @@ neuron16
 
 neuron16 is the routed block of signoff's routed check (blocks/neuron16/).
 The figures below come from ``CI=true bash .ci/run`` on a fresh clone of
-commit 4d2b102 under ``taskset -c 0,1``, whose ORFS step (``make neuron16``)
-took 238 s. They are read from its final report and odb.
+commit 3ace9cd under ``taskset -c 0,1``, whose ORFS step (``make neuron16``)
+took 294 s. They are read from its final report and netlist. Its carry-save
+adders are ucan_fa14_1 now, and the one ripple adder stays ucan_fa_1.
 
 .. list-table::
    :header-rows: 1
@@ -216,9 +250,12 @@ took 238 s. They are read from its final report and odb.
    * - sg13g2_xnor2_1
      - products
      - 16
+   * - ucan_fa14_1
+     - popcount carry-save adders
+     - 10
    * - ucan_fa_1
-     - popcount, carry-save and final adders
-     - 11
+     - the popcount's final ripple adder
+     - 1
    * - ucan_ha_1
      - popcount half adders
      - 5
@@ -240,20 +277,22 @@ took 238 s. They are read from its final report and odb.
    * - die and core
      - 140 by 140 um, core 100 by 100 um
    * - cell area and core utilisation
-     - 3202 um2, 34%
+     - 3257 um2, 35%
    * - worst setup slack, typ_1p20V_25C, 10 ns clock
-     - 7.48 ns (shortest period 2.52 ns)
+     - 6.79 ns (shortest period 3.21 ns)
    * - worst hold slack, register to register
-     - 0.32 ns
+     - 0.30 ns
    * - worst removal slack (rst_n)
      - 2.01 ns
    * - signoff routed check
-     - 5 of 6 items: the block's DRC and LVS (3086 devices), and each of the
-       three drawn cells used as drawn; the sixth is ucan_fa14_1, which has
-       no layout yet
+     - 6 of 6 items: the block's DRC and LVS, and each of the four drawn
+       cells used as drawn
 
-A probe script outside the project read the final odb. Every one of the 21
-UCAN instances had a neighbour at its left or right edge, among them
+With ucan_fa_1 in every adder, commit 4d2b102 gave 3202 um2 and 7.48 ns of
+setup slack.
+
+In the run of commit 4d2b102, a probe script outside the project read the
+final odb, and every one of the 21 UCAN instances had a neighbour at its left or right edge, among them
 sg13g2_xnor2_1, sg13g2_buf_1, sg13g2_buf_4 and other UCAN cells as well as
 decap cells.
 

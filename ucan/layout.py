@@ -308,7 +308,7 @@ class Cell:
 
     def half_end(self, index, kind):
         """-1 or +1 for a slot whose row ends at its contact because the gate on that side has no
-        device in the row (the gap beside an NMOS-only column), else 0."""
+        device in the row (the gap beside a column with one device), else 0."""
         if self.strip_end(index):
             return 0
         for side in (-1, +1):
