@@ -496,10 +496,19 @@ def test_figures_weak_node_settle_limit(half_adder_run, name, rail, share, settl
     values["weak_x_mid"], values["weak_x_end"] = 0.0, VDD
     values[name] = abs(rail - share * VDD)
     if settled:
-        characterise.figures(half_adder_run, values, VDD)
+        characterise.figures(half_adder_run, values, VDD, ("x",))
     else:
         with pytest.raises(CharacteriseError, match="weak node x has not settled before the next edge"):
-            characterise.figures(half_adder_run, values, VDD)
+            characterise.figures(half_adder_run, values, VDD, ("x",))
+
+
+@pytest.mark.parametrize("name", ["weak_x_mid", "weak_x_end"])
+def test_figures_missing_weak_measurement_fails(half_adder_run, name):
+    values = half_adder_values()
+    values["weak_x_mid"], values["weak_x_end"] = 0.0, VDD
+    del values[name]
+    with pytest.raises(CharacteriseError, match=f"no measurement {name}"):
+        characterise.figures(half_adder_run, values, VDD, ("x",))
 
 
 def test_deck_samples_each_weak_node(half_adder_run):

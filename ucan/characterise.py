@@ -282,7 +282,7 @@ def read_points(text):
     return points
 
 
-def figures(run, values, vdd):
+def figures(run, values, vdd, weak_nodes=()):
     """Delays, slews (s), supply energies (J) and input charges (C) of one grid point.
 
     Raises CharacteriseError where a measurement is missing, a crossing lies in the wrong edge
@@ -316,10 +316,11 @@ def figures(run, values, vdd):
             "rise_transition": rise[2] - rise[0],
             "fall_transition": fall[2] - fall[0],
         }
-    for name, value in sorted(values.items()):
-        if name.startswith("weak_") and min(abs(value), abs(vdd - value)) > SETTLED * vdd:
-            node = name.removeprefix("weak_").rsplit("_", 1)[0]
-            raise CharacteriseError(f"weak node {node} has not settled before the next edge")
+    for node in weak_nodes:
+        for edge in ("mid", "end"):
+            value = get(f"weak_{node}_{edge}")
+            if min(abs(value), abs(vdd - value)) > SETTLED * vdd:
+                raise CharacteriseError(f"weak node {node} has not settled before the next edge")
     result["energy_up"] = -vdd * get("e_up")
     result["energy_down"] = -vdd * get("e_down")
     result["charge_up"] = -get("q_up")
@@ -433,7 +434,8 @@ def simulate(pool, results, corner, netlists, stage, wanted):
                 try:
                     if index not in measured:
                         raise CharacteriseError("no measurements")
-                    results[name].points.setdefault(run, {})[index] = figures(run, measured[index], corner.vdd)
+                    results[name].points.setdefault(run, {})[index] = figures(
+                        run, measured[index], corner.vdd, results[name].weak_nodes)
                 except CharacteriseError as error:
                     again.append(index)
                     last_errors[(name, run, index)] = (str(error), log)
