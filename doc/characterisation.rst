@@ -86,13 +86,16 @@ that the next edge starts from a state that its keeper has restored.
 
 The check was added for ucan_fa14_1, where A to CO falling at 18.6 ps and
 1 fF came out 350.2 ps in the table against 288.5 ps in signoff's arcs
-check (CI run of commit 3ace9cd). It found X settled at that point. The characteriser's own runs show
-the two side states of that arc crossing there: B=1 and CI=0 took 350.2 ps,
-and B=0 and CI=1 took 288.4 ps. The table holds the slower one. signoff
-holds the arc to B=0 and CI=1 alone, the slowest state at its own reference
-point, so the two items stay in
-signoff/pending with a 'tool:' reason. We have not studied why the B=1,
-CI=0 edge is slower at that point.
+check (CI run of commit 3ace9cd). It found X settled at that point, so the
+gap has another cause. tests/test_fa14_arc_states.py simulates the edge in a
+deck of its own from the operating point with A high: with B=1 and CI=0 it
+takes 273.7 ps, and with B=0 and CI=1 288.4 ps, which is signoff's figure.
+A scratch run of that deck with A first rising and then falling, as in the
+characteriser's transient, gave 350.2 ps, and at the falling edge the stack
+node n0 of the XOR's NMOS pair still held 0.59 V from the state before,
+against 0 V from the operating point. The characteriser does not settle
+stack nodes, nor does it choose the slower history on purpose, so the two
+arcs items and the test stay open as listed misses in signoff/pending.
 
 A point that fails is run again up to three times in all. Each retry doubles the settle time and shortens the step by a tenth, which also
 moves any time step that met a ramp breakpoint (ngspice stopped once with
