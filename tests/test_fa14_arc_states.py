@@ -1,9 +1,9 @@
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import second_deck
 from ucan import characterise, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,39 +18,20 @@ def a_to_co_fall(folder, b, ci):
     A deck of its own, not the characteriser's: the transient starts from the operating point with
     A high, so X has settled before the edge.
     """
-    pdk_root = Path(os.environ["PDK_ROOT"])
-    (folder / ".spiceinit").write_text(characterise.spiceinit(pdk_root))
     ramp = characterise.SLEWS[0] * 1e-9 / 0.6
-    deck = "\n".join([
-        "* ucan_fa14_1 A to CO falling from a settled start",
-        f".lib {pdk_root / characterise.MODELS} mos_tt",
-        ".temp 25",
-        ".options num_threads=1",
-        f".include {NETLIST}",
-        "xdut CO S A B CI VDD VSS ucan_fa14_1",
-        f"vvdd VDD 0 {VDD}",
-        "vvss VSS 0 0",
-        f"va A 0 pwl(0 {VDD} 1n {VDD} {1e-9 + ramp} 0)",
-        f"vb B 0 {VDD * b}",
-        f"vci CI 0 {VDD * ci}",
-        "cco CO 0 1f",
-        "cs S 0 1f",
-        ".control",
-        "tran 1p 3n 0 2p",
-        f"meas tran in_f when v(A)={VDD / 2} fall=1",
-        f"meas tran co_f when v(CO)={VDD / 2} fall=1",
-        ".endc",
-        ".end",
-        ""])
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:]
-    values = {}
-    for line in result.stdout.splitlines():
-        match = characterise.MEASURE.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    assert {"in_f", "co_f"} <= set(values), result.stdout[-2000:]
+    values = second_deck.simulate(folder, "ucan_fa14_1 A to CO falling from a settled start", NETLIST,
+                                  "xdut CO S A B CI VDD VSS ucan_fa14_1", "\n".join([
+                                      f"va A 0 pwl(0 {VDD} 1n {VDD} {1e-9 + ramp} 0)",
+                                      f"vb B 0 {VDD * b}",
+                                      f"vci CI 0 {VDD * ci}",
+                                      "cco CO 0 1f",
+                                      "cs S 0 1f",
+                                      ".control",
+                                      "tran 1p 3n 0 2p",
+                                      f"meas tran in_f when v(A)={VDD / 2} fall=1",
+                                      f"meas tran co_f when v(CO)={VDD / 2} fall=1",
+                                      ".endc"]), VDD)
+    assert {"in_f", "co_f"} <= set(values), values
     return values["co_f"] - values["in_f"]
 
 

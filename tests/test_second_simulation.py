@@ -1,9 +1,9 @@
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import second_deck
 from ucan import characterise, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,30 +20,8 @@ def typical():
 
 
 def simulate(folder, body):
-    """A deck of its own, not the characteriser's, with the same models and netlist."""
-    pdk_root = Path(os.environ["PDK_ROOT"])
-    (folder / ".spiceinit").write_text(characterise.spiceinit(pdk_root))
-    deck = "\n".join([
-        "* second simulation of ucan_ha_1",
-        f".lib {pdk_root / characterise.MODELS} mos_tt",
-        ".temp 25",
-        ".options num_threads=1",
-        f".include {NETLIST}",
-        "xdut CO S A B VDD VSS ucan_ha_1",
-        f"vvdd VDD 0 {VDD}",
-        "vvss VSS 0 0",
-        body,
-        ".end",
-        ""])
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:]
-    values = {}
-    for line in result.stdout.splitlines():
-        match = characterise.MEASURE.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
+    return second_deck.simulate(folder, "second simulation of ucan_ha_1", NETLIST,
+                                "xdut CO S A B VDD VSS ucan_ha_1", body, VDD)
 
 
 def test_leakage_of_one_state_against_an_operating_point(typical, tmp_path):
