@@ -19,6 +19,9 @@ SHELL = bash
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 NETLISTS = $(CELLS:%=build/extracted/%.spice)
+# The kit cells of the compare bench's compositions, drivers and loads
+KIT_CELLS = sg13g2_inv_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_and2_1 sg13g2_nand2_1 sg13g2_o21ai_1
+KIT_NETLISTS = $(KIT_CELLS:%=build/extracted/%.spice)
 LIBERTY = $(CORNERS:%=build/lib/ucan_%.lib)
 VERILOG = $(CELLS:%=build/verilog/%.v)
 GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/rules.py \
@@ -26,7 +29,7 @@ GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/
 CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
 	signoff/ucan.limits.toml
 
-.PHONY: all layout liberty views template template-check test weak signoff check clean widths venv neuron16
+.PHONY: all layout liberty views template template-check test weak compare signoff check clean widths venv neuron16
 .DELETE_ON_ERROR:
 
 # PYTHON VENV
@@ -39,7 +42,7 @@ $(VENV_READY): requirements.txt
 
 all: layout liberty build/neuron16/neuron16.v
 
-layout: $(GDS) $(LEF) $(NETLISTS)
+layout: $(GDS) $(LEF) $(NETLISTS) $(KIT_NETLISTS)
 
 liberty: $(LIBERTY) $(VERILOG)
 
@@ -54,6 +57,10 @@ build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
 	signoff extract signoff/ucan.toml $(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
+
+# The kit's own layouts, extracted as the cells are
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/ucan.toml sg13g2_$*
 
 # LIBERTY AND VERILOG
 build/lib/ucan_%.lib: $(NETLISTS) $(LEF) $(CHARACTERISER_INPUTS) | $(VENV_READY)
@@ -118,6 +125,19 @@ build/weak/ucan_fa14_1/%.txt: cells/ucan_fa14_1/ucan_fa14_1.cdl benches/weak.py 
 	$(RUN) benches/weak.py --cell ucan_fa14_1 --corner $* --period 3.45 --require 10 \
 		--work build/weak/ucan_fa14_1/$* > $@.partial
 	@{ echo "$*:"; cat $@.partial; } > $@ && rm $@.partial
+
+# The compare bench on every cell at each corner with Liberty, for design work; signoff's spec
+# check runs the same bench on its own extraction.
+COMPARE_RUNS = $(foreach corner,$(CORNERS),$(CELLS:%=build/compare/%/$(corner).txt))
+compare:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(COMPARE_RUNS)
+	@cat $(COMPARE_RUNS)
+
+build/compare/%.txt: $(NETLISTS) $(KIT_NETLISTS) benches/compare.py | $(VENV_READY)
+	@mkdir -p $(@D)
+	$(RUN) benches/compare.py --cell $(*D) --corner $(*F) --jobs 1 \
+		--netlist build/extracted/$(*D).spice --work build/compare/$* > $@.partial
+	@{ echo "$(*D) at $(*F):"; cat $@.partial; } > $@ && rm $@.partial
 
 # The verdict is kept in build/signoff.log, whose last line .ci/run reads.
 signoff:

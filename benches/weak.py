@@ -32,22 +32,6 @@ class BenchError(Exception):
     pass
 
 
-# WALK
-
-def walk(count):
-    """States (as bit tuples) of a closed walk through every one-input change of every state."""
-    unused = {state: [state ^ (1 << bit) for bit in reversed(range(count))] for state in range(2 ** count)}
-    stack, path = [0], []
-    while stack:
-        here = stack[-1]
-        if unused[here]:
-            stack.append(unused[here].pop())
-        else:
-            path.append(stack.pop())
-    path.reverse()
-    return [tuple((state >> (count - 1 - bit)) & 1 for bit in range(count)) for state in path]
-
-
 # THRESHOLDS
 
 def readers(subckt, node):
@@ -194,7 +178,7 @@ def run(cdl_path, cell, netlist, header, vdd, period, work, drivers=("nor4", "na
             thresholds[id(reader)] = float(match.group(1))
 
     # SOLVED LEVELS OF EVERY STATE
-    states = walk(len(pins))
+    states = logic.walk(len(pins))
     levels = {state: weak.solve(subckt, dict(zip(pins, state))) for state in set(states)}
 
     results = {"margin": None, "output_error": 0.0, "flagged": set(), "settle": 0.0, "where": ""}

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ucan import ROOT, cdl
+from ucan import ROOT, cdl, logic
 
 spec = importlib.util.spec_from_file_location("weak_bench", ROOT / "benches" / "weak.py")
 bench = importlib.util.module_from_spec(spec)
@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.mark.parametrize("count", [1, 2, 3])
 def test_walk_takes_every_one_input_change_once(count):
-    states = bench.walk(count)
+    states = logic.walk(count)
     steps = list(zip(states, states[1:]))
     assert states[0] == states[-1] == (0,) * count
     assert len(steps) == count * 2 ** count

@@ -126,6 +126,20 @@ def states(pins):
     return [dict(zip(pins, values)) for values in itertools.product((0, 1), repeat=len(pins))]
 
 
+def walk(count):
+    """States (as bit tuples) of a closed walk through every one-input change of every state."""
+    unused = {state: [state ^ (1 << bit) for bit in reversed(range(count))] for state in range(2 ** count)}
+    stack, path = [0], []
+    while stack:
+        here = stack[-1]
+        if unused[here]:
+            stack.append(unused[here].pop())
+        else:
+            path.append(stack.pop())
+    path.reverse()
+    return [tuple((state >> (count - 1 - bit)) & 1 for bit in range(count)) for state in path]
+
+
 def when(state):
     """Liberty's when for one state of the named pins, as the kit writes it (!A&B)."""
     return "&".join(pin if value else f"!{pin}" for pin, value in state.items())
