@@ -84,10 +84,10 @@ tech/sg13g2_rules.toml holds the kit's layer numbers and every design-rule
 value that the generator uses, each under the kit's rule name (Gat.a, Cnt.f,
 M1.b and so on) with the section of the SG13G2 Layout Rules (Rev. 0.4) that
 gives it. The layout code asks for a rule by name and stops if it is missing.
-tests/test_rules.py converts the kit's layout rules document with pdftotext
-and compares every value and layer number with it. The one layer that the
-document does not list is prBoundary's boundary purpose (189/4), which is
-taken from the kit's cells.
+tests/test_rules.py reads the text of the kit's layout rules document with
+pypdf in layout mode and compares every value and layer number with it. The
+one layer that the document does not list is prBoundary's boundary purpose
+(189/4), which is taken from the kit's cells.
 
 Device rows
 ===========

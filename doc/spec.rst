@@ -472,6 +472,10 @@ The weak-node finder (``python3 -m ucan.weak``) refuses a floating
 gate-driving node, a state that joins the rails, a node with both weak levels
 and a weak output pin, and ``python3 -m ucan.fanout`` refuses a net with more
 than two diffusion-driving pins. Both are held by unit tests on small cases.
+The fanout check reads Verilog with Yosys and flattens the hierarchy, names
+positional connections by the port order of the cell's Verilog model, and
+fails on a netlist that Yosys cannot read or on an instance of a UCAN cell
+that is not among the cells it was given.
 ucan_fa14_1 has one weak node (X) and one diffusion-driving pin (CI), and a
 unit test runs the fanout check on neuron16's netlist.
 

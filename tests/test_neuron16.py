@@ -105,7 +105,7 @@ def test_carry_save_adders_are_ucan_fa14_1_and_the_ripple_ucan_fa_1():
 def test_diffusion_pins_keep_to_the_fanout_limit():
     cells = sorted({cell for cell, _, _ in instances(NETLIST) if cell.startswith("ucan_")})
     known = fanout.diffusion(cells, str(ROOT / "cells" / "{cell}" / "{cell}.cdl"))
-    found = fanout.verilog_instances(NETLIST.read_text(), known)
+    found = fanout.verilog_instances(NETLIST, known)
     assert len(found) == len([cell for cell, _, _ in instances(NETLIST) if cell in known])
     assert fanout.count(found, known), "no UCAN cell of neuron16 drives diffusion, so the check is empty"
     fanout.check(found, known)

@@ -1,10 +1,9 @@
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from pypdf import PdfReader
 
 from ucan.rules import RULES_FILE, RuleError, Rules
 
@@ -12,12 +11,10 @@ DOCUMENT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.doc/doc/SG13G
 
 
 @pytest.fixture(scope="module")
-def document_text(tmp_path_factory):
-    assert shutil.which("pdftotext"), "pdftotext is missing (apt-get install poppler-utils)"
-    assert DOCUMENT.is_file(), f"the kit's layout rules document is missing under PDK_ROOT"
-    out = tmp_path_factory.mktemp("rules") / "rules.txt"
-    subprocess.run(["pdftotext", "-layout", str(DOCUMENT), str(out)], check=True)
-    return out.read_text()
+def document_text():
+    assert DOCUMENT.is_file(), "the kit's layout rules document is missing under PDK_ROOT"
+    pages = PdfReader(DOCUMENT).pages
+    return "\n".join(page.extract_text(extraction_mode="layout") for page in pages)
 
 
 def first_value(text, rule):
@@ -54,7 +51,8 @@ def test_layers_match_the_layer_table(document_text):
 
 
 def test_document_is_the_one_cited(document_text):
-    assert Rules().document in document_text
+    # The layout text runs the title's words together (SG13G2LayoutRulesRev. 0.4), so spaces are left out of both.
+    assert "".join(Rules().document.split()) in "".join(document_text.split())
 
 
 def test_missing_rule_fails(tmp_path):

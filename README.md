@@ -20,9 +20,10 @@ Each cell has its own folder under cells/ with the CDL schematic, the layout gen
 The project needs the following on the machine:
 
 - the ihp-sg13g2 kit in `$PDK_ROOT`
-- KLayout, Magic, Netgen and ngspice on PATH
+- KLayout, Magic, Netgen, ngspice, Yosys and Icarus Verilog on PATH
+- OpenROAD-flow-scripts with the ihp-sg13g2 platform in `$FLOW_HOME`, for the neuron16 block
 - `signoff`, the sign-off command, which is installed separately and is not part of this project
-- GNU make, Python 3.11 with the packages in requirements.txt, and pdftotext (poppler-utils), which a test uses to read the kit's layout rules document
+- GNU make and Python 3.11 (the packages in requirements.txt, among them pypdf for the kit's layout rules document, are installed into build/venv by the Makefile)
 
 ## Building and checking
 
@@ -35,7 +36,7 @@ make check    # every test, then signoff run
 
 `make check` builds the layouts, LEFs and extracted netlists (`make layout`), characterises the cells and writes their Verilog (`make liberty`, a few minutes on two cores), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`, whose spec check runs the weak bench on ucan_fa14_1's extracted netlist at every corner (`make weak` runs it on the schematic). It stops at the first failure. On first use the Makefile makes a venv in build/venv from `$PYTHON_EXE` (or python3) and installs requirements.txt into it, and `PYTHON=...` overrides the choice.
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs the apt packages and build/venv, runs the same steps, and prints signoff/pending and the time of each step.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs build/venv, checks that the tools are on PATH, runs the same steps, and prints signoff/pending and the time of each step.
 
 After a cell is changed, `make views` copies the built LEFs, Liberty and Verilog over the committed ones, which signoff compares with a fresh build. After a kit update, `make template` measures the row template again. `make clean` removes build/, including the venv.
 
