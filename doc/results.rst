@@ -55,6 +55,96 @@ aim of 12 sites by 8, and its goal stays open in signoff/pending
      - 13
      - 23.59
 
+Against the kit compositions
+============================
+
+Reproduction on the landed cells
+--------------------------------
+
+Before ucan_ha_1 and ucan_fa_1 were changed, the compare bench was run on the
+cells as they had landed (commit bd7d87c, ``make compare`` at typ_1p20V_25C
+only) as a second measurement of an earlier review's table, which had used
+the same method. Ratios are the cell's over the composition's. Every figure
+lies within 2.5% of the review's, and the worst is ucan_maj3_1's delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area, review
+     - area, bench
+     - worst delay, review
+     - worst delay, bench
+     - charge, review
+     - charge, bench
+     - leakage, review
+     - leakage, bench
+   * - ucan_maj3_1
+     - 0.62
+     - 0.615
+     - 0.78
+     - 0.761
+     - 0.86
+     - 0.856
+     - 0.73
+     - 0.726
+   * - ucan_fa_1, S
+     - 0.68
+     - 0.680
+     - 1.03
+     - 1.037
+     - 0.88
+     - 0.880
+     - 0.69
+     - 0.691
+   * - ucan_fa_1, CO
+     -
+     -
+     - 0.84
+     - 0.840
+     -
+     -
+     -
+     -
+   * - ucan_ha_1, S
+     - 0.77
+     - 0.769
+     - 1.42
+     - 1.429
+     - 1.15
+     - 1.148
+     - 0.97
+     - 0.969
+   * - ucan_ha_1, CO
+     -
+     -
+     - 1.32
+     - 1.312
+     -
+     -
+     -
+     -
+   * - ucan_fa14_1, S
+     - 0.80
+     - 0.800
+     - 2.07
+     - 2.075
+     - 1.41
+     - 1.400
+     - 0.97
+     - 0.970
+
+The same bench at slow_1p08V_m40C gave ucan_fa14_1's S 8.354 times the
+composition (3,637 ps against 435 ps), where the review had 8.35.
+
+The bench's delay of ucan_ha_1's S on A rising with B low, and its charge per
+transition, were also compared with a deck written apart from it
+(tests/test_compare.py), which places the cell, its drivers and loads by hand
+and walks the eight one-input changes in another order. On commit 2a1a57c
+the delay was 108.29 ps in both and the charge 21.414 against 21.417 fC. The
+test holds them within 2% and 3%, and requires the falling edge to differ
+from the rising one by more than 5%, so that a swapped edge would be seen.
+
 Characterisation time
 =====================
 

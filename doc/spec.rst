@@ -312,10 +312,59 @@ otherwise.
      - delay no greater than the Liberty value
      - skew_delay
    * - compare
-     - each cell against its nearest kit composition (xor2 with a21oi, nand2
-       or a22oi)
-     - recorded, not bound
-     - none
+     - each cell against its kit composition, both extracted, every input
+       driven by sg13g2_inv_1 and every output loaded by four, every
+       sensitising arc on both edges from a settled start; charge per input
+       transition and mean leakage recorded
+     - each output's worst delay at most the composition's (a static cell),
+       or 1.25 times it (a weak-level cell), at the corners with Liberty
+     - compare_CELL_OUTPUT
+
+Compare bench
+-------------
+
+A library user picks a UCAN cell only where it is smaller than the kit cells
+it replaces and at least as fast. Each cell is therefore held against one kit
+composition of the same function. Both sides are the netlists that
+``signoff extract`` writes, and the bench (benches/compare.py) builds the
+composition from the kit cells' extractions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - kit composition
+   * - ucan_maj3_1
+     - N1 = sg13g2_nand2_1(A, B), N2 = sg13g2_o21ai_1(A1 = A, A2 = B, B1 = C),
+       X = sg13g2_nand2_1(N1, N2)
+   * - ucan_fa_1, ucan_fa14_1
+     - P = sg13g2_xor2_1(A, B), S = sg13g2_xor2_1(P, CI),
+       CN = sg13g2_a22oi_1(A1 = A, A2 = B, B1 = CI, B2 = P), CO = sg13g2_inv_1(CN)
+   * - ucan_ha_1
+     - S = sg13g2_xor2_1(A, B), CO = sg13g2_and2_1(A, B)
+
+Every input is driven by the extracted sg13g2_inv_1 from a 20 ps ideal edge,
+and every output is loaded by four of them. The cell and its drivers have
+separate supplies. The rules are these:
+
+- Every sensitising arc (a pin and a state of the other inputs in which an
+  output follows the pin) is run on both edges, each in a transient of its
+  own that starts from the operating point of its side state.
+- A delay runs from the input pin's crossing of VDD/2 to the output's last
+  crossing of VDD/2 before it settles. Each output's worst delay is taken
+  over its arcs, on each side apart, and the ratio is the cell's over the
+  composition's.
+- A static cell's ratio must be at most 1.00 for every output. A weak-level
+  cell, one whose weak-node finder lists a weak node in a settled state, may
+  reach 1.25.
+- The rows hold at every corner that has Liberty.
+- Charge per transition is the charge drawn from the cell's own supply over
+  a closed walk through every one-input change, divided by the number of
+  changes. Leakage is the mean over every static state of the supply's
+  power at the operating point. Both are recorded with the area, not bound.
+- Every output level of both sides is checked against the cell's function at
+  every operating point and at the end of every step, so a composition or
+  cell that computes the wrong function fails the bench.
 
 Weak bench and ucan_fa14_1
 --------------------------
