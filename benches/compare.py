@@ -147,7 +147,7 @@ class Fixture:
     def supply(self):
         return f"vdut{self.number}"
 
-    def lines(self, vdd, waves):
+    def lines(self, vdd, waves, loads=LOADS):
         """waves: pin: the PWL or DC text of the stimulus into that pin's driver."""
         number = self.number
         lines = [f"{self.supply()} {self.net('VDD')} 0 {vdd:g}",
@@ -157,7 +157,7 @@ class Fixture:
                       self._inverter(f"xdrive{number}_{pin}", self.net(pin), f"stim{number}_{pin}")]
         for output in self.cell.outputs:
             lines += [self._inverter(f"xload{number}_{output}_{copy}", f"load{number}_{output}_{copy}",
-                                     self.net(output)) for copy in range(LOADS)]
+                                     self.net(output)) for copy in range(loads)]
         return lines
 
     def _inverter(self, name, out, into):
@@ -222,15 +222,20 @@ def walk_deck(title, model_lines, includes, cell, subckt, driver_ports, vdd, ste
 
 
 def leakage_deck(title, model_lines, includes, cell, subckt, driver_ports, vdd):
-    """Every static state as a fixture of its own, solved in one operating point."""
+    """Every static state as two fixtures, with the four loads on each output and with none, solved in
+    one operating point; a high output feeds the loads' gate leakage from the cell's supply."""
     lines, control, states = [], ["op"], []
+    count = 2 ** len(cell.inputs)
     for number, values in enumerate(itertools.product((0, 1), repeat=len(cell.inputs))):
         state = dict(zip(cell.inputs, values))
-        fixture = Fixture(number, cell, subckt, driver_ports)
-        lines += fixture.lines(vdd, {pin: f"dc {vdd * (1 - value):g}" for pin, value in state.items()})
-        control += [f"let leak{number} = -i({fixture.supply()})", f"print leak{number}"]
-        for output in cell.outputs:
-            control += [f"let level{number}_{output} = v({fixture.net(output)})", f"print level{number}_{output}"]
+        waves = {pin: f"dc {vdd * (1 - value):g}" for pin, value in state.items()}
+        for name, fixture, loads in (("leak", Fixture(number, cell, subckt, driver_ports), LOADS),
+                                     ("bare", Fixture(count + number, cell, subckt, driver_ports), 0)):
+            lines += fixture.lines(vdd, waves, loads=loads)
+            control += [f"let {name}{number} = -i({fixture.supply()})", f"print {name}{number}"]
+            for output in cell.outputs:
+                control += [f"let {name}{number}_{output} = v({fixture.net(output)})",
+                            f"print {name}{number}_{output}"]
         states.append(state)
     deck = header(title, model_lines, includes, vdd) + lines + [".control", *control, ".endc", ".end", ""]
     return "\n".join(deck), states
@@ -303,15 +308,19 @@ def charge_per_transition(values, states, cell, vdd, where):
 
 
 def mean_leakage(values, states, cell, vdd, where):
-    currents = []
-    for number, state in enumerate(states):
-        for output in cell.outputs:
-            place = f"{where}, {output} in {logic.when(state)}"
-            if check_level(need(values, f"level{number}_{output}", place), cell.value(output, state), vdd,
-                           place) != "ok":
-                raise BenchError(f"{place}: not settled at the operating point")
-        currents.append(need(values, f"leak{number}", where))
-    return sum(currents) / len(currents) * vdd
+    """Mean supply power (W) over the static states, with the loads and without them."""
+    means = []
+    for name in ("leak", "bare"):
+        currents = []
+        for number, state in enumerate(states):
+            for output in cell.outputs:
+                place = f"{where}, {output} in {logic.when(state)}"
+                if check_level(need(values, f"{name}{number}_{output}", place), cell.value(output, state), vdd,
+                               place) != "ok":
+                    raise BenchError(f"{place}: not settled at the operating point")
+            currents.append(need(values, f"{name}{number}", where))
+        means.append(sum(currents) / len(currents) * vdd)
+    return tuple(means)
 
 
 def kit_area(path, name):
@@ -347,7 +356,7 @@ def simulate(work, deck_name, text):
 
 
 def measure_side(title, model_lines, includes, cell, subckt, driver_ports, vdd, work, jobs):
-    """Delays by output, charge per transition (C) and mean leakage (W) of one side."""
+    """Delays by output, charge per transition (C) and mean leakage (W, loaded and unloaded) of one side."""
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(characterise.spiceinit(os.environ["PDK_ROOT"]))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -413,9 +422,12 @@ def compare(cell, netlist, kit_netlists, model_lines, vdd, work, jobs=2):
     figures["charge_fC"] = charge * 1e15
     figures["composition_charge_fC"] = kit_charge * 1e15
     figures["charge_ratio"] = charge / kit_charge
-    figures["leakage_nW"] = leakage * 1e9
-    figures["composition_leakage_nW"] = kit_leakage * 1e9
-    figures["leakage_ratio"] = leakage / kit_leakage
+    figures["leakage_nW"] = leakage[0] * 1e9
+    figures["composition_leakage_nW"] = kit_leakage[0] * 1e9
+    figures["leakage_ratio"] = leakage[0] / kit_leakage[0]
+    figures["unloaded_leakage_nW"] = leakage[1] * 1e9
+    figures["composition_unloaded_leakage_nW"] = kit_leakage[1] * 1e9
+    figures["unloaded_leakage_ratio"] = leakage[1] / kit_leakage[1]
     return figures, notes, results
 
 

@@ -66,6 +66,9 @@ cells as they had landed (commit bd7d87c, ``make compare`` at typ_1p20V_25C
 only) as a second measurement of an earlier review's table, which had used
 the same method. Ratios are the cell's over the composition's. Every figure
 lies within 2.5% of the review's, and the worst is ucan_maj3_1's delay.
+Leakage here is the loaded figure, which the review's fixture also gave.
+Without the loads ucan_maj3_1 and ucan_fa_1 come to 0.665 and 0.623 of their
+compositions.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +147,9 @@ and walks the eight one-input changes in another order. On commit 2a1a57c
 the delay was 108.29 ps in both and the charge 21.414 against 21.417 fC. The
 test holds them within 2% and 3%, and requires the falling edge to differ
 from the rising one by more than 5%, so that a swapped edge would be seen.
+It also holds the unloaded leakage within 2% of four operating points with
+ideal sources on the pins, averaged in the test, and the areas to whole
+sites of 0.48 by 3.78 um.
 
 Characterisation time
 =====================

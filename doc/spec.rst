@@ -361,7 +361,10 @@ separate supplies. The rules are these:
 - Charge per transition is the charge drawn from the cell's own supply over
   a closed walk through every one-input change, divided by the number of
   changes. Leakage is the mean over every static state of the supply's
-  power at the operating point. Both are recorded with the area, not bound.
+  power at the operating point, once with the four loads on each output as
+  in the delay runs and once without them. A high output feeds its loads'
+  gate leakage from the cell's supply, so only the unloaded figure is the
+  cell's own. Charge, leakage and area are recorded, not bound.
 - Every output level of both sides is checked against the cell's function at
   every operating point and at the end of every step, so a composition or
   cell that computes the wrong function fails the bench.

@@ -179,7 +179,7 @@ def test_one_delay_and_the_charge_against_a_deck_of_their_own(tmp_path):
     assert cell.ports[-2:] == ["VDD", "VSS"]
     netlist = built("ucan_ha_1")
     _, _, sides = bench.compare(cell, netlist, EXTRACTED, typical_models(), VDD, tmp_path / "bench")
-    delays, charge, _ = sides["cell"]
+    delays, charge, leakage = sides["cell"]
     bench_delay = dict(delays["S"])["A rise (B=0)"]
 
     folder = tmp_path / "second"
@@ -191,3 +191,37 @@ def test_one_delay_and_the_charge_against_a_deck_of_their_own(tmp_path):
     # The other edge must differ by more than the tolerance, or the check could not see a swapped edge
     assert abs(values["fall_delay"] - bench_delay) > 0.05 * bench_delay
     assert charge == pytest.approx(-values["walk_charge"] / (len(HALF_ADDER_WALK) - 1), rel=0.03)
+
+    # Leakage without loads: the four static states with ideal sources on the pins, averaged by hand
+    lines = []
+    for number, (a, b) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
+        nets = {"VDD": f"vdd{number}", "VSS": "0", "A": f"a{number}", "B": f"b{number}", "S": f"s{number}",
+                "CO": f"co{number}"}
+        lines += [f"vsupply{number} vdd{number} 0 1.2", f"va{number} a{number} 0 {1.2 * a}",
+                  f"vb{number} b{number} 0 {1.2 * b}",
+                  f"xcell{number} {' '.join(nets[port] for port in cell.ports)} ucan_ha_1"]
+    lines += [".control", "op", "let total = -(i(vsupply0) + i(vsupply1) + i(vsupply2) + i(vsupply3))",
+              "print total", ".endc"]
+    folder = tmp_path / "leakage"
+    folder.mkdir()
+    values = second_deck.simulate(folder, "leakage by hand", netlist.resolve(), "* no shared instance",
+                                  "\n".join(lines), VDD)
+    assert leakage[1] == pytest.approx(values["total"] / 4 * VDD, rel=0.02)
+
+
+def test_area_ratio_of_the_majority_gate_by_hand(monkeypatch, capsys, tmp_path):
+    # 8 sites against nand2_1, nand2_1 and o21ai_1 (4, 4 and 5 sites of 0.48 um by 3.78 um)
+    site = 0.48 * 3.78
+    kit = bench.kit_area(Path(os.environ["PDK_ROOT"]) / bench.KIT_LEF, "sg13g2_o21ai_1")
+    assert kit == pytest.approx(5 * site)
+    assert bench.kit_area(Path(os.environ["PDK_ROOT"]) / bench.KIT_LEF, "sg13g2_nand2_1") == pytest.approx(4 * site)
+    assert characterise.lef_area(ROOT / "cells/ucan_maj3_1/ucan_maj3_1.lef") == pytest.approx(8 * site)
+
+
+def test_kit_area_of_a_missing_macro_fails(tmp_path):
+    lef = tmp_path / "kit.lef"
+    lef.write_text("MACRO sg13g2_inv_1\n  CLASS CORE ;\nEND sg13g2_inv_1\n")
+    with pytest.raises(bench.BenchError, match="no SIZE of sg13g2_inv_1"):
+        bench.kit_area(lef, "sg13g2_inv_1")
+    with pytest.raises(bench.BenchError, match="no SIZE of sg13g2_nand2_1"):
+        bench.kit_area(lef, "sg13g2_nand2_1")
