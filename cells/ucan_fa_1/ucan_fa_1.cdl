@@ -5,11 +5,11 @@
 .SUBCKT ucan_fa_1 CO S A B CI VDD VSS
 *.PININFO A:I B:I CI:I CO:O S:O VDD:B VSS:B
 MN0 CO CON VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN1 n1 A VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
-MN2 CON B n1 VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
-MN3 CON CI n2 VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
-MN4 n2 A VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
-MN5 n2 B VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
+MN1 n1 A VSS VSS sg13_lv_nmos m=1 w=610.00n l=130.00n ng=1
+MN2 CON B n1 VSS sg13_lv_nmos m=1 w=610.00n l=130.00n ng=1
+MN3 CON CI n2 VSS sg13_lv_nmos m=1 w=610.00n l=130.00n ng=1
+MN4 n2 A VSS VSS sg13_lv_nmos m=1 w=610.00n l=130.00n ng=1
+MN5 n2 B VSS VSS sg13_lv_nmos m=1 w=610.00n l=130.00n ng=1
 MN6 n5 A VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
 MN7 n5 B VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
 MN8 n5 CI VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
@@ -19,14 +19,14 @@ MN11 n4 CI n3 VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
 MN12 n3 A VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
 MN13 S SN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP0 CO CON VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP1 p1 A VDD VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1
-MP2 CON B p1 VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1
-MP3 CON CI p2 VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1
-MP4 p2 A VDD VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1
-MP5 p2 B VDD VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1
-MP6 p5 A VDD VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1
-MP7 p5 B VDD VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1
-MP8 p5 CI VDD VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1
+MP1 p1 A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP2 CON B p1 VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP3 CON CI p2 VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP4 p2 A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP5 p2 B VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP6 p5 A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP7 p5 B VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP8 p5 CI VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MP9 SN CON p5 VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1
 MP10 SN B p4 VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1
 MP11 p4 CI p3 VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1

@@ -78,8 +78,14 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
 
     # DIFFUSION NETS
     def n_contact(number):
-        """A contact at the top edge of an NMOS slot, strapped up to t1."""
-        return cell.strap(cell.slot_contacts(number, "n", "high", 1)[0], t1)
+        """A contact at the top edge of an NMOS slot, strapped up to t1.
+
+        Over a device wider than 0.59 the contact stays lower than the edge, so that its endcap
+        ends inside t1 and keeps M1.b from the input pin on t2.
+        """
+        _, top = cell.activ_extent(number, "n")
+        y0 = min(top - r("Cnt.c"), t1[1] - endcap) - size
+        return cell.strap(cell.slot_contact(number, "n", y0), t1)
 
     def p_contact(number):
         return cell.slot_contact(number, "p", band[0])
@@ -104,7 +110,11 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     cell.strap(p_contact(6), t5)
     cell.metal(con_x - half, t1[0], con_x + half, t5[1])
     cell.gate_contact(1, inverter_y, x=con_x)
-    g9 = cell.gate_contact(21, middle(t5))
+    # MP8 is wider than MP9, so the Activ steps Act.c past MP8's gate; the CON contact moves
+    # right just enough to keep Cnt.e from that step, and no further, because the CI landing
+    # sits M1.b past the end of t5.
+    g9_x = max(columns[21].middle, columns[19].x1 + r("Act.c") + r("Cnt.e") + half)
+    g9 = cell.gate_contact(21, middle(t5), x=g9_x)
     cell.metal(con_x - half, t5[0], g9[2] + endcap, t5[1])
 
     # SN: both rows run right on t1 and the band to a riser through the inverter's gate contact
