@@ -252,6 +252,29 @@ ucan_maj3_1's pins were reached in every run and are unchanged. With the
 landings, a run outside the project on the same netlist routed neuron16 to
 the end with no pin-access error.
 
+ucan_fa_1
+---------
+
+We widened the carry stage of ucan_fa_1 (NMOS 0.61 um, PMOS 1.00 um) and
+MP6 to MP8 (1.00 um), so that S is no slower than its kit composition. The
+widths stop at the limits of the channel tracks. A gate contacted on t2 (A)
+allows NMOS of 0.61 um, one on t4 (CI) allows PMOS of 1.06 um, and MP9, whose
+CON gate is contacted on t5, stays at 0.72 um.
+
+Two details keep the wider rows clear of the tracks:
+
+- A contact that joins an NMOS slot to t1 sits at the top edge of the slot
+  up to a device of 0.59 um. Over a wider device it stays at that height,
+  so that its Metal1 endcap ends inside t1 and keeps M1.b from the A pin on
+  t2.
+- MP8 is wider than MP9, so the Activ steps Act.c past MP8's gate. The CON
+  contact on t5 sits 0.005 um right of MP9's centre to keep Cnt.e from that
+  step. It moves no further, because the end of t5 is exactly M1.b from the
+  CI landing.
+
+The generator checks a gate contact against the devices of its own column
+only. Both faults above were found by signoff's DRC, not by the generator.
+
 ucan_fa14_1
 -----------
 

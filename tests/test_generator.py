@@ -160,10 +160,11 @@ def test_antenna_areas_by_hand():
 
 def test_fa_antenna_areas_by_hand():
     areas = load_generator("ucan_fa_1").build().antenna_areas()
-    # A and B each gate four NMOS of 0.55 um and four PMOS of 0.72 um, CI three of each
-    assert areas["A"] == ("gate", pytest.approx(4 * (0.55 + 0.72) * 0.13))
+    # A and B each gate two carry devices (0.61 um NMOS, 1.00 um PMOS), one sum device beside
+    # n5 (0.55, 1.00) and one in the sum stack (0.55, 0.72); CI gates one of each
+    assert areas["A"] == ("gate", pytest.approx((2 * (0.61 + 1.00) + (0.55 + 1.00) + (0.55 + 0.72)) * 0.13))
     assert areas["B"] == areas["A"]
-    assert areas["CI"] == ("gate", pytest.approx(3 * (0.55 + 0.72) * 0.13))
+    assert areas["CI"] == ("gate", pytest.approx(((0.61 + 1.00) + (0.55 + 1.00) + (0.55 + 0.72)) * 0.13))
     # Each output is one end slot of 0.34 um in each row, as in sg13g2_inv_1
     assert areas["CO"] == areas["S"] == ("diff", pytest.approx(0.34 * (0.74 + 1.12)))
 
@@ -187,11 +188,11 @@ def test_fa14_antenna_areas_by_hand():
 
 def test_a_size_change_in_the_fa_cdl_reaches_the_layout(tmp_path):
     text = (ROOT / "cells" / "ucan_fa_1" / "ucan_fa_1.cdl").read_text()
-    assert text.count("w=550.00n") == 12
+    assert text.count("w=550.00n") == 7
     changed = tmp_path / "fa.cdl"
     changed.write_text(text.replace("w=550.00n", "w=500.00n"))
     widths = gate_widths(load_generator("ucan_fa_1").build(changed))["n"]
-    assert sorted(widths) == [(0.5, 0.13)] * 12 + [(0.74, 0.13)] * 2
+    assert sorted(widths) == [(0.5, 0.13)] * 7 + [(0.61, 0.13)] * 5 + [(0.74, 0.13)] * 2
 
 
 @pytest.mark.parametrize("name, old, new, message", [

@@ -2,6 +2,8 @@
 * SN = !(A&B&CI | CON&(A|B|CI)), and an output inverter on each (the sizes of sg13g2_inv_1).
 * Both mirror stages are self-dual, so each PMOS network repeats its NMOS one. Devices are in
 * layout order, left to right: output inverter CO, carry stage, then sum stage and inverter S.
+* The carry stage (NMOS 0.61, PMOS 1.00) and MP6 to MP8 (1.00) are widened so that S is no
+* slower than its kit composition (two sg13g2_xor2_1, sg13g2_a22oi_1, sg13g2_inv_1).
 .SUBCKT ucan_fa_1 CO S A B CI VDD VSS
 *.PININFO A:I B:I CI:I CO:O S:O VDD:B VSS:B
 MN0 CO CON VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
