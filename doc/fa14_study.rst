@@ -67,7 +67,9 @@ mux. The candidates differ in the keeper and in whether A and B are buffered.
      - 25
      - 15.87
 
-ucan_fa_1, the static mirror adder, has 28 devices and 18.96 um.
+ucan_fa_1, the static mirror adder, had 28 devices and 18.96 um at the time of
+this study. Its carry stage and sum PMOS were widened later for speed, to
+21.50 um (doc/layout_rules.rst, ucan_fa_1).
 
 Method
 ======
@@ -192,7 +194,7 @@ Observations:
   keeper pass at fs_1p08V_m40C, where buffered fails.
 
 buffered_wide wins with 25 devices, three fewer than ucan_fa_1, and
-15.87 um of device width against 18.96 um. A and B drive gates only, which
+15.87 um of device width against ucan_fa_1's 18.96 um of then. A and B drive gates only, which
 the specification prefers, and CI is its one diffusion-driving pin. Its
 slowest weak edge settles in 2.74 ns at slow_1p08V_m40C and 0.56 ns at
 slow_1p08V_125C. The first run chose the conditional keeper (27 devices),
