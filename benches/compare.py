@@ -6,13 +6,12 @@ import concurrent.futures
 import itertools
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucan import cdl, characterise, library, logic, weak  # noqa: E402
+from ucan import cdl, characterise, library, logic, ngspice, weak  # noqa: E402
 
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 DRIVER = "sg13g2_inv_1"
@@ -61,13 +60,7 @@ def subckt_ports(path, name):
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"{path}: {error.strerror}") from None
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in cdl.joined_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
             ports = [word for word in words[2:] if "=" not in word]
@@ -343,16 +336,11 @@ def limit(subckt):
 # RUNNING
 
 def simulate(work, deck_name, text):
-    work = Path(work)
-    (work / deck_name).write_text(text)
-    log = work / (Path(deck_name).stem + ".log")
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", deck_name], cwd=work, stdout=output, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"ngspice failed on {work / deck_name} (log {log})")
-    return measurements(text)
+    (Path(work) / deck_name).write_text(text)
+    try:
+        return measurements(ngspice.run(work, deck_name))
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def measure_side(title, model_lines, includes, cell, subckt, driver_ports, vdd, work, jobs):

@@ -4,13 +4,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucan import cdl, characterise, fanout, logic, weak  # noqa: E402
+from ucan import cdl, characterise, fanout, logic, ngspice, weak  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 RAMP = 0.05        # ns, the ideal stimulus into each driver
@@ -240,14 +239,10 @@ def signed(level, threshold, voltage):
 
 
 def simulate(work, deck):
-    log = Path(work) / (Path(deck).stem + ".log")
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=output, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"ngspice failed on {Path(work) / deck} (log {log})")
-    return text
+    try:
+        return ngspice.run(work, deck)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def cdl_as_spice(cdl_path, out):

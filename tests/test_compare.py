@@ -78,29 +78,18 @@ def test_every_output_has_a_spec_row_at_its_limit():
 
 # INPUTS THAT MUST FAIL
 
-def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
-    status = bench.main(["--cell", "ucan_ha_1", "--corner", "typ_1p20V_25C", "--netlist",
-                         str(tmp_path / "missing.spice"), "--work", str(tmp_path / "work")])
-    assert status == 1
-    assert "missing.spice" in capsys.readouterr().err
-
-
-def test_netlist_without_the_cell_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
-    status = bench.main(["--cell", "ucan_ha_1", "--corner", "typ_1p20V_25C", "--netlist",
-                         str(CASES / "compare_other_cell.spice"), "--work", str(tmp_path / "work")])
-    assert status == 1
-    assert "no subcircuit ucan_ha_1" in capsys.readouterr().err
-
-
-def test_garbled_netlist_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("netlist, message", [
+    ("missing.spice", "missing.spice"),
+    (CASES / "compare_other_cell.spice", "no subcircuit ucan_ha_1"),
+    (CASES / "compare_garbled.spice", "ngspice failed"),
+])
+def test_missing_or_garbled_netlist_fails(netlist, message, tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     built("sg13g2_inv_1")
-    status = bench.main(["--cell", "ucan_ha_1", "--corner", "typ_1p20V_25C", "--netlist",
-                         str(CASES / "compare_garbled.spice"), "--work", str(tmp_path / "work")])
+    status = bench.main(["--cell", "ucan_ha_1", "--corner", "typ_1p20V_25C", "--netlist", str(tmp_path / netlist),
+                         "--work", str(tmp_path / "work")])
     assert status == 1
-    assert "ngspice failed" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_composition_wired_wrong_fails(tmp_path, monkeypatch):

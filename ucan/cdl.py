@@ -46,7 +46,7 @@ def _length(text, where):
     return round(float(number) * SCALE[unit], 6)
 
 
-def _joined_lines(text):
+def joined_lines(text):
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+"):
@@ -69,7 +69,7 @@ def read(path, name):
 
 def parse(text, name, source="CDL"):
     found = None
-    for number, line in enumerate(_joined_lines(text), 1):
+    for number, line in enumerate(joined_lines(text), 1):
         where = f"{source}, statement {number}"
         words = line.split()
         if not words:
@@ -107,7 +107,7 @@ def parse(text, name, source="CDL"):
         raise CdlError(f"{source}: subcircuit {name} has no .ENDS")
     if found is None:
         raise CdlError(f"{source}: no subcircuit {name}")
-    heads = [line.split()[:2] for line in _joined_lines(text)]
+    heads = [line.split()[:2] for line in joined_lines(text)]
     if sum(1 for head in heads if len(head) == 2 and head[0].upper() == ".SUBCKT" and head[1] == name) > 1:
         raise CdlError(f"{source}: subcircuit {name} is defined more than once")
     if not found.devices:

@@ -29,13 +29,7 @@ def diffusion(cells, cdl_pattern="cells/{cell}/{cell}.cdl"):
 def spice_instances(text, known):
     """(instance, cell, {port: net}) for each X line that names a known cell."""
     instances = []
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in cdl.joined_lines(text):
         words = line.split()
         if not words or not words[0][:1].upper() == "X":
             continue
