@@ -10,12 +10,12 @@ sys.path.insert(0, str(HERE.parent.parent))
 from ucan.layout import Break, Cell, Gate, Slot, generator_main, middle, nm, read_subckt  # noqa: E402
 
 NAME = "ucan_ha_1"
-SITES = 10
+SITES = 12
 ACTIV_LEFT = 0.19
 
-# Diffusion order, shared by both rows. The NAND2 and the OAI21 have no common diffusion
-# order, so the cell takes two strips: the CO inverter and NAND2, then the OAI21 and the S
-# inverter. n2 sits in two slots either side of SN and is joined along the NMOS row's bottom.
+# Diffusion order, shared by both rows. The CO inverter and NAND2 take the first strip. The
+# second pairs the NOR2's parallel NMOS with the AOI21's parallel PMOS, and the AOI21's NMOS
+# stack with the NOR2's PMOS stack. The AOI21's NR pair stands alone at the right end.
 COLUMNS = [
     Slot("CO", "CO"),
     Gate("MN0", "MP0"),
@@ -25,16 +25,23 @@ COLUMNS = [
     Gate("MN2", "MP2"),
     Slot("CN", "VDD"),
     Break(),
-    Slot("n2", "VDD"),
+    Slot("VSS", "VDD"),
     Gate("MN3", "MP3"),
-    Slot("SN", "p1", contact_p=False),
+    Slot("NR", "p1"),
     Gate("MN4", "MP4"),
-    Slot("n2", "SN"),
+    Slot("VSS", "VDD"),
     Gate("MN5", "MP5"),
-    Slot("VSS", "VDD", extra=0.02),  # SN riser and the inverter's gate contact
+    Slot("n2", "p2", contact_n=False, contact_p=False),
     Gate("MN6", "MP6"),
+    Slot("S", "NR"),
+    Break(),
+    Slot("VSS", "p1"),  # NR riser
+    Gate("MN7", "MP7"),
     Slot("S", "S"),
 ]
+
+# Gate pads that grow away from a neighbour across an uncontacted slot, or from a grown pad
+GROW = {9: "left", 11: "left", 13: "left", 15: "right"}
 
 
 def build(cdl_path=HERE / f"{NAME}.cdl"):
@@ -47,10 +54,11 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     half, pad = size // 2, size // 2 + r("Cnt.d")
 
     # TRACKS
-    # t1 joins NMOS diffusion nets, t2 carries CN to the OAI21, t3 and t4 carry B and A, and
-    # t5 joins the PMOS slots of CN and SN to their risers.
+    # t1 joins the S slots and carries CN's NMOS slot to its riser, t2 carries NR's NMOS slot
+    # to the NR riser, t3 and t4 carry A and B, t5 joins the PMOS slots of CN and NR to their
+    # risers, and the band joins the two p1 slots.
     tracks = cell.tracks()
-    t1, t2, t5 = tracks["t1"], tracks["t2"], tracks["t5"]
+    t1, t2, t5, band = tracks["t1"], tracks["t2"], tracks["t5"], tracks["band"]
 
     # SUPPLY CONTACTS
     for number, item in enumerate(columns):
@@ -60,53 +68,55 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
             if item.p == "VDD":
                 cell.supply(number, "p", 1)
 
-    # N2: both slots contacted at the bottom edge and joined there, under SN's contact
-    n2 = [cell.slot_contacts(number, "n", "low", 1)[0] for number in (8, 12)]
-    cell.join(n2, (n2[0][1], n2[0][3]))
-
     # OUTPUTS
-    # Each strap misses the grid, so an arm on the first grid row above t5 reaches the next
+    # The CO strap misses the grid, so an arm on the first grid row above t5 reaches the next
     # grid column, beside the supply strap of the neighbouring slot.
     grid_y = nm(cell.t["pins"]["grid_y"])
     arm = -(-(t5[1] + space + r("M1.a") // 2) // grid_y) * grid_y
     co = cell.output(0, "CO", arm=arm)
-    s = cell.output(len(columns) - 1, "S", arm=arm)
+    s = cell.output(len(columns) - 1, "S")
 
-    def drop(number):
-        """A PMOS slot contact on the band, strapped down to t5."""
-        return cell.strap(cell.slot_contact(number, "p", tracks["band"][0]), t5)
+    def n_contact(number, track):
+        """A contact at the top edge of an NMOS slot, strapped up to a track."""
+        return cell.strap(cell.slot_contacts(number, "n", "high", 1)[0], track)
 
     # CN: NMOS slot up to t1 and PMOS slot down to t5, both left to a riser through the
-    # inverter's gate contact; t2 runs from the riser to the OAI21's CN gate.
+    # inverter's gate contact
     con_x = co[2] + space + half
-    cn_n = cell.strap(cell.slot_contacts(6, "n", "high", 1)[0], t1)
+    cn_n = n_contact(6, t1)
     cell.metal(con_x - half, t1[0], cn_n[2] + endcap, t1[1])
-    cn_p = drop(4)
+    cn_p = cell.strap(cell.slot_contact(4, "p", band[0]), t5)
     cell.metal(con_x - half, t5[0], cn_p[2], t5[1])
     cell.metal(con_x - half, t1[0], con_x + half, t5[1])
     cell.gate_contact(1, middle(tracks["t4"]) - 2 * pad - r("Gat.b"), x=con_x)
-    g5 = cell.gate_contact(13, middle(t2))
-    cell.metal(con_x - half, t2[0], g5[2] + endcap, t2[1])
 
-    # SN: NMOS slot on t1 and PMOS slot down to t5, both right to a riser through the
-    # inverter's gate contact
-    sn_x = s[0] - space - half
-    sn_n = cell.slot_contact(10, "n", t1[0])
-    cell.metal(sn_n[0] - endcap, t1[0], sn_x + half, t1[1])
-    sn_p = drop(12)
-    cell.metal(sn_p[0], t5[0], sn_x + half, t5[1])
-    cell.metal(sn_x - half, t1[0], sn_x + half, t5[1])
-    cell.gate_contact(15, middle(t2) + 2 * pad + r("Gat.b"), x=sn_x)
+    # S: the stack's slot along t1 to the output strap, over the VSS slot of the NR pair. Its
+    # contact sits low enough for t2 to pass over it.
+    s_n = cell.strap(cell.slot_contact(16, "n", t1[1] - endcap - size), t1)
+    cell.metal(s_n[0] - endcap, t1[0], s[2], t1[1])
+
+    # NR: a riser over the VSS slot of the NR pair, with the AOI21's NR gate contact on it. The
+    # NOR2's NMOS slot reaches it along t2 and its PMOS slot along t5.
+    nr_x = cell._contact_x(18) + half
+    nr_n = n_contact(10, t2)
+    cell.metal(nr_n[0] - endcap, t2[0], nr_x + half, t2[1])
+    nr_p = cell.strap(cell.slot_contact(16, "p", t5[0] + endcap), t5)
+    cell.metal(nr_p[0] - endcap, t5[0], nr_x + half, t5[1])
+    cell.metal(nr_x - half, t2[0], nr_x + half, t5[1])
+    cell.gate_contact(19, middle(tracks["t3"]), x=nr_x)
+
+    # P1: both PMOS slots on the band, over the VDD slot, the stack and NR's low contact
+    cell.join([cell.slot_contact(10, "p", band[0]), cell.slot_contact(18, "p", band[0])], band)
 
     # INPUTS
-    between = (con_x + half + space, sn_x - half - space)
-    for net, track in (("B", tracks["t3"]), ("A", tracks["t4"])):
-        cell.track_input(net, track, between=between)
+    between = (con_x + half + space, nr_x - half - space)
+    pins = {net: cell.track_input(net, tracks[track], GROW, between) for net, track in (("A", "t3"), ("B", "t4"))}
 
-    # Via1 landings, each in a gap of the tracks beside its pin and M1.b from them: A above it
-    # between the pieces of t5, B past A's right end
-    for net, box in (("A", (1.80, 2.10, 2.60, 2.55)), ("B", (2.965, 1.57, 3.81, 2.10))):
-        cell.landing(net, tuple(nm(value) for value in box))
+    # Via1 landings, each in a gap of the tracks beside its pin and M1.b from them: A below its
+    # left end, where t2 has not begun, and B above it, between the pieces of t5
+    cell.landing("A", (cn_n[2] + space, t2[0], nr_n[0] - endcap - space, pins["A"][3]))
+    b_x = columns[11].middle
+    cell.landing("B", (b_x - nm(0.30), pins["B"][1], b_x + nm(0.30), band[0] - space))
 
     cell.check_nets()
     return cell
