@@ -11,7 +11,7 @@ from ucan.layout import Break, Cell, Gate, Slot, generator_main, middle, nm, rea
 
 NAME = "ucan_ha_1"
 SITES = 12
-ACTIV_LEFT = 0.19
+ACTIV_LEFT = 0.21
 
 # Diffusion order, shared by both rows. The CO inverter and NAND2 take the first strip. The
 # second pairs the NOR2's parallel NMOS with the AOI21's parallel PMOS, and the AOI21's NMOS
@@ -69,11 +69,8 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
                 cell.supply(number, "p", 1)
 
     # OUTPUTS
-    # The CO strap misses the grid, so an arm on the first grid row above t5 reaches the next
-    # grid column, beside the supply strap of the neighbouring slot.
-    grid_y = nm(cell.t["pins"]["grid_y"])
-    arm = -(-(t5[1] + space + r("M1.a") // 2) // grid_y) * grid_y
-    co = cell.output(0, "CO", arm=arm)
+    # The Activ's left edge puts both straps on a grid column, so neither takes an arm.
+    co = cell.output(0, "CO")
     s = cell.output(len(columns) - 1, "S")
 
     def n_contact(number, track):
@@ -81,9 +78,9 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
         return cell.strap(cell.slot_contacts(number, "n", "high", 1)[0], track)
 
     # CN: NMOS slot up to t1 and PMOS slot down to t5, both left to a riser through the
-    # inverter's gate contact
+    # inverter's gate contact. The NMOS contact sits low, clear of A's landing.
     con_x = co[2] + space + half
-    cn_n = n_contact(6, t1)
+    cn_n = cell.strap(cell.slot_contact(6, "n", t1[1] - endcap - size), t1)
     cell.metal(con_x - half, t1[0], cn_n[2] + endcap, t1[1])
     cn_p = cell.strap(cell.slot_contact(4, "p", band[0]), t5)
     cell.metal(con_x - half, t5[0], cn_p[2], t5[1])
@@ -114,9 +111,10 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
 
     # Via1 landings, each in a gap of the tracks beside its pin and M1.b from them: A below its
     # left end, where t2 has not begun, and B above it, between the pieces of t5
-    cell.landing("A", (cn_n[2] + space, t2[0], nr_n[0] - endcap - space, pins["A"][3]))
+    a_right = nr_n[0] - endcap - space
+    cell.landing("A", (a_right - nm(0.95), t2[0], a_right, pins["A"][3]))
     b_x = columns[11].middle
-    cell.landing("B", (b_x - nm(0.30), pins["B"][1], b_x + nm(0.30), band[0] - space))
+    cell.landing("B", (b_x - nm(0.33), pins["B"][1], b_x + nm(0.33), band[0] - space))
 
     cell.check_nets()
     return cell
