@@ -241,16 +241,62 @@ M1.b from everything else. The generator refuses a landing smaller than
      - above t4, past the end of t5
    * - ucan_ha_1
      - A
-     - 1.80 2.10 2.60 2.55
-     - above t4, between the pieces of t5
+     - 1.67 1.23 2.62 1.73
+     - below t3, left of NR's start on t2
    * - ucan_ha_1
      - B
-     - 2.965 1.57 3.81 2.10
-     - past A's right end
+     - 2.855 1.94 3.515 2.55
+     - above t4, between the pieces of t5
 
 ucan_maj3_1's pins were reached in every run and are unchanged. With the
 landings, a run outside the project on the same netlist routed neuron16 to
 the end with no pin-access error.
+
+ucan_ha_1
+---------
+
+ucan_ha_1 uses the circuits of sg13g2_xor2_1 and sg13g2_and2_1: a NOR2 into
+an AOI21 for S, and a NAND2 and an inverter for CO. The AOI21's PMOS takes A
+or B from VDD before NR, as the kit's does, because an NR device next to VDD
+leaves the inner node discharged when A and B are both low. That order gives
+the AOI21 no VSS and VDD slot at either end, so it cannot share one with the
+NOR2. We draw three strips instead:
+
+- the CO inverter and the NAND2,
+- the NOR2's parallel NMOS under the AOI21's parallel PMOS, then the
+  AOI21's NMOS stack under the NOR2's PMOS stack, whose inner slot needs no
+  contact,
+- the AOI21's NR pair, with S in both rows of its end slot.
+
+The orders with a single break that we tried all cross CN or NR with another
+net in the channel, so the cell is 12 sites wide. The inputs run between two
+risers, as in ucan_fa_1: A on t3 and B on t4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring
+   * - CN
+     - NMOS slot on t1 and PMOS slot on t5, left to a riser with the
+       inverter's gate contact
+   * - NR
+     - NMOS slot on t2 and PMOS slot on t5, right to a riser over the VSS
+       slot of the NR pair, which carries the AOI21's NR gate contact
+   * - S
+     - the stack's slot along t1 to the output strap
+   * - p1
+     - both PMOS slots on the band, over NR's PMOS contact
+
+The contacts of CN and S in the NMOS row sit at 0.84 to 1.00, just under
+t1's top, so that A's landing and t2 pass over them. NR's PMOS contact sits
+at 2.33 to 2.49 under the band, which needs the NOR2's PMOS at 1.03 um or
+more. A gate contacted on t4 keeps Cnt.e from PMOS of at most 1.06 um, so
+the NOR2's PMOS are 1.05 um and the AOI21's B PMOS 1.06 um. The AOI21's A
+PMOS is 1.06 um as well, because a wider device would step its Activ into
+the slot where B's pad, grown left, must keep Gat.d from it. With the
+Activ from 0.21, the CO and S straps cover the grid columns at 0.48 and 5.28
+and take no arm.
 
 ucan_fa14_1
 -----------

@@ -1,8 +1,10 @@
-* ucan_ha_1: S = A^B, CO = A&B. NR = !(A|B) is a NOR2 and S = !(A&B | NR) an AOI21, two stages as in
-* sg13g2_xor2_1, with the AOI21's PMOS taking A or B from VDD and then NR, so that its inner node
-* stays charged. CO is a NAND2 and an inverter. Devices are in layout order, left to right:
-* inverter CO and NAND2, then NOR2 NMOS under the AOI21's A and B PMOS, the AOI21's A and B NMOS
-* under the NOR2 PMOS, and the AOI21's NR pair.
+* ucan_ha_1: S = A^B, CO = A&B. S is a NOR2, NR = !(A|B), into an AOI21, S = !(A&B | NR), and CO a
+* NAND2 and an inverter, the circuits of sg13g2_xor2_1 and sg13g2_and2_1. The AOI21's PMOS takes A
+* or B from VDD before NR, which keeps its inner node charged. Devices are in layout order, left to
+* right: inverter CO and NAND2, NOR2 NMOS under the AOI21's A and B PMOS, the AOI21's stack under
+* the NOR2 PMOS, then the AOI21's NR pair. The NAND2, NOR2 NMOS, CO inverter PMOS and NR PMOS are
+* wider than the kit's to pay for the longer input wires. The AOI21's A and B PMOS are 1.06 um, so
+* that B's gate contacts on t4 keep Cnt.e from them.
 .SUBCKT ucan_ha_1 CO S A B VDD VSS
 *.PININFO A:I B:I CO:O S:O VDD:B VSS:B
 MN0 CO CN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1

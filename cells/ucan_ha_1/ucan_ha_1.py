@@ -61,10 +61,11 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     t1, t2, t5, band = tracks["t1"], tracks["t2"], tracks["t5"], tracks["band"]
 
     # SUPPLY CONTACTS
+    vss = {}
     for number, item in enumerate(columns):
         if isinstance(item, Slot):
             if item.n == "VSS":
-                cell.supply(number, "n", 1)
+                vss[number] = cell.supply(number, "n", 1)[0]
             if item.p == "VDD":
                 cell.supply(number, "p", 1)
 
@@ -94,7 +95,7 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
 
     # NR: a riser over the VSS slot of the NR pair, with the AOI21's NR gate contact on it. The
     # NOR2's NMOS slot reaches it along t2 and its PMOS slot along t5.
-    nr_x = cell._contact_x(18) + half
+    nr_x = middle((vss[18][0], vss[18][2]))
     nr_n = n_contact(10, t2)
     cell.metal(nr_n[0] - endcap, t2[0], nr_x + half, t2[1])
     nr_p = cell.strap(cell.slot_contact(16, "p", t5[0] + endcap), t5)
@@ -107,10 +108,12 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
 
     # INPUTS
     between = (con_x + half + space, nr_x - half - space)
-    pins = {net: cell.track_input(net, tracks[track], GROW, between) for net, track in (("A", "t3"), ("B", "t4"))}
+    pins = {net: cell.track_input(net, tracks[track], GROW, between)
+            for net, track in (("A", "t3"), ("B", "t4"))}
 
     # Via1 landings, each in a gap of the tracks beside its pin and M1.b from them: A below its
-    # left end, where t2 has not begun, and B above it, between the pieces of t5
+    # left end, where t2 has not begun, and B above it, between the pieces of t5. A's landing
+    # stays under 1.0 um long, so that M1.e does not ask 0.22 um between it and B's track.
     a_right = nr_n[0] - endcap - space
     cell.landing("A", (a_right - nm(0.95), t2[0], a_right, pins["A"][3]))
     b_x = columns[11].middle
