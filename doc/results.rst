@@ -11,10 +11,13 @@ table below was printed by ``make widths`` (``python3 -m ucan.widths``, which
 reads the committed LEF of each cell and the kit's LEF). signoff's lvs check
 reports the same areas (``ucan_maj3_1.area_um2=14.515``,
 ``ucan_fa_1.area_um2=30.845``, ``ucan_fa14_1.area_um2=36.288`` and
-``ucan_ha_1.area_um2=18.144`` in ``signoff run signoff/ucan.toml``), and each
+``ucan_ha_1.area_um2=21.773`` in ``signoff run signoff/ucan.toml``), and each
 aim is bound by a goal in signoff/ucan.limits.toml. ucan_fa14_1 misses its
 aim of 12 sites by 8, and its goal stays open in signoff/pending
-(doc/fa14_study.rst, Width). The other cells meet theirs.
+(doc/fa14_study.rst, Width). ucan_ha_1 grew from 10 to 12 sites when its S
+path became two stages, so that it is no slower than its composition, and
+its goal of 10 sites stays open too (doc/layout_rules.rst, ucan_ha_1). The
+other two cells meet theirs.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +51,9 @@ aim of 12 sites by 8, and its goal stays open in signoff/pending
      - 25
      - 45.36
    * - ucan_ha_1
-     - 10
-     - 18.14
-     - 10 (met)
+     - 12
+     - 21.77
+     - 10 (missed)
      - 1 xor2_1, 1 and2_1
      - 13
      - 23.59

@@ -51,7 +51,8 @@ listed.
      - S = A^B, CO = A&B
      - A B
      - S CO
-     - static
+     - static, NOR2 into AOI21 for S and NAND2 into an inverter for CO
+       (16 devices), two stages from each pin to each output
      - none
    * - ucan_fa14_1
      - 1
