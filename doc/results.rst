@@ -154,6 +154,139 @@ It also holds the unloaded leakage within 2% of four operating points with
 ideal sources on the pins, averaged in the test, and the areas to whole
 sites of 0.48 by 3.78 um.
 
+Present cells
+-------------
+
+ucan_fa_1's carry stage and sum PMOS were widened, and ucan_ha_1 became a
+NOR2 into an AOI21 for S and a NAND2 into an inverter for CO, both in
+doc/layout_rules.rst. The table below is the compare bench in
+``signoff run signoff/ucan.toml`` on commit 7c75735 (typ_1p20V_25C and
+slow_1p08V_125C, the corners of the spec rows), with ``make compare``'s
+recipe run by hand at slow_1p08V_m40C on the same tree for all but
+ucan_fa14_1, whose -40 C figure is the reproduction run's above. Ratios are
+the cell's over the composition's. Charge and leakage are at
+typ_1p20V_25C, leakage loaded and, in parentheses, unloaded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - worst delay, typ
+     - slow 125 C
+     - slow -40 C
+     - charge per transition
+     - leakage
+   * - ucan_maj3_1
+     - 0.615
+     - 0.760
+     - 0.764
+     - 0.792
+     - 0.856
+     - 0.726 (0.665)
+   * - ucan_fa_1, S
+     - 0.680
+     - 0.924
+     - 0.940
+     - 0.950
+     - 0.891
+     - 0.752 (0.697)
+   * - ucan_fa_1, CO
+     -
+     - 0.704
+     - 0.704
+     - 0.706
+     -
+     -
+   * - ucan_ha_1, S
+     - 0.923
+     - 0.977
+     - 0.975
+     - 0.980
+     - 1.036
+     - 1.029 (1.038)
+   * - ucan_ha_1, CO
+     -
+     - 0.967
+     - 0.966
+     - 0.970
+     -
+     -
+   * - ucan_fa14_1, S
+     - 0.800
+     - 2.075
+     - 2.060
+     - 8.354
+     - 1.401
+     - 0.970 (0.963)
+   * - ucan_fa14_1, CO
+     -
+     - 2.078
+     - 2.033
+     -
+     -
+     -
+
+The absolute figures at typ_1p20V_25C, cell against composition:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - worst delay (ps) and arc
+     - composition (ps) and arc
+     - charge (fC)
+     - leakage (nW)
+     - area (um2)
+   * - ucan_maj3_1, X
+     - 126.2, A fall (B=0 C=1)
+     - 165.9, A fall (B=0 C=1)
+     - 6.99 against 8.17
+     - 0.196 against 0.270
+     - 14.52 against 23.59
+   * - ucan_fa_1, S
+     - 250.1, B rise (A=0 CI=1)
+     - 270.8, B rise (A=0 CI=0)
+     - 22.73 against 25.52
+     - 0.405 against 0.539
+     - 30.84 against 45.36
+   * - ucan_fa_1, CO
+     - 174.0, A fall (B=0 CI=1)
+     - 247.1, A rise (B=0 CI=1)
+     -
+     -
+     -
+   * - ucan_ha_1, S
+     - 129.9, B rise (A=0)
+     - 133.0, B rise (A=0)
+     - 19.33 against 18.65
+     - 0.327 against 0.317
+     - 21.77 against 23.59
+   * - ucan_ha_1, CO
+     - 99.3, B rise (A=1)
+     - 102.7, B rise (A=1)
+     -
+     -
+     -
+   * - ucan_fa14_1, S
+     - 561.8, A rise (B=0 CI=1)
+     - 270.8, B rise (A=0 CI=0)
+     - 35.73 against 25.52
+     - 0.523 against 0.539
+     - 36.29 against 45.36
+   * - ucan_fa14_1, CO
+     - 513.4, B fall (A=1 CI=0)
+     - 247.1, A rise (B=0 CI=1)
+     -
+     -
+     -
+
+Every static cell is now at least as fast as its composition at every corner
+with Liberty, and at slow_1p08V_m40C too. ucan_ha_1 pays for it with 4% more
+charge per transition and 3 to 6% more leakage than its composition, and
+with two sites over its aim. ucan_fa14_1 stays a listed miss against its
+limit of 1.25 until its delay study.
+
 Characterisation time
 =====================
 
