@@ -241,12 +241,12 @@ M1.b from everything else. The generator refuses a landing smaller than
      - above t4, past the end of t5
    * - ucan_ha_1
      - A
-     - 1.67 1.23 2.62 1.73
-     - below t3, left of NR's start on t2
+     - 2.60 1.94 2.96 2.44
+     - above t4, between the pieces of t5
    * - ucan_ha_1
      - B
-     - 2.855 1.94 3.515 2.55
-     - above t4, between the pieces of t5
+     - 3.97 1.23 4.37 1.73
+     - below t3, in the empty t2
 
 ucan_maj3_1's pins were reached in every run and are unchanged. With the
 landings, a run outside the project on the same netlist routed neuron16 to
@@ -281,19 +281,19 @@ ucan_ha_1
 ucan_ha_1 uses the circuits of sg13g2_xor2_1 and sg13g2_and2_1: a NOR2 into
 an AOI21 for S, and a NAND2 and an inverter for CO. The AOI21's PMOS takes A
 or B from VDD before NR, as the kit's does, because an NR device next to VDD
-leaves the inner node discharged when A and B are both low. That order gives
-the AOI21 no VSS and VDD slot at either end, so it cannot share one with the
-NOR2. We draw three strips instead:
+leaves the inner node discharged when A and B are both low. The cell is 11
+sites wide and is drawn in two strips:
 
-- the CO inverter and the NAND2,
-- the NOR2's parallel NMOS under the AOI21's parallel PMOS, then the
-  AOI21's NMOS stack under the NOR2's PMOS stack, whose inner slot needs no
-  contact,
-- the AOI21's NR pair, with S in both rows of its end slot.
+- the CO inverter, the NOR2's parallel NMOS under the NAND2's parallel PMOS,
+  and the AOI21's NMOS stack under the NOR2's PMOS stack, whose inner slot
+  needs no contact,
+- the NAND2's NMOS stack under the AOI21's A and B PMOS, then the AOI21's NR
+  pair, with S in both rows of its end slot.
 
-The orders with a single break that we tried all cross CN or NR with another
-net in the channel, so the cell is 12 sites wide. The inputs run between two
-risers, as in ucan_fa_1: A on t3 and B on t4.
+The CN and NR columns hold NMOS of 0.74 um and PMOS of 1.24 um, so their gate
+contacts must sit between 1.44 and 1.84, at the height of t3. They therefore
+stand at the two ends of the cell, outside the input pins. B runs on t3 and A
+on t4.
 
 .. list-table::
    :header-rows: 1
@@ -301,25 +301,42 @@ risers, as in ucan_fa_1: A on t3 and B on t4.
    * - net
      - wiring
    * - CN
-     - NMOS slot on t1 and PMOS slot on t5, left to a riser with the
-       inverter's gate contact
+     - PMOS slot on t5 to a riser left of the NAND2, which carries the
+       inverter's gate contact; NMOS slot to the PMOS contact in Metal2
    * - NR
-     - NMOS slot on t2 and PMOS slot on t5, right to a riser over the VSS
-       slot of the NR pair, which carries the AOI21's NR gate contact
+     - NMOS slot on t1 to a Metal2 link up to the band, past the VDD slot,
+       then along the band over its PMOS slot to a riser at the right end,
+       which carries the AOI21's NR gate contact
    * - S
      - the stack's slot along t1 to the output strap
    * - p1
-     - both PMOS slots on the band, over NR's PMOS contact
+     - both PMOS slots on t5, the right one's contact at the left of its
+       slot, so that the NR riser passes M1.b from it and from the S strap
 
-The contacts of CN and S in the NMOS row sit at 0.84 to 1.00, just under
-t1's top, so that A's landing and t2 pass over them. NR's PMOS contact sits
-at 2.33 to 2.49 under the band, which needs the NOR2's PMOS at 1.03 um or
-more. A gate contacted on t4 keeps Cnt.e from PMOS of at most 1.06 um, so
-the NOR2's PMOS are 1.05 um and the AOI21's B PMOS 1.06 um. The AOI21's A
-PMOS is 1.06 um as well, because a wider device would step its Activ into
-the slot where B's pad, grown left, must keep Gat.d from it. With the
-Activ from 0.21, the CO and S straps cover the grid columns at 0.48 and 5.28
-and take no arm.
+A search found no order with a single break that Metal1 alone can wire. In
+this order, CN's NMOS slot opens the second strip, right of the slot where S
+leaves the first, so S must pass it to the right while CN must reach its
+gate and its PMOS slot on the left. The cell therefore uses Metal2, as the
+architecture allows for a cell that cannot be routed in Metal1, and the LEF
+carries all of it as an OBS:
+
+- CN leaves a low NMOS contact through a Via1 and runs along the bottom of
+  the cell, under S and NR, to the NAND2's PMOS contact. The Via1 sits low in
+  a strip of Metal1 (0.43 by 0.215) that ends M1.b under t1.
+- NR rises from t1 to the band past the VDD slot, so that its long run lies
+  along the band, where no input pin neighbours it.
+
+A Via1 along the band overhangs it by 0.025 and would come closer than M1.b
+to a VDD contact, so the NR link stands 0.11 clear of the VDD strap. Both
+landings keep away from the Metal2 and use different Metal2 columns.
+
+NR crosses the cell in this order. Along t2, its coupling to B and to S
+made S 11 % slower at the typical corner than along the band, so t2 stays
+empty. The NOR2's NMOS are 0.80 um (0.64 um in the 12-site cell) to pay for
+the longer NR. The other widths are those of the 12-site cell.
+
+Both output straps miss the grid columns, because the rows fill the cell, so
+each takes an arm on the grid row at 0.84.
 
 ucan_fa14_1
 -----------

@@ -136,7 +136,7 @@ def test_missing_cdl_is_refused(tmp_path):
 @pytest.mark.parametrize("name, size, pins", [
     ("ucan_maj3_1", "3.84", ["X", "A", "B", "C", "VDD", "VSS"]),
     ("ucan_fa_1", "8.16", ["CO", "S", "A", "B", "CI", "VDD", "VSS"]),
-    ("ucan_ha_1", "5.76", ["CO", "S", "A", "B", "VDD", "VSS"]),
+    ("ucan_ha_1", "5.28", ["CO", "S", "A", "B", "VDD", "VSS"]),
     ("ucan_fa14_1", "9.6", ["CO", "S", "A", "B", "CI", "VDD", "VSS"]),
 ])
 def test_generator_writes_gds_and_lef(tmp_path, name, size, pins):
@@ -171,9 +171,9 @@ def test_fa_antenna_areas_by_hand():
 
 def test_ha_antenna_areas_by_hand():
     areas = load_generator("ucan_ha_1").build().antenna_areas()
-    # A gates NMOS of 0.74 um (NAND2), 0.64 um (NOR2) and 0.74 um (AOI21), and PMOS of 0.84 um
+    # A gates NMOS of 0.74 um (NAND2), 0.80 um (NOR2) and 0.74 um (AOI21), and PMOS of 0.84 um
     # (NAND2), 1.06 um (AOI21) and 1.05 um (NOR2); B gates the same sizes
-    assert areas["A"] == ("gate", pytest.approx((0.74 + 0.64 + 0.74 + 0.84 + 1.06 + 1.05) * 0.13))
+    assert areas["A"] == ("gate", pytest.approx((0.74 + 0.80 + 0.74 + 0.84 + 1.06 + 1.05) * 0.13))
     assert areas["B"] == areas["A"]
     # CO is one end slot of 0.34 um over 0.74 and 1.24 um; S is that slot over 0.74 and 1.24 um
     # and the end slot of the AOI21's stack over 0.74 um
@@ -203,8 +203,8 @@ def test_a_size_change_in_the_fa_cdl_reaches_the_layout(tmp_path):
     ("ucan_fa_1", "MN11 n4 CI n3 VSS", "MN11 n4 CI n9 VSS", "MN11 joins ['n4', 'n9'] but sits between slots"),
     ("ucan_fa_1", "MP9 SN CON p5 VDD sg13_lv_pmos m=1 w=720.00n l=130.00n ng=1\n", "",
      "device MP9 is not in the CDL"),
-    ("ucan_ha_1", "MN3 NR A VSS", "MN3 NR B VSS", "devices MN3 and MP3 share a poly column"),
-    ("ucan_ha_1", "w=640.00n", "w=1.2u", "MN3 (1.2 um) does not fit in its row"),
+    ("ucan_ha_1", "MN3 NR A VSS", "MN3 NR B VSS", "devices MN3 and MP2 share a poly column"),
+    ("ucan_ha_1", "w=800.00n", "w=1.2u", "MN3 (1.2 um) does not fit in its row"),
     ("ucan_fa14_1", "MP12 XN X VDD VDD", "MP12 XN X AN VDD", "MP12 joins ['AN', 'XN'] but sits between slots"),
     ("ucan_fa14_1", "MP6 SN XN CI VDD", "MP6 SN XN CIN VDD", "MP6 joins ['CIN', 'SN'] but sits between slots"),
 ])
