@@ -147,9 +147,13 @@ The bench's delay of ucan_ha_1's S on A rising with B low, and its charge per
 transition, were also compared with a deck written apart from it
 (tests/test_compare.py), which places the cell, its drivers and loads by hand
 and walks the eight one-input changes in another order. On commit 2a1a57c
-the delay was 108.29 ps in both and the charge 21.414 against 21.417 fC. The
-test holds them within 2% and 3%, and requires the falling edge to differ
-from the rising one by more than 5%, so that a swapped edge would be seen.
+the delay was 108.29 ps in both and the charge 21.414 against 21.417 fC. On
+the 11-site ucan_ha_1 (commit 528fbcd) they were 128.457 against 128.457 ps
+and 19.889 against 19.744 fC, and the falling edge took 125.72 ps. The test
+holds the delay within 0.5% and the charge within 3%, and requires the
+falling edge to differ from the rising one by more than 1%, so that a
+swapped edge would be seen. It first required 5% there, with 2% on the
+delay, which the new cell's edges (2.1% apart) no longer allowed.
 It also holds the unloaded leakage within 2% of four operating points with
 ideal sources on the pins, averaged in the test, and the areas to whole
 sites of 0.48 by 3.78 um.

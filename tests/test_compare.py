@@ -176,9 +176,10 @@ def test_one_delay_and_the_charge_against_a_deck_of_their_own(tmp_path):
     # The deck's own instance line is unused: every fixture instantiates the cell itself
     values = second_deck.simulate(folder, "second deck of the compare bench", netlist.resolve(),
                                   "* no shared instance", second_deck_lines(cell), VDD)
-    assert bench_delay == pytest.approx(values["rise_delay"], rel=0.02)
-    # The other edge must differ by more than the tolerance, or the check could not see a swapped edge
-    assert abs(values["fall_delay"] - bench_delay) > 0.05 * bench_delay
+    # Both decks simulate the same netlists, so they agree far inside 0.5%. The other edge must lie
+    # outside twice that, or the check could not see a swapped edge.
+    assert bench_delay == pytest.approx(values["rise_delay"], rel=0.005)
+    assert abs(values["fall_delay"] - bench_delay) > 0.01 * bench_delay
     assert charge == pytest.approx(-values["walk_charge"] / (len(HALF_ADDER_WALK) - 1), rel=0.03)
 
     # Leakage without loads: the four static states with ideal sources on the pins, averaged by hand
