@@ -11,10 +11,10 @@ table below was printed by ``make widths`` (``python3 -m ucan.widths``, which
 reads the committed LEF of each cell and the kit's LEF). signoff's lvs check
 reports the same areas (``ucan_maj3_1.area_um2=14.515``,
 ``ucan_fa_1.area_um2=30.845``, ``ucan_fa14_1.area_um2=36.288`` and
-``ucan_ha_1.area_um2=21.773`` in ``signoff run signoff/ucan.toml``), and each
+``ucan_ha_1.area_um2=19.958`` in ``signoff run signoff/ucan.toml``), and each
 aim is bound by a goal in signoff/ucan.limits.toml. ucan_fa14_1 misses its
 aim of 12 sites by 8, and its goal stays open in signoff/pending
-(doc/fa14_study.rst, Width). ucan_ha_1 grew from 10 to 12 sites when its S
+(doc/fa14_study.rst, Width). ucan_ha_1 grew from 10 to 11 sites when its S
 path became two stages, so that it is no slower than its composition, and
 its goal of 10 sites stays open too (doc/layout_rules.rst, ucan_ha_1). The
 other two cells meet theirs.
@@ -51,8 +51,8 @@ other two cells meet theirs.
      - 25
      - 45.36
    * - ucan_ha_1
-     - 12
-     - 21.77
+     - 11
+     - 19.96
      - 10 (missed)
      - 1 xor2_1, 1 and2_1
      - 13
@@ -162,12 +162,14 @@ Present cells
 -------------
 
 ucan_fa_1's carry stage and sum PMOS were widened, and ucan_ha_1 became a
-NOR2 into an AOI21 for S and a NAND2 into an inverter for CO, both in
-doc/layout_rules.rst. The table below is the compare bench in
-``signoff run signoff/ucan.toml`` on commit 7c75735 (typ_1p20V_25C and
-slow_1p08V_125C, the corners of the spec rows), with ``make compare``'s
-recipe run by hand at slow_1p08V_m40C on the same tree for all but
-ucan_fa14_1, whose -40 C figure is the reproduction run's above. Ratios are
+NOR2 into an AOI21 for S and a NAND2 into an inverter for CO, drawn in 11
+sites with two Metal2 links, both in doc/layout_rules.rst. The table below
+is the compare bench in ``signoff run signoff/ucan.toml`` on commit 7c75735
+(typ_1p20V_25C and slow_1p08V_125C, the corners of the spec rows), with
+``make compare``'s recipe run by hand at slow_1p08V_m40C on the same tree
+for all but ucan_fa14_1, whose -40 C figure is the reproduction run's above.
+ucan_ha_1's rows come from the same commands on commit 83ef03e, after it
+was drawn in 11 sites. Ratios are
 the cell's over the composition's. Charge and leakage are at
 typ_1p20V_25C, leakage loaded and, in parentheses, unloaded.
 
@@ -203,17 +205,17 @@ typ_1p20V_25C, leakage loaded and, in parentheses, unloaded.
      -
      -
    * - ucan_ha_1, S
-     - 0.923
-     - 0.977
-     - 0.975
-     - 0.980
-     - 1.036
-     - 1.029 (1.038)
+     - 0.846
+     - 0.982
+     - 0.979
+     - 0.984
+     - 1.067
+     - 1.037 (1.048)
    * - ucan_ha_1, CO
      -
+     - 0.965
+     - 0.963
      - 0.967
-     - 0.966
-     - 0.970
      -
      -
    * - ucan_fa14_1, S
@@ -261,13 +263,13 @@ The absolute figures at typ_1p20V_25C, cell against composition:
      -
      -
    * - ucan_ha_1, S
-     - 129.9, B rise (A=0)
+     - 130.6, B rise (A=0)
      - 133.0, B rise (A=0)
-     - 19.33 against 18.65
-     - 0.327 against 0.317
-     - 21.77 against 23.59
+     - 19.89 against 18.65
+     - 0.329 against 0.317
+     - 19.96 against 23.59
    * - ucan_ha_1, CO
-     - 99.3, B rise (A=1)
+     - 99.0, B rise (A=1)
      - 102.7, B rise (A=1)
      -
      -
@@ -286,10 +288,19 @@ The absolute figures at typ_1p20V_25C, cell against composition:
      -
 
 Every static cell is now at least as fast as its composition at every corner
-with Liberty, and at slow_1p08V_m40C too. ucan_ha_1 pays for it with 4% more
-charge per transition and 3 to 6% more leakage than its composition, and
-with two sites over its aim. ucan_fa14_1 stays a listed miss against its
+with Liberty, and at slow_1p08V_m40C too. ucan_ha_1 pays for it with 7% more
+charge per transition and 1 to 7% more leakage than its composition, and
+with one site over its aim. ucan_fa14_1 stays a listed miss against its
 limit of 1.25 until its delay study.
+
+ucan_ha_1 was first drawn in 12 sites with Metal1 only, in three diffusion
+strips (commit 7c75735). It gave S 0.977, 0.975 and 0.980 and CO 0.967, 0.966
+and 0.970 at the three corners, 1.036 of the charge and 0.923 of the area.
+The 11-site cell is 0.5% slower on S, 0.2% faster on CO, and 3% dearer in
+charge, because NR crosses the cell. We keep the 11-site cell, the smallest
+width at which both outputs stay under the composition, with its two Metal2
+links under an OBS, because no order with a single break can be wired in
+Metal1 alone.
 
 Characterisation time
 =====================

@@ -9,7 +9,7 @@ Every cell is drawn by a Python generator on a row template that is measured fro
 | Cell | Function |
 |---|---|
 | ucan_fa_1 | S = A^B^CI, CO = maj(A,B,CI) |
-| ucan_ha_1 | S = A^B, CO = A&B |
+| ucan_ha_1 | S = A^B, CO = A&B, two stages from each pin as in the kit's xor2 and and2 (16 devices); its layout uses Metal2 under an OBS |
 | ucan_maj3_1 | X = maj(A,B,C) |
 | ucan_fa14_1 | as ucan_fa_1, on a 4T XOR with a half keeper (26 devices); its layout uses Metal2 under an OBS |
 
