@@ -145,7 +145,7 @@ composition (3,637 ps against 435 ps), where the review had 8.35.
 
 The bench's delay of ucan_ha_1's S on A rising with B low, and its charge per
 transition, were also compared with a deck written apart from it
-(tests/test_compare.py), which places the cell, its drivers and loads by hand
+(tests/test_compare.py), which writes its own instances of the cell, its drivers and loads
 and walks the eight one-input changes in another order. On commit 2a1a57c
 the delay was 108.29 ps in both and the charge 21.414 against 21.417 fC. On
 the 11-site ucan_ha_1 (commit 528fbcd) they were 128.457 against 128.457 ps
@@ -166,7 +166,7 @@ NOR2 into an AOI21 for S and a NAND2 into an inverter for CO, drawn in 11
 sites with two Metal2 links, both in doc/layout_rules.rst. The table below
 is the compare bench in ``signoff run signoff/ucan.toml`` on commit 7c75735
 (typ_1p20V_25C and slow_1p08V_125C, the corners of the spec rows), with
-``make compare``'s recipe run by hand at slow_1p08V_m40C on the same tree
+``python3 benches/compare.py --corner slow_1p08V_m40C`` on the same tree
 for all but ucan_fa14_1, whose -40 C figure is the reproduction run's above.
 ucan_ha_1's rows come from the same commands on commit 83ef03e, after it
 was drawn in 11 sites. Ratios are

@@ -182,7 +182,7 @@ def test_one_delay_and_the_charge_against_a_deck_of_their_own(tmp_path):
     assert abs(values["fall_delay"] - bench_delay) > 0.01 * bench_delay
     assert charge == pytest.approx(-values["walk_charge"] / (len(HALF_ADDER_WALK) - 1), rel=0.03)
 
-    # Leakage without loads: the four static states with ideal sources on the pins, averaged by hand
+    # Leakage without loads: the four static states with ideal sources on the pins, averaged here
     lines = []
     for number, (a, b) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
         nets = {"VDD": f"vdd{number}", "VSS": "0", "A": f"a{number}", "B": f"b{number}", "S": f"s{number}",
@@ -194,7 +194,7 @@ def test_one_delay_and_the_charge_against_a_deck_of_their_own(tmp_path):
               "print total", ".endc"]
     folder = tmp_path / "leakage"
     folder.mkdir()
-    values = second_deck.simulate(folder, "leakage by hand", netlist.resolve(), "* no shared instance",
+    values = second_deck.simulate(folder, "leakage of the four static states", netlist.resolve(), "* no shared instance",
                                   "\n".join(lines), VDD)
     assert leakage[1] == pytest.approx(values["total"] / 4 * VDD, rel=0.02)
 
