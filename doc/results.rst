@@ -463,6 +463,70 @@ corner took 352 s on two workers. The weak bench no longer runs on the
 schematic in ``make check``, because signoff's spec check runs it on the
 extracted netlist.
 
+With the compare bench at two corners, the resized ucan_fa_1 and the 11-site
+ucan_ha_1, ``CI=true bash .ci/run`` on a fresh clone of commit 58ccf94 under
+``taskset -c 0,1``, with an empty HOME and without poppler-utils on the
+machine, exited 0 after 1929 s. Its signoff run reported 11 checks passed,
+arcs, spec and goals open on listed rows only, and faults 2 of 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - two cores
+   * - install (venv, pip)
+     - 15
+   * - layout, LEF and extraction, four cells and six kit cells
+     - 22
+   * - Liberty at two corners and Verilog
+     - 709
+   * - neuron16 through ORFS
+     - 381
+   * - template comparison
+     - 1
+   * - unit tests (409, 1 listed miss)
+     - 98
+   * - signoff run
+     - 703
+   * - total
+     - 1929
+
+Each signoff check's time, as the run printed it (the checks run side by
+side, so the times overlap):
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - seconds
+   * - lef, original, liberty, rebuilt, pex, lvs
+     - 1, 1, 4, 5, 6, 6
+   * - drc
+     - 46
+   * - abutment
+     - 91
+   * - routed
+     - 113
+   * - spec (weak bench at six corners, compare bench for four cells at two)
+     - 472
+   * - arcs
+     - 528
+   * - logic
+     - 533
+   * - goals
+     - 0
+   * - faults
+     - 168
+
+The compare bench costs about 35 to 110 s of two ngspice processes for each
+cell and corner on this machine's free cores (ucan_maj3_1 34 s, ucan_fa14_1
+about 100 s at typ_1p20V_25C, in the runs of Against the kit compositions).
+For release 1 we estimate, without a run, that its two more Liberty corners
+double that, and that ucan_xnfa_1, with six inputs and 192 sensitising arcs
+on each edge for S, adds several times ucan_fa_1's cost, so the spec check
+grows from 472 s toward 1,000 to 1,500 s on two cores. The whole run is now
+32 minutes of the 60.
+
 The budget for release 1 is 60 minutes on two cores.
 
 Weak bench time
