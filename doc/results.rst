@@ -465,8 +465,9 @@ extracted netlist.
 
 With the compare bench at two corners, the resized ucan_fa_1 and the 11-site
 ucan_ha_1, ``CI=true bash .ci/run`` on a fresh clone of commit 58ccf94 under
-``taskset -c 0,1``, with an empty HOME and without poppler-utils on the
-machine, exited 0 after 1929 s. Its signoff run reported 11 checks passed,
+``taskset -c 0,1``, with an empty HOME, exited 0 after 1929 s. poppler-utils
+was still installed on the machine during that run, though nothing in the
+project calls it any more. Its signoff run reported 11 checks passed,
 arcs, spec and goals open on listed rows only, and faults 2 of 2.
 
 .. list-table::
