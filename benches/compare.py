@@ -5,13 +5,12 @@ import argparse
 import concurrent.futures
 import itertools
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ucan import cdl, characterise, library, logic, ngspice, weak  # noqa: E402
+from ucan import cdl, characterise, library, logic, ngspice, weak, widths  # noqa: E402
 
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 DRIVER = "sg13g2_inv_1"
@@ -317,15 +316,14 @@ def mean_leakage(values, states, cell, vdd, where):
 
 
 def kit_area(path, name):
+    """Area of one kit macro, from the LEF reader that ucan.widths uses."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from None
-    match = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.MULTILINE | re.DOTALL)
-    size = match and re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.MULTILINE)
-    if not size:
-        raise BenchError(f"{path}: no SIZE of {name}")
-    return float(size.group(1)) * float(size.group(2))
+        width, height = widths.macro_sizes(path)[name]
+    except widths.WidthError as error:
+        raise BenchError(f"{path}: no SIZE of {name} ({error})") from None
+    except KeyError:
+        raise BenchError(f"{path}: no SIZE of {name}, no such macro") from None
+    return width * height
 
 
 def limit(subckt):
