@@ -437,16 +437,7 @@ def main(argv=None):
         cell = library.load(arguments.cell, cdl_path)
         ratio_limit = limit(cdl.read(cdl_path, arguments.cell))
         pdk_root = Path(os.environ["PDK_ROOT"])
-        if "SIGNOFF_HEADER" in os.environ:
-            model_lines = [f".include {os.environ['SIGNOFF_HEADER']}"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            corner_name = os.environ.get("SIGNOFF_CORNER", "signoff")
-        else:
-            if not arguments.corner:
-                raise BenchError("no corner: give --corner or run under signoff")
-            corner = characterise.read_corner("signoff/ucan.limits.toml", arguments.corner)
-            model_lines = [f".lib {pdk_root / characterise.MODELS} {corner.models}", f".temp {corner.temp:g}"]
-            vdd, corner_name = corner.vdd, corner.name
+        model_lines, vdd, corner_name = characterise.bench_models(arguments.corner)
         netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
         if not netlist:
             raise BenchError("no netlist: give --netlist or run under signoff")

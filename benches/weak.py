@@ -268,17 +268,8 @@ def main(argv=None):
     try:
         cdl_path = arguments.cdl or f"cells/{arguments.cell}/{arguments.cell}.cdl"
         cdl.read(cdl_path, arguments.cell)
-        if "SIGNOFF_HEADER" in os.environ:
-            header = [f".include {os.environ['SIGNOFF_HEADER']}", ".options num_threads=1"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            corner_name = os.environ.get("SIGNOFF_CORNER", "signoff")
-        else:
-            if not arguments.corner:
-                raise BenchError("no corner: give --corner or run under signoff")
-            corner = characterise.read_corner("signoff/ucan.limits.toml", arguments.corner)
-            header = [f".lib {Path(os.environ['PDK_ROOT']) / characterise.MODELS} {corner.models}",
-                      f".temp {corner.temp:g}", ".options num_threads=1"]
-            vdd, corner_name = corner.vdd, corner.name
+        models, vdd, corner_name = characterise.bench_models(arguments.corner)
+        header = models + [".options num_threads=1"]
         work = Path(arguments.work or os.environ.get("SIGNOFF_DIR") or f"build/weak/{arguments.cell}/{corner_name}")
         work.mkdir(parents=True, exist_ok=True)
         netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST") or \

@@ -83,6 +83,19 @@ def read_corner(path, name):
     raise CharacteriseError(f"{path}: no corner named {name}")
 
 
+def bench_models(corner_name, limits="signoff/ucan.limits.toml"):
+    """Model lines, VDD and corner name for a bench: signoff's header where signoff runs it, else the
+    named corner of the limits file."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return ([f".include {os.environ['SIGNOFF_HEADER']}"], float(os.environ["SIGNOFF_VDD"]),
+                os.environ.get("SIGNOFF_CORNER", "signoff"))
+    if not corner_name:
+        raise CharacteriseError("no corner: give --corner or run under signoff")
+    corner = read_corner(limits, corner_name)
+    return ([f".lib {Path(os.environ['PDK_ROOT']) / MODELS} {corner.models}", f".temp {corner.temp:g}"],
+            corner.vdd, corner.name)
+
+
 # SIDE STATES
 
 @dataclass(frozen=True)
