@@ -19,8 +19,9 @@ SHELL = bash
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 NETLISTS = $(CELLS:%=build/extracted/%.spice)
-# The kit cells of the compare bench's compositions, drivers and loads
-KIT_CELLS = sg13g2_inv_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_and2_1 sg13g2_nand2_1 sg13g2_o21ai_1
+# The kit cells of the compare bench's compositions, drivers and loads, and the stand-in's XNOR
+KIT_CELLS = sg13g2_inv_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_and2_1 sg13g2_nand2_1 sg13g2_o21ai_1 \
+	sg13g2_xnor2_1
 KIT_NETLISTS = $(KIT_CELLS:%=build/extracted/%.spice)
 LIBERTY = $(CORNERS:%=build/lib/ucan_%.lib)
 VERILOG = $(CELLS:%=build/verilog/%.v)
@@ -29,7 +30,7 @@ GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/
 CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
 	signoff/ucan.limits.toml
 
-.PHONY: all layout liberty views template template-check test weak compare signoff check clean widths venv neuron16
+.PHONY: all layout liberty views standin template template-check test weak compare signoff check clean widths venv neuron16
 .DELETE_ON_ERROR:
 
 # PYTHON VENV
@@ -61,6 +62,18 @@ $(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
 # The kit's own layouts, extracted as the cells are
 build/extracted/sg13g2_%.spice:
 	signoff extract signoff/ucan.toml sg13g2_$*
+
+# STAND-IN FOR UCAN_XNFA_1
+# A measurement fixture for the characteriser: three sg13g2_xnor2_1 into ucan_fa_1, with no LEF and
+# no shipped Liberty. The generator reads the kit's CDL and LEF of sg13g2_xnor2_1 under PDK_ROOT.
+STANDIN = build/extracted/xnfa_standin.spice build/standin/xnfa_standin.cdl build/standin/xnfa_standin.area
+
+standin: $(STANDIN)
+
+$(STANDIN) &: benches/xnfa_standin.py build/extracted/sg13g2_xnor2_1.spice build/extracted/ucan_fa_1.spice \
+		cells/ucan_fa_1/ucan_fa_1.cdl build/lef/ucan_fa_1.lef ucan/cdl.py ucan/widths.py | $(VENV_READY)
+	$(RUN) benches/xnfa_standin.py --spice build/extracted/xnfa_standin.spice \
+		--cdl build/standin/xnfa_standin.cdl --area build/standin/xnfa_standin.area
 
 # LIBERTY AND VERILOG
 build/lib/ucan_%.lib: $(NETLISTS) $(LEF) $(CHARACTERISER_INPUTS) | $(VENV_READY)

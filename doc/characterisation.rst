@@ -157,3 +157,45 @@ max_capacitance, a missing or garbled netlist and a failed or silent
 ngspice run (each stops the characteriser with no Liberty left), and, by a
 second simulation written apart from the characteriser, the leakage of one
 state and the energy of one event of ucan_ha_1.
+
+Stand-in for ucan_xnfa_1
+========================
+
+We measure the characteriser's cost at release-1 scale before ucan_xnfa_1 is
+drawn, on a six-input stand-in with its function. The stand-in, xnfa_standin,
+joins three extracted sg13g2_xnor2_1 and the extracted ucan_fa_1 as one
+subcircuit. Each XNOR forms one product P_i = !(A_i ^ W_i), and the adder
+sums the three, so S = P0 ^ P1 ^ P2 and CO = maj(P0, P1, P2). Its ports are
+CO S A0 W0 A1 W1 A2 W2 VDD VSS, and it has 58 devices and no weak node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - nets on its pins
+   * - XP0, XP1, XP2
+     - sg13g2_xnor2_1
+     - Y = P_i, A = A_i, B = W_i
+   * - XFA
+     - ucan_fa_1
+     - A = P0, B = P1, CI = P2, S = S, CO = CO
+
+``make standin`` runs benches/xnfa_standin.py, which writes three files:
+
+- build/extracted/xnfa_standin.spice holds both extracted subcircuits as
+  ``signoff extract`` wrote them and the joining subcircuit. The
+  characteriser includes it as it does a cell's extracted netlist.
+- build/standin/xnfa_standin.cdl is a flat schematic made from the kit's CDL
+  of sg13g2_xnor2_1 and cells/ucan_fa_1/ucan_fa_1.cdl. Inner nets and devices
+  carry their instance path (XP0.net1, MXP0.MP4), because ucan/cdl.py reads
+  no subcircuit instances. ``library.load`` takes the stand-in's pins from it,
+  and the weak-node finder reads it.
+- build/standin/xnfa_standin.area holds the sum of the parts' LEF areas
+  (74.3904 um2), which is the stand-in's Liberty area.
+
+The stand-in is a measurement fixture and not a library cell. It has no LEF,
+its Liberty is not shipped, and it is not in signoff's cell list. Its function
+is kept in the FIXTURES table of ucan/library.py, apart from the cells.
+tests/test_standin.py checks the joined netlist against that function from an
+operating point in each of the 64 input states.

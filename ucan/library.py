@@ -15,6 +15,13 @@ CELLS = {
     "ucan_ha_1": ("Half adder", {"CO": "A&B", "S": "A^B"}),
 }
 
+# Measurement fixtures, characterised as the cells are but never shipped; each is loaded from a given CDL
+FIXTURES = {
+    "xnfa_standin": ("Stand-in for ucan_xnfa_1: three kit XNOR2 into ucan_fa_1, a measurement fixture",
+                     {"CO": "(!(A0^W0)&!(A1^W1))|(!(A0^W0)&!(A2^W2))|(!(A1^W1)&!(A2^W2))",
+                      "S": "!(A0^W0)^!(A1^W1)^!(A2^W2)"}),
+}
+
 
 class LibraryError(Exception):
     pass
@@ -39,10 +46,16 @@ class Cell:
 
 
 def load(name, cdl_path=None):
-    if name not in CELLS:
+    if name in CELLS:
+        description, texts = CELLS[name]
+        cdl_path = Path(cdl_path or f"cells/{name}/{name}.cdl")
+    elif name in FIXTURES:
+        if not cdl_path:
+            raise LibraryError(f"{name}: a fixture has no CDL under cells/, so its CDL path must be given")
+        description, texts = FIXTURES[name]
+        cdl_path = Path(cdl_path)
+    else:
         raise LibraryError(f"{name}: no function in ucan/library.py")
-    description, texts = CELLS[name]
-    cdl_path = Path(cdl_path or f"cells/{name}/{name}.cdl")
     subckt = cdl.read(cdl_path, name)
 
     directions = subckt.directions
