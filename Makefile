@@ -1,6 +1,7 @@
 CELLS = ucan_maj3_1 ucan_fa_1 ucan_fa14_1 ucan_ha_1
 ALL_CORNERS = typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C sf_1p08V_m40C fs_1p08V_m40C
-CORNERS = typ_1p20V_25C slow_1p08V_125C
+# The corners with Liberty
+CORNERS = typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C
 TYPICAL = typ_1p20V_25C
 
 # The project's Python is a venv in build/, made from PYTHON_EXE (or python3) on first use
@@ -24,11 +25,12 @@ KIT_CELLS = sg13g2_inv_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_and2_1 sg13g2_nand2
 	sg13g2_xnor2_1
 KIT_NETLISTS = $(KIT_CELLS:%=build/extracted/%.spice)
 LIBERTY = $(CORNERS:%=build/lib/ucan_%.lib)
+STANDIN_LIBERTY = $(CORNERS:%=build/standin/xnfa_standin_%.lib)
 VERILOG = $(CELLS:%=build/verilog/%.v)
 GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/rules.py \
 	tech/sg13g2_rules.toml tech/row_template.toml
 CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
-	signoff/ucan.limits.toml
+	ucan/weak.py signoff/ucan.limits.toml
 
 .PHONY: all layout liberty views standin template template-check test weak compare signoff check clean widths venv neuron16
 .DELETE_ON_ERROR:
@@ -45,7 +47,8 @@ all: layout liberty build/neuron16/neuron16.v
 
 layout: $(GDS) $(LEF) $(NETLISTS) $(KIT_NETLISTS)
 
-liberty: $(LIBERTY) $(VERILOG)
+# The stand-in is characterised with the cells, so that the timed run holds release 1's cost
+liberty: $(LIBERTY) $(VERILOG) $(STANDIN_LIBERTY)
 
 # LAYOUT, LEF AND EXTRACTED NETLIST
 define CELL_RULE
@@ -78,6 +81,10 @@ $(STANDIN) &: benches/xnfa_standin.py build/extracted/sg13g2_xnor2_1.spice build
 # LIBERTY AND VERILOG
 build/lib/ucan_%.lib: $(NETLISTS) $(LEF) $(CHARACTERISER_INPUTS) | $(VENV_READY)
 	$(RUN) -m ucan.characterise $(CELLS) --corner $* --lef 'build/lef/{cell}.lef' --out $@
+
+build/standin/xnfa_standin_%.lib: $(STANDIN) $(CHARACTERISER_INPUTS) | $(VENV_READY)
+	$(RUN) -m ucan.characterise xnfa_standin --corner $* --cdl build/standin/xnfa_standin.cdl \
+		--area build/standin/xnfa_standin.area --work build/characterise/standin_$* --out $@
 
 build/verilog/%.v: build/lib/ucan_$(TYPICAL).lib ucan/verilog.py ucan/library.py ucan/liberty.py ucan/logic.py | $(VENV_READY)
 	$(RUN) -m ucan.verilog $* --liberty $< --out $@

@@ -159,17 +159,18 @@ def test_extremes_refuses(screens):
 # FIGURES OF ONE POINT
 
 def half_adder_values():
-    """A rises at 0.1 ns and falls at 1.1 ns with B = 1: CO follows A, S is its inverse."""
+    """With B = 1, A rises at 0.1 ns in one transient and falls at 0.1 ns in another, each 1 ns long:
+    CO follows A and S is its inverse."""
     n = 1e-9
     return {
-        "window": (0.05 * n, 1.05 * n, 2.05 * n),
-        "in_r": 0.10 * n, "in_f": 1.10 * n,
+        "window": (0.05 * n, 1.05 * n),
+        "in_up": 0.10 * n, "in_down": 0.10 * n,
         "co_r20": 0.12 * n, "co_r50": 0.15 * n, "co_r80": 0.19 * n,
-        "co_f80": 1.13 * n, "co_f50": 1.16 * n, "co_f20": 1.21 * n,
-        "co_mid": VDD, "co_end": 0.0,
+        "co_f80": 0.13 * n, "co_f50": 0.16 * n, "co_f20": 0.21 * n,
+        "co_after_up": VDD, "co_after_down": 0.0,
         "s_f80": 0.14 * n, "s_f50": 0.18 * n, "s_f20": 0.24 * n,
-        "s_r20": 1.12 * n, "s_r50": 1.17 * n, "s_r80": 1.25 * n,
-        "s_mid": 0.0, "s_end": VDD,
+        "s_r20": 0.12 * n, "s_r50": 0.17 * n, "s_r80": 0.25 * n,
+        "s_after_up": 0.0, "s_after_down": VDD,
         "e_up": -2.0e-13, "e_down": -0.5e-13,
         "q_up": -3.0e-15, "q_down": 2.5e-15,
     }
@@ -186,13 +187,13 @@ def test_figures_by_hand(half_adder_run):
     result = characterise.figures(half_adder_run, half_adder_values(), VDD)
     co, s = result["outputs"]["CO"], result["outputs"]["S"]
 
-    # CO follows A: rise from in_r, fall from in_f
+    # CO follows A: rise from in_up, fall from in_down
     assert co["cell_rise"] == pytest.approx(0.05e-9)
     assert co["cell_fall"] == pytest.approx(0.06e-9)
     assert co["rise_transition"] == pytest.approx(0.07e-9)
     assert co["fall_transition"] == pytest.approx(0.08e-9)
 
-    # S is inverted: its rise comes from in_f, its fall from in_r
+    # S is inverted: its rise comes from in_down, its fall from in_up
     assert s["cell_rise"] == pytest.approx(0.07e-9)
     assert s["cell_fall"] == pytest.approx(0.08e-9)
     assert s["rise_transition"] == pytest.approx(0.13e-9)
@@ -203,15 +204,15 @@ def test_figures_by_hand(half_adder_run):
     assert result["energy_down"] == pytest.approx(0.6e-13)
     assert result["charge_up"] == pytest.approx(3.0e-15)
     assert result["charge_down"] == pytest.approx(2.5e-15)
-    assert result["window"] == pytest.approx((0.05e-9, 1.05e-9, 2.05e-9))
+    assert result["window"] == pytest.approx((0.05e-9, 1.05e-9))
 
 
 @pytest.mark.parametrize("name, moved", [
-    ("co_r50", 1.06e-9),   # CO rise after the window of the rising edge
-    ("co_f20", 2.10e-9),   # CO fall after the end
-    ("co_r20", 0.04e-9),   # before the first edge's window
-    ("s_f80", 1.06e-9),    # S fall after the window of the rising edge
-    ("s_r80", 1.00e-9),    # S rise before the falling edge's window
+    ("co_r50", 1.06e-9),   # CO rise after the window
+    ("co_f20", 2.10e-9),   # CO fall after the window
+    ("co_r20", 0.04e-9),   # before the window
+    ("s_f80", 1.06e-9),    # S fall after the window
+    ("s_r80", 0.049e-9),   # S rise before the window
 ])
 def test_figures_crossing_outside_window_fails(half_adder_run, name, moved):
     values = half_adder_values()
@@ -221,8 +222,8 @@ def test_figures_crossing_outside_window_fails(half_adder_run, name, moved):
 
 
 @pytest.mark.parametrize("name, rail, toward", [
-    ("co_mid", VDD, -1), ("co_end", 0.0, 1),
-    ("s_mid", 0.0, 1), ("s_end", VDD, -1),
+    ("co_after_up", VDD, -1), ("co_after_down", 0.0, 1),
+    ("s_after_up", 0.0, 1), ("s_after_down", VDD, -1),
 ])
 @pytest.mark.parametrize("share, settled", [(0.019, True), (0.021, False)])
 def test_figures_settle_limit(half_adder_run, name, rail, toward, share, settled):
@@ -231,7 +232,7 @@ def test_figures_settle_limit(half_adder_run, name, rail, toward, share, settled
     if settled:
         characterise.figures(half_adder_run, values, VDD)
     else:
-        with pytest.raises(CharacteriseError, match="has not settled before the next edge"):
+        with pytest.raises(CharacteriseError, match="has not settled by the end of the (up|down) edge"):
             characterise.figures(half_adder_run, values, VDD)
 
 
@@ -246,22 +247,22 @@ def test_figures_missing_measurement_fails(half_adder_run, name):
 # NGSPICE OUTPUT
 
 LOG = """\
-Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
-No. of Data Rows : 790
 POINT 0 0
-in_r                =  6.550000e-11
-in_f                =  8.105000e-10
- meas tran s_r20 when v(S)=0.24 rise=1 td=0.795n failed!
-co_mid              =  1.200000e+00
-e_up                =  -1.05723e-14 from=  5.00000e-11 to=  7.95000e-10
-WINDOW 0.05 0.795 1.54
-END 0 0
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+No. of Data Rows : 395
+in_up               =  6.550000e-11
+ meas tran s_r20 when v(S)=0.24 rise=1 failed!
+co_after_up         =  1.200000e+00
+e_up                =  -1.05723e-14 from=  5.00000e-11 to=  7.95000e-10
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+in_down             =  6.550000e-11
+WINDOW 0.05 0.795
+END 0 0
 POINT 0 3
-in_r                =  6.550000e-11
+in_up               =  6.550000e-11
 WINDOW 0.05 0.9 1.75
 POINT 0 6
-in_r                =  7.000000e-11
+in_up               =  7.000000e-11
 END 0 3
 POINT 3 0
 CO_R20              =  1.5e-10
@@ -274,10 +275,10 @@ def test_read_points():
     assert set(points) == {(0, 0), (3, 0)}
 
     first = points[(0, 0)]
-    assert set(first) == {"in_r", "in_f", "co_mid", "e_up", "window"}
-    assert first["in_r"] == pytest.approx(6.55e-11)
+    assert set(first) == {"in_up", "in_down", "co_after_up", "e_up", "window"}
+    assert first["in_up"] == pytest.approx(6.55e-11)
     assert first["e_up"] == pytest.approx(-1.05723e-14)
-    assert first["window"] == pytest.approx((0.05e-9, 0.795e-9, 1.54e-9))
+    assert first["window"] == pytest.approx((0.05e-9, 0.795e-9))
     assert "s_r20" not in first
 
     assert points[(3, 0)] == {"co_r20": pytest.approx(1.5e-10)}
@@ -341,8 +342,8 @@ def test_energies_shared_by_two_outputs():
     run = find_run(cell, "A", {"B": 0, "CI": 1})
     assert run.senses == (("CO", "positive"), ("S", "negative"))
 
-    # load 0.0234 pF, a window of 1 ns up and 2 ns down
-    point = {"window": (0.05e-9, 1.05e-9, 3.05e-9), "energy_up": 0.2e-12, "energy_down": 0.15e-12}
+    # load 0.0234 pF, a window of 1 ns for each edge
+    point = {"window": (0.05e-9, 1.05e-9), "energy_up": 0.2e-12, "energy_down": 0.15e-12}
     result = characterise.CellResult(cell, [run], points={run: {(0, 1): point}})
 
     # state numbers run A, B, CI from the most significant bit: A=1 B=0 CI=1 is 5, A=0 B=0 CI=1 is 1
@@ -356,9 +357,9 @@ def test_energies_shared_by_two_outputs():
     assert tables["CO"]["rise"][0][1] == pytest.approx(0.068152)
     assert tables["S"]["fall"][0][1] == pytest.approx(0.068152)
 
-    # down edge, S rises and CO falls: (0.15 - 10e-6 W * 2 ns - 0.033696) / 2
-    assert tables["S"]["rise"][0][1] == pytest.approx(0.048152)
-    assert tables["CO"]["fall"][0][1] == pytest.approx(0.048152)
+    # down edge, S rises and CO falls: (0.15 - 10e-6 W * 1 ns - 0.033696) / 2
+    assert tables["S"]["rise"][0][1] == pytest.approx(0.053152)
+    assert tables["CO"]["fall"][0][1] == pytest.approx(0.053152)
 
     assert len(tables["S"]["rise"]) == len(characterise.SLEWS)
     assert tables["S"]["rise"][0][0] == 0.0
@@ -370,8 +371,8 @@ def test_energies_single_output():
     run = find_run(cell, "A", {"B": 0})
     assert run.senses == (("S", "positive"),)
 
-    # load 0.3 pF
-    point = {"window": (0.05e-9, 1.05e-9, 3.05e-9), "energy_up": 0.6e-12, "energy_down": 0.05e-12}
+    # load 0.3 pF, a window of 1 ns for the rise and 2 ns for the fall
+    point = {"window": (0.05e-9, 1.05e-9), "energy_up": 0.6e-12, "energy_down": 0.05e-12}
     result = characterise.CellResult(cell, [run], points={run: {(2, 6): point}})
 
     # A=1 B=0 is state 2, A=0 B=0 is state 0
@@ -382,8 +383,8 @@ def test_energies_single_output():
     # rise: 0.6 - 20e-6 W * 1 ns - 0.3 pF * 1.2^2 = 0.6 - 0.02 - 0.432
     assert tables["S"]["rise"][2][6] == pytest.approx(0.148)
 
-    # fall, no load to charge: 0.05 - 5e-6 W * 2 ns
-    assert tables["S"]["fall"][2][6] == pytest.approx(0.04)
+    # fall, no load to charge: 0.05 - 5e-6 W * 1 ns
+    assert tables["S"]["fall"][2][6] == pytest.approx(0.045)
 
 
 # LEF AREA
@@ -483,29 +484,29 @@ def test_main_ngspice_prints_no_measurement(kit, tmp_path, capsys, monkeypatch):
     fake_ngspice(monkeypatch, tmp_path / "bin", ECHO_ONLY)
     assert run_main(tmp_path, SUBCKT + ".ends ucan_ha_1\n") == 1
     error = capsys.readouterr().err
-    assert "ucan_ha_1 A_0 at slew 0.0186 ns, load 0.001 pF, typ_1p20V_25C: no measurement in_r" in error
+    assert "ucan_ha_1 A_0 at slew 0.0186 ns, load 0.001 pF, typ_1p20V_25C: no measurement s_r20" in error
     assert f"after {characterise.ATTEMPTS} attempts" in error
 
 
 # WEAK NODES
 
-@pytest.mark.parametrize("name, rail", [("weak_x_mid", 0.0), ("weak_x_end", VDD)])
+@pytest.mark.parametrize("name, rail", [("weak_x_after_up", 0.0), ("weak_x_after_down", VDD)])
 @pytest.mark.parametrize("share, settled", [(0.019, True), (0.021, False)])
 def test_figures_weak_node_settle_limit(half_adder_run, name, rail, share, settled):
     values = half_adder_values()
-    values["weak_x_mid"], values["weak_x_end"] = 0.0, VDD
+    values["weak_x_after_up"], values["weak_x_after_down"] = 0.0, VDD
     values[name] = abs(rail - share * VDD)
     if settled:
         characterise.figures(half_adder_run, values, VDD, ("x",))
     else:
-        with pytest.raises(CharacteriseError, match="weak node x has not settled before the next edge"):
+        with pytest.raises(CharacteriseError, match="weak node x has not settled by the end of the"):
             characterise.figures(half_adder_run, values, VDD, ("x",))
 
 
-@pytest.mark.parametrize("name", ["weak_x_mid", "weak_x_end"])
+@pytest.mark.parametrize("name", ["weak_x_after_up", "weak_x_after_down"])
 def test_figures_missing_weak_measurement_fails(half_adder_run, name):
     values = half_adder_values()
-    values["weak_x_mid"], values["weak_x_end"] = 0.0, VDD
+    values["weak_x_after_up"], values["weak_x_after_down"] = 0.0, VDD
     del values[name]
     with pytest.raises(CharacteriseError, match=f"no measurement {name}"):
         characterise.figures(half_adder_run, values, VDD, ("x",))
@@ -515,7 +516,7 @@ def test_deck_samples_each_weak_node(half_adder_run):
     corner = characterise.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
     deck = characterise.transient_deck(load("ucan_ha_1"), corner, "ha.spice", half_adder_run, [(0, 0)],
                                        "/pdk", weak_nodes=("x",))
-    assert "meas tran weak_x_mid find v(xdut.x) at=" in deck
-    assert "meas tran weak_x_end find v(xdut.x) at=" in deck
+    assert "meas tran weak_x_after_up find v(xdut.x) at=" in deck
+    assert "meas tran weak_x_after_down find v(xdut.x) at=" in deck
     plain = characterise.transient_deck(load("ucan_ha_1"), corner, "ha.spice", half_adder_run, [(0, 0)], "/pdk")
     assert "weak_" not in plain

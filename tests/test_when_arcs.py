@@ -16,7 +16,7 @@ def fake_result(delays):
             (i, j): {"outputs": {"X": {"cell_rise": delay(i, j) * 1e-9, "cell_fall": delay(i, j) * 1e-9,
                                        "rise_transition": 0.05e-9, "fall_transition": 0.05e-9}},
                      "energy_up": 1e-14, "energy_down": 1e-14, "charge_up": 5e-15, "charge_down": 5e-15,
-                     "window": (0.05e-9, 1e-9, 2e-9)}
+                     "window": (0.05e-9, 1e-9)}
             for i, j in characterise.GRID}
     result.full = set(result.runs)
     return result

@@ -36,12 +36,13 @@ OSDI = ("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
 # ngspice starts two OpenMP threads for the device models unless told otherwise
 THREADS = ".options num_threads=1"
 
-START = 0.05             # ns, first input edge
-SETTLED = 0.02           # share of VDD from its rail that an output must reach before the next edge
-ATTEMPTS = 3
-STEPS = 20               # largest step, as a share of the output's estimated 20 to 80% time
+START = 0.05             # ns, the input edge
+SETTLED = 0.02           # share of VDD from its rail that outputs and weak nodes reach by the end of an edge
+ATTEMPTS = 4
+STEPS = 10               # largest step, as a share of the output's estimated 20 to 80% time
 SMALLEST_STEP = 0.002    # ns
-LARGEST_STEP = 0.05      # ns
+LARGEST_STEP = 0.1       # ns
+SETTLE = 0.3             # ns after the ramp, before the output's own share
 BATCH = 20               # grid points per ngspice process
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -129,6 +130,72 @@ def runs(cell):
     return found
 
 
+def classes(subckt, candidates):
+    """Runs grouped where their transients are the same circuit: {first run: [every run of its class]}.
+
+    Two side states of one pin are alike when, by a switch-level solution of the schematic at both
+    levels of the pin, every node of the channel-connected groups that the pin can reach, and every
+    gate that those groups hold, has the same value. The other nodes are static in both, and what
+    differs among them joins the moving part through no channel and no gate.
+    """
+    devices = list(subckt.devices.values())
+    rails = set(weak.SUPPLIES)
+    inputs = {port for port in subckt.ports if subckt.directions.get(port) == "INPUT"}
+
+    # channel-connected groups, split at rails and input pins
+    owner = {}
+    for device in devices:
+        owner.setdefault(device.drain, set()).add(device)
+        owner.setdefault(device.source, set()).add(device)
+    group_of = {}
+    for device in devices:
+        if device in group_of:
+            continue
+        members, frontier = set(), [device]
+        while frontier:
+            at = frontier.pop()
+            if at in members:
+                continue
+            members.add(at)
+            for terminal in (at.drain, at.source):
+                if terminal not in rails and terminal not in inputs:
+                    frontier += [other for other in owner[terminal] if other not in members]
+        frozen = frozenset(members)
+        for member in members:
+            group_of[member] = frozen
+
+    def cone(pin):
+        """Channel-connected groups that the pin reaches, through gates and channels, at any state."""
+        region, reached = set(), {pin}
+        while True:
+            more = {group_of[device] for device in devices
+                    if device.gate in reached or device.drain in reached or device.source in reached}
+            if more <= region:
+                return region
+            region |= more
+            reached = {terminal for group in region for device in group
+                       for terminal in (device.drain, device.source)} - rails
+
+    def solved(run, level):
+        try:
+            return weak.solve(subckt, {**dict(run.side), run.pin: level})
+        except weak.WeakError as error:
+            raise CharacteriseError(str(error)) from None
+
+    cones = {}
+    def signature(run):
+        region = cones.setdefault(run.pin, cone(run.pin))
+        nodes = {terminal for group in region for device in group
+                 for terminal in (device.drain, device.gate, device.source)}
+        low, high = solved(run, 0), solved(run, 1)
+        return run.pin, tuple(sorted((node, low.get(node), high.get(node)) for node in nodes))
+
+    found = {}
+    for run in candidates:
+        found.setdefault(signature(run), []).append(run)
+    return {members[0]: members for members in found.values()}
+
+
 def envelope(tables):
     """Point-wise maximum of equal-shaped tables."""
     if not tables:
@@ -175,19 +242,21 @@ def spiceinit(pdk_root):
     return "".join(f"osdi '{Path(pdk_root) / path}'\n" for path in OSDI)
 
 
-def timing(slew, load, vdd, attempt=0):
+def timing(slew, load, vdd, attempt=0, step=None):
     """Ramp, settle time after the ramp, and largest step (ns) for one grid point.
 
     Each retry doubles the settle time and shortens the step by a tenth, so that a step
-    that lands on a breakpoint of the input's ramp is not met again.
+    that lands on a breakpoint of the input's ramp is not met again. A given step replaces
+    the rule, for runs that check it.
     """
     ramp = slew / (HIGH - LOW)
     # An inv_1-sized output moves 0.3 pF in about 2.5 ns (20 to 80%) at 1.2 V, and slower at less VDD
     output = 0.03 + 8.0 * load * (1.2 / vdd) ** 2
-    settle = (0.6 + 3.0 * output) * 2 ** attempt
+    settle = (SETTLE + 3.0 * output) * 2 ** attempt
     # The step follows the output edge, which the ramp's breakpoints do not bound
-    step = min(max(output / STEPS, SMALLEST_STEP), LARGEST_STEP) * 0.9 ** attempt
-    return ramp, settle, step
+    if step is None:
+        step = min(max(output / STEPS, SMALLEST_STEP), LARGEST_STEP)
+    return ramp, settle, step * 0.9 ** attempt
 
 
 def _header(title, cell, corner, netlist, pdk_root):
@@ -201,11 +270,13 @@ def _header(title, cell, corner, netlist, pdk_root):
             "vvss VSS 0 0"]
 
 
-def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0, weak_nodes=()):
+def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0, weak_nodes=(), step=None):
     """One ngspice deck for a batch of grid points of one run; the sources change by alter.
 
-    Each weak node of the cell is sampled with the outputs, because a node that its keeper has
-    not yet restored when the next edge comes would change that edge's delay.
+    Each edge is a transient of its own that starts from the operating point of its side state,
+    inner stack nodes included, as signoff's arcs check starts it. Each weak node of the cell is
+    sampled with the outputs at the end of each edge, because a node that its keeper has not yet
+    restored would not be the settled state of the other edge.
     """
     vdd = corner.vdd
     side = dict(run.side)
@@ -221,35 +292,30 @@ def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0, weak
     lines.append(".control")
     for index in points:
         slew, load = SLEWS[index[0]], LOADS[index[1]]
-        ramp, settle, step = timing(slew, load, vdd, attempt)
+        ramp, settle, largest = timing(slew, load, vdd, attempt, step)
         ta = START
-        tb = ta + ramp + settle
-        stop = tb + ramp + settle
-        times = [0, ta, ta + ramp, tb, tb + ramp]
-        levels = [0, 0, vdd, vdd, 0]
-        wave = " ".join(f"{time_:.6g}n {level:g}" for time_, level in zip(times, levels))
-        lines.append(f"alter @v{run.pin}[pwl] = [ {wave} ]")
+        stop = ta + ramp + settle
+        lines.append(f"echo POINT {index[0]} {index[1]}")
         lines += [f"alter cload{output} = {load:g}p" for output in cell.outputs]
-        lines += [f"tran {step:.6g}n {stop + step:.6g}n 0 {step:.6g}n",
-                  f"echo POINT {index[0]} {index[1]}",
-                  f"meas tran in_r when v({run.pin})={MIDDLE * vdd:g} rise=1",
-                  f"meas tran in_f when v({run.pin})={MIDDLE * vdd:g} fall=1"]
-        for output, sense in run.senses:
-            up, down = (ta, tb) if sense == "positive" else (tb, ta)
-            for name, share in (("r20", LOW), ("r50", MIDDLE), ("r80", HIGH)):
-                lines.append(f"meas tran {output}_{name} when v({output})={share * vdd:g} rise=1 td={up:.6g}n")
-            for name, share in (("f80", HIGH), ("f50", MIDDLE), ("f20", LOW)):
-                lines.append(f"meas tran {output}_{name} when v({output})={share * vdd:g} fall=1 td={down:.6g}n")
-            lines.append(f"meas tran {output}_mid find v({output}) at={tb:.6g}n")
-            lines.append(f"meas tran {output}_end find v({output}) at={stop:.6g}n")
-        for node in weak_nodes:
-            lines.append(f"meas tran weak_{node}_mid find v(xdut.{node}) at={tb:.6g}n")
-            lines.append(f"meas tran weak_{node}_end find v(xdut.{node}) at={stop:.6g}n")
-        lines += [f"meas tran e_up integ i(vvdd) from={ta:.6g}n to={tb:.6g}n",
-                  f"meas tran e_down integ i(vvdd) from={tb:.6g}n to={stop:.6g}n",
-                  f"meas tran q_up integ i(v{run.pin}) from={ta:.6g}n to={tb:.6g}n",
-                  f"meas tran q_down integ i(v{run.pin}) from={tb:.6g}n to={stop:.6g}n",
-                  f"echo WINDOW {ta:.6g} {tb:.6g} {stop:.6g}",
+        for edge, before, after in (("up", 0, vdd), ("down", vdd, 0)):
+            lines += [f"alter @v{run.pin}[pwl] = [ 0 {before:g} {ta:.6g}n {before:g} {ta + ramp:.6g}n {after:g} ]",
+                      f"tran {largest:.6g}n {stop + largest:.6g}n 0 {largest:.6g}n",
+                      f"meas tran in_{edge} when v({run.pin})={MIDDLE * vdd:g} cross=1"]
+            for output, sense in run.senses:
+                rising = (sense == "positive") == (edge == "up")
+                if rising:
+                    shares = (("r20", LOW), ("r50", MIDDLE), ("r80", HIGH))
+                else:
+                    shares = (("f80", HIGH), ("f50", MIDDLE), ("f20", LOW))
+                for name, share in shares:
+                    direction = "rise" if rising else "fall"
+                    lines.append(f"meas tran {output}_{name} when v({output})={share * vdd:g} {direction}=1")
+                lines.append(f"meas tran {output}_after_{edge} find v({output}) at={stop:.6g}n")
+            for node in weak_nodes:
+                lines.append(f"meas tran weak_{node}_after_{edge} find v(xdut.{node}) at={stop:.6g}n")
+            lines += [f"meas tran e_{edge} integ i(vvdd) from={ta:.6g}n to={stop:.6g}n",
+                      f"meas tran q_{edge} integ i(v{run.pin}) from={ta:.6g}n to={stop:.6g}n"]
+        lines += [f"echo WINDOW {ta:.6g} {stop:.6g}",
                   f"echo END {index[0]} {index[1]}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -282,7 +348,7 @@ def read_points(text):
         words = line.split()
         if words[:1] == ["POINT"] and len(words) == 3:
             current, values = (int(words[1]), int(words[2])), {}
-        elif words[:1] == ["WINDOW"] and current is not None and len(words) == 4:
+        elif words[:1] == ["WINDOW"] and current is not None and len(words) == 3:
             values["window"] = tuple(float(word) * 1e-9 for word in words[1:])
         elif words[:1] == ["END"] and current is not None:
             if (int(words[1]), int(words[2])) == current:
@@ -298,8 +364,8 @@ def read_points(text):
 def figures(run, values, vdd, weak_nodes=()):
     """Delays, slews (s), supply energies (J) and input charges (C) of one grid point.
 
-    Raises CharacteriseError where a measurement is missing, a crossing lies in the wrong edge
-    window or an output has not settled before the next edge, which a longer window may mend.
+    Raises CharacteriseError where a measurement is missing, a crossing lies outside its edge's
+    window or a node has not settled by the end of an edge, which a longer window may mend.
     """
     def get(name):
         if name not in values:
@@ -308,37 +374,36 @@ def figures(run, values, vdd, weak_nodes=()):
 
     if "window" not in values:
         raise CharacteriseError("no window line")
-    ta, tb, stop = values["window"]
-    edges = {"positive": (get("in_r"), get("in_f")), "negative": (get("in_f"), get("in_r"))}
+    ta, stop = values["window"]
     result = {"outputs": {}}
     for output, sense in run.senses:
         output_name = output.lower()
-        causes = edges[sense]
         rise = [get(f"{output_name}_{name}") for name in ("r20", "r50", "r80")]
         fall = [get(f"{output_name}_{name}") for name in ("f80", "f50", "f20")]
-        first, second = (rise, fall) if sense == "positive" else (fall, rise)
-        if not all(ta < time_ < tb for time_ in first) or not all(tb < time_ < stop for time_ in second):
+        if not all(ta < time_ < stop for time_ in rise + fall):
             raise CharacteriseError(f"{output} crosses outside its edge window")
-        mid, end = get(f"{output_name}_mid"), get(f"{output_name}_end")
-        after_first = vdd if sense == "positive" else 0.0
-        if abs(mid - after_first) > SETTLED * vdd or abs(end - (vdd - after_first)) > SETTLED * vdd:
-            raise CharacteriseError(f"{output} has not settled before the next edge")
+        rise_cause, fall_cause = (get("in_up"), get("in_down")) if sense == "positive" else \
+            (get("in_down"), get("in_up"))
+        after_up = vdd if sense == "positive" else 0.0
+        for edge, rail in (("up", after_up), ("down", vdd - after_up)):
+            if abs(get(f"{output_name}_after_{edge}") - rail) > SETTLED * vdd:
+                raise CharacteriseError(f"{output} has not settled by the end of the {edge} edge")
         result["outputs"][output] = {
-            "cell_rise": rise[1] - causes[0],
-            "cell_fall": fall[1] - causes[1],
+            "cell_rise": rise[1] - rise_cause,
+            "cell_fall": fall[1] - fall_cause,
             "rise_transition": rise[2] - rise[0],
             "fall_transition": fall[2] - fall[0],
         }
     for node in weak_nodes:
-        for edge in ("mid", "end"):
-            value = get(f"weak_{node}_{edge}")
+        for edge in ("up", "down"):
+            value = get(f"weak_{node}_after_{edge}")
             if min(abs(value), abs(vdd - value)) > SETTLED * vdd:
-                raise CharacteriseError(f"weak node {node} has not settled before the next edge")
+                raise CharacteriseError(f"weak node {node} has not settled by the end of the {edge} edge")
     result["energy_up"] = -vdd * get("e_up")
     result["energy_down"] = -vdd * get("e_down")
     result["charge_up"] = -get("q_up")
     result["charge_down"] = get("q_down")
-    result["window"] = (ta, tb, stop)
+    result["window"] = (ta, stop)
     return result
 
 
@@ -414,8 +479,9 @@ class Pool:
 @dataclass
 class CellResult:
     cell: library.Cell
-    runs: list
+    runs: list                                    # the first run of each class, which is simulated
     weak_nodes: tuple = ()
+    alike: dict = field(default_factory=dict)     # first run: every run of its class
     leakage: dict = field(default_factory=dict)   # state number: (supply, inputs) static power (W)
     points: dict = field(default_factory=dict)    # run: {(i, j): figures}
     full: set = field(default_factory=set)        # runs with the full grid
@@ -435,7 +501,7 @@ def simulate(pool, results, corner, netlists, stage, wanted):
             for number, batch in enumerate(_batches(points)):
                 deck = transient_deck(result.cell, corner, netlists[name], run, batch, pool.pdk_root, attempt,
                                       result.weak_nodes)
-                tasks.append((f"{name}_{run.label}_{stage}{number}_try{attempt}", deck, name, len(batch)))
+                tasks.append((f"{name}_{run.label}_{stage}{number}_try{attempt}", deck, name, 2 * len(batch)))
                 owners.append((name, run, batch))
         outputs = pool.map(tasks)
 
@@ -508,12 +574,12 @@ def energies(result, run, corner, supply_power):
     tables = {output: {"rise": [[0.0] * len(LOADS) for _ in SLEWS], "fall": [[0.0] * len(LOADS) for _ in SLEWS]}
               for output, _ in run.senses}
     for (i, j), point in result.points[run].items():
-        ta, tb, stop = point["window"]
+        ta, stop = point["window"]
         load = LOADS[j] * 1e-12
         rising_up = [output for output, sense in run.senses if sense == "positive"]
         rising_down = [output for output, sense in run.senses if sense == "negative"]
-        up = point["energy_up"] - supply_power[high_state] * (tb - ta) - len(rising_up) * load * vdd ** 2
-        down = point["energy_down"] - supply_power[low_state] * (stop - tb) - len(rising_down) * load * vdd ** 2
+        up = point["energy_up"] - supply_power[high_state] * (stop - ta) - len(rising_up) * load * vdd ** 2
+        down = point["energy_down"] - supply_power[low_state] * (stop - ta) - len(rising_down) * load * vdd ** 2
         share = len(run.senses)
         for output, sense in run.senses:
             first, second = ("rise", "fall") if sense == "positive" else ("fall", "rise")
@@ -539,7 +605,9 @@ def cell_data(result, corner, area):
         data.inputs[pin] = (rise / vdd * 1e12, fall / vdd * 1e12)
 
     # ARCS
+    # Tables come from the simulated runs, and each `when` covers every run of their classes
     found = groups(result.runs)
+    everyone_alike = groups([member for run in result.runs for member in result.alike.get(run, [run])])
     _, own = select(result)
     energy = {run: energies(result, run, corner, supply_power) for run in result.full}
     for output in cell.outputs:
@@ -554,28 +622,31 @@ def cell_data(result, corner, area):
                 chosen = members[sense]
                 if not chosen:
                     continue
-                condition = liberty.Condition([dict(run.side) for run in found[(pin, output, sense)]])
+                condition = liberty.Condition([dict(run.side) for run in everyone_alike[(pin, output, sense)]])
                 pin_data.timing.append(liberty.Arc(
                     pin, f"{sense}_unate", condition,
                     {kind: envelope([table(result, run, output, kind) for run in chosen]) for kind in TABLES}))
+                weighted = [run for run in chosen for _ in result.alike.get(run, [run])]
                 pin_data.power.append(liberty.Power(
                     pin, condition,
-                    mean([energy[run][output]["rise"] for run in chosen]),
-                    mean([energy[run][output]["fall"] for run in chosen])))
+                    mean([energy[run][output]["rise"] for run in weighted]),
+                    mean([energy[run][output]["fall"] for run in weighted])))
                 for run in chosen:
                     if (run, output) in own:
                         pin_data.timing.append(liberty.Arc(
-                            pin, f"{sense}_unate", liberty.Condition([dict(run.side)]),
+                            pin, f"{sense}_unate",
+                            liberty.Condition([dict(member.side) for member in result.alike.get(run, [run])]),
                             {kind: table(result, run, output, kind) for kind in TABLES}, fastest=True))
             senses = {sense for sense in ("positive", "negative") if members[sense]}
             sense = f"{senses.pop()}_unate" if len(senses) == 1 else "non_unate"
             pin_data.timing.append(liberty.Arc(
                 pin, sense, None,
                 {kind: envelope([table(result, run, output, kind) for run in everyone]) for kind in TABLES}))
+            weighted = [run for run in everyone for _ in result.alike.get(run, [run])]
             pin_data.power.append(liberty.Power(
                 pin, None,
-                mean([energy[run][output]["rise"] for run in everyone]),
-                mean([energy[run][output]["fall"] for run in everyone])))
+                mean([energy[run][output]["rise"] for run in weighted]),
+                mean([energy[run][output]["fall"] for run in weighted])))
         data.outputs[output] = pin_data
     return data
 
@@ -593,11 +664,26 @@ def lef_area(path):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-def characterise(names, corner, netlists, areas, work, jobs, pdk_root, report=print):
+def read_area(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: {error.strerror}") from None
+    try:
+        area = float(text.strip())
+    except ValueError:
+        raise CharacteriseError(f"{path}: not one number") from None
+    if not area > 0:
+        raise CharacteriseError(f"{path}: area {area:g} is not positive")
+    return area
+
+
+def characterise(names, corner, netlists, areas, work, jobs, pdk_root, report=print, schematics=None):
     pool = Pool(work, jobs, pdk_root)
     results = {}
+    schematics = schematics or {name: Path("cells") / name / f"{name}.cdl" for name in names}
     for name in names:
-        cell = library.load(name)
+        cell = library.load(name, schematics[name])
         netlist = Path(netlists[name])
         if not netlist.is_file():
             raise CharacteriseError(f"{netlist}: no extracted netlist (signoff extract)")
@@ -606,10 +692,14 @@ def characterise(names, corner, netlists, areas, work, jobs, pdk_root, report=pr
                          text, re.MULTILINE | re.IGNORECASE):
             raise CharacteriseError(f"{netlist}: no subcircuit {name} with the ports {' '.join(cell.ports)}")
         try:
-            found = weak.find(cdl.read(Path("cells") / name / f"{name}.cdl", name))
+            found = weak.find(cdl.read(schematics[name], name))
         except (cdl.CdlError, weak.WeakError) as error:
             raise CharacteriseError(f"{name}: {error}") from None
-        results[name] = CellResult(cell, runs(cell), tuple(sorted(node.lower() for node in found.weak)))
+        try:
+            alike = classes(cdl.read(schematics[name], name), runs(cell))
+        except cdl.CdlError as error:
+            raise CharacteriseError(f"{name}: {error}") from None
+        results[name] = CellResult(cell, list(alike), tuple(sorted(node.lower() for node in found.weak)), alike)
     start = time.monotonic()
 
     # LEAKAGE
@@ -636,7 +726,8 @@ def characterise(names, corner, netlists, areas, work, jobs, pdk_root, report=pr
     wall = time.monotonic() - start
     for name in names:
         result = results[name]
-        report(f"{name} {corner.name}: {len(result.runs)} side states, {len(result.full)} on the full grid, "
+        report(f"{name} {corner.name}: {sum(map(len, result.alike.values()))} side states in {len(result.runs)} "
+               f"classes, {len(result.full)} on the full grid, "
                f"{pool.transients.get(name, 0)} transients, {pool.seconds.get(name, 0.0):.1f} s of ngspice")
     report(f"{corner.name}: {sum(pool.transients.values())} transients, "
            f"{sum(pool.seconds.values()):.1f} s of ngspice, {wall:.1f} s on {jobs} workers")
@@ -649,7 +740,9 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--limits", default="signoff/ucan.limits.toml")
     parser.add_argument("--netlists", default="build/extracted/{cell}.spice")
+    parser.add_argument("--cdl", default="cells/{cell}/{cell}.cdl")
     parser.add_argument("--lef", default="cells/{cell}/{cell}.lef")
+    parser.add_argument("--area", help="a file that holds the area in um2, for a fixture without a LEF")
     parser.add_argument("--out", required=True)
     parser.add_argument("--work", default="build/characterise/{corner}")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
@@ -663,9 +756,14 @@ def main(argv=None):
             raise CharacteriseError(f"no ihp-sg13g2 models under PDK_ROOT ({pdk_root or 'unset'})")
         corner = read_corner(arguments.limits, arguments.corner)
         netlists = {name: arguments.netlists.format(cell=name) for name in arguments.cells}
-        areas = {name: lef_area(arguments.lef.format(cell=name)) for name in arguments.cells}
+        schematics = {name: Path(arguments.cdl.format(cell=name)) for name in arguments.cells}
+        if arguments.area:
+            areas = {name: read_area(arguments.area.format(cell=name)) for name in arguments.cells}
+        else:
+            areas = {name: lef_area(arguments.lef.format(cell=name)) for name in arguments.cells}
         cells = characterise(arguments.cells, corner, netlists, areas,
-                             arguments.work.format(corner=corner.name), max(1, arguments.jobs), pdk_root)
+                             arguments.work.format(corner=corner.name), max(1, arguments.jobs), pdk_root,
+                             schematics=schematics)
         text = liberty.write(f"ucan_{corner.name}", corner, cells, SLEWS, LOADS)
     except (CharacteriseError, library.LibraryError, liberty.LibertyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
