@@ -110,6 +110,136 @@ delay or slew was 0.6% at typ_1p20V_25C and 1.0% at slow_1p08V_125C, against
 the 5% that signoff's arcs check allows. A step of the ramp time divided by
 100 was 25% off in the output slew at the slowest ramp and least load.
 
+Between grid points
+===================
+
+A timing tool reads a table at any slew and load inside the index, and
+OpenSTA interpolates bilinearly between the four surrounding entries. The
+index is the kit's and the specification fixes it, so the error between grid
+points is the error of the entries plus the curvature of the function
+between them.
+
+A review draw of 40 random off-grid points at typ_1p20V_25C, each simulated
+with a straight ramp on the extracted netlist at the slowest side state of its
+``when``, gave a median error of -1.0%. One point was past the 5% of
+signoff's arcs check: ucan_maj3_1 C to X, default arc, fall_transition at
+1.14 ns and 3.5 fF. tests/test_offgrid.py reads that point from the committed
+Liberty and simulates it from the operating point with C high, at both side
+states. It is a listed miss in signoff/pending.
+
+The figures below are from the Liberty of commit 528fbcd. Every simulation
+uses the deck of tests/test_offgrid.py, a straight ramp whose 20 to 80% time
+is the slew (so it lasts slew / 0.6) and a 1 ps step, except the column of
+the characteriser's transient, in which C first rises and then falls after
+the characteriser's settle time, at its step. Times are in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slew (ns), load (fF)
+     - table
+     - settled, A=0 B=1
+     - settled, A=1 B=0
+     - characteriser's transient, A=0 B=1
+     - table against settled
+   * - 0.6408, 1
+     - 45.3
+     - 47.9
+     - 38.5
+     - 45.3
+     - -5.4%
+   * - 0.6408, 23.4
+     - 98.2
+     - 97.8
+     - 93.0
+     - 98.2
+     - +0.4%
+   * - 1.263, 1
+     - 60.9
+     - 64.3
+     - 52.2
+     - 60.9
+     - -5.3%
+   * - 1.263, 23.4
+     - 112.0
+     - 111.4
+     - 103.7
+     - 112.0
+     - +0.5%
+   * - 1.14, 3.5
+     - 63.6 (bilinear)
+     - 68.0
+     - 57.4
+     - 65.9
+     - -6.4%
+
+The characteriser's transient reproduces every grid entry, so the entries
+are what that transient measures. From a settled start the two 1 fF entries
+are 5.3 to 5.4% fast, and the entries at 23.4 fF are within 0.5%. With A=0
+and B=1 the node p1 between the PMOS of B and of A hangs on cn through A's
+PMOS. After C rises in the same transient, p1 follows cn down only to 0.38 V
+and then leaks away slowly, while the operating point puts it at 0.19 V. cn
+then has less charge to move, so it rises faster (262 against 267 ps, 20 to
+80%) and X falls faster. A settle time of 5, 20 and 100 ns before the fall
+moves the entry at 0.6408 ns and 1 fF to 45.8, 46.4 and 47.0 ps, towards the
+47.9 ps of the settled start.
+
+The curvature was measured by a sweep of the settled A=0 B=1 edge along the
+load at 1.14 ns (1 to 23.4 fF in 2.24 fF steps, and 3.5 fF) and along the
+slew at 3.5 fF (0.6408 to 1.263 ns in tenths, and 1.14 ns), each against the
+straight line between its end points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sweep
+     - largest gap to the straight line
+     - at 1.14 ns, 3.5 fF
+   * - load, at 1.14 ns
+     - -1.8% (3.2 to 3.5 fF)
+     - -1.8%
+   * - slew, at 3.5 fF
+     - -1.1% (0.89 to 1.01 ns)
+     - -0.6%
+
+The fall time rises steeply with load below a few fF and then straightens, so
+the line between 1 and 23.4 fF lies below it. The error at the point splits
+as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fall_transition at 1.14 ns and 3.5 fF
+     - ps
+     - against settled
+   * - simulated from a settled start, A=0 B=1
+     - 68.0
+     -
+   * - bilinear over the four settled grid values
+     - 66.4
+     - -2.3%
+   * - the characteriser's transient at the point itself
+     - 65.9
+     - -3.0%
+   * - bilinear over the committed table (OpenSTA's report_dcalc gives the same)
+     - 63.6
+     - -6.4%
+
+The cause is where the edge starts, not the grid and not the ramp. The
+entries are fast at light load because the characteriser's falling edge
+follows a rising one, so p1 holds charge from the state before. This is the
+same fault as ucan_fa14_1's A to CO falling under Transients. The curvature
+alone costs 2.3%, within the bound. The ramp and its 20 to 80% to full-ramp
+conversion are the same in the characteriser and in the test, and a ramp
+start at 1 ns instead of 0.1 ns or a step of 0.5 or 2 ps changed the settled
+figure by less than 0.03 ps.
+
+At slow_1p08V_125C the same point is -4.4% from the Liberty of the same
+commit (88.6 against 92.7 ps), the 1 fF entries are 4.3% fast, and the
+settled grid values would give -1.0%. Once the characteriser starts every
+edge from its settled side state, the test is expected to pass, and its
+strict xfail mark then fails until the mark and the pending row are removed.
+
 Power and capacitance
 =====================
 
