@@ -42,73 +42,98 @@ Arcs and side states
 For every input pin, each state of the other inputs (a side state) in which
 an output follows the pin is one run. The run's sense for that output is
 positive when the output follows the pin and negative when it inverts it.
-ucan_fa_1 has 12 runs, ucan_ha_1 4 and ucan_maj3_1 6.
+ucan_fa_1 and ucan_fa14_1 have 12 runs, ucan_maj3_1 6, ucan_ha_1 4 and the
+six-input stand-in 192.
+
+Runs of one pin whose transients are the same circuit form a class, and only
+the first run of a class is simulated. A switch-level solution of the
+schematic at both levels of the pin (the solver of ucan/weak.py) gives the
+value of every node. Two runs are alike when every node of the
+channel-connected groups that the pin can reach, through channels and gates,
+and every gate that those groups hold, has the same value in both. The
+other nodes are static in both runs and join the moving part through no
+channel and no gate, so the transients differ only in which static nodes sit
+at which rail. In the stand-in, A0's 32 side states form 8 classes (W0, P1
+and P2), because the two other XNORs' inputs matter only through their
+products. No two runs of the four cells are alike.
 
 The runs of one input, output and sense form a group, and the group's side
 states, as a sum of products, are the ``when`` of one timing arc. Each group
 is handled as follows:
 
-1. Every run is simulated on a 3 by 3 screening grid, the slew and load
-   indices 0, 3 and 6 of the 7 by 7 grid. Screened points are part of the
-   full grid, so they are not run twice.
-2. For cell_rise and cell_fall at each screening point, the slowest and the
-   fastest run of the group are found. Every run that is slowest or fastest
-   anywhere runs the rest of the grid.
-3. The group's arc holds the point-wise maximum over those runs, for delays
-   and slews alike.
-4. Every run that is fastest anywhere also gets an arc of its own, whose
-   ``when`` is its single side state and whose tables are its own. These
-   carry the true minimum delays into hold analysis and are never merged.
+1. The first run of every class is simulated on a 3 by 3 screening grid,
+   the slew and load indices 0, 3 and 6 of the 7 by 7 grid. Screened points
+   are part of the full grid, so they are not run twice.
+2. Over the 18 screened values of cell_rise and cell_fall, the fewest runs
+   are found whose largest value at every screened value is within 1% of
+   the group's largest, and likewise the fewest for the smallest. Runs are
+   taken greedily, the one that reaches most of the values still open
+   first. These runs take the rest of the grid.
+3. The group's arc holds the point-wise maximum over the runs of step 2 for
+   the largest, for delays and slews alike. Its ``when`` covers every run of
+   their classes.
+4. Every run of step 2 for the smallest also gets an arc of its own, whose
+   ``when`` is its class and whose tables are its own. These carry the true
+   minimum delays into hold analysis and are never merged.
 5. The default arc of the input and output, without ``when``, holds the
    point-wise maximum over all runs of both senses, and is non_unate where
    the senses differ.
 
-No group of the present cells holds more than two side states, so every run
-takes the full grid. Screening saves runs in cells with more side inputs,
-such as ucan_xnfa_1.
+The 1% tie is what the envelope may lie below the slowest run at a screened
+point. It keeps a run that is slowest at one screened value by a hair out of
+the full grid. No group of the four cells holds more than two classes, so
+every run of theirs still takes the full grid.
 
 Transients
 ==========
 
-One transient serves one grid point of one run. The pin rises at 0.05 ns,
-stays high until every output has settled, falls, and settles again. Every
-output that follows the pin is measured on both edges, and every output
-carries the grid point's load. The input is a straight ramp whose 20 to 80%
-time is the slew index, so the whole ramp lasts slew / 0.6.
+One transient carries one edge of one grid point of one run. It starts from
+the operating point of the side state with the pin at its first level, inner
+stack nodes included, which is the state that signoff's arcs check
+simulates. The pin then ramps to the other level at 0.05 ns and every output
+that follows it is measured. The input is a straight ramp whose 20 to 80%
+time is the slew index, so the whole ramp lasts slew / 0.6, and every output
+carries the grid point's load. Both edges of a point are two transients of
+one deck.
 
-Each edge window is the ramp plus a settle time of 0.6 ns plus three times
-the output's estimated 20 to 80% time, taken as 0.03 ns + 8 ns/pF times the
+An edge that follows its opposite in one transient starts where the first
+edge left the floating nodes, which is not the settled state. The earlier
+characteriser measured both edges in one transient, and two listed misses
+came from it. ucan_fa14_1's A to CO falling at 18.6 ps and 1 fF came out
+350.2 ps in the table, while from the operating point it takes 273.7 ps with
+B=1 CI=0 and 288.4 ps with B=0 CI=1, because the XOR's stack node n0 still
+held 0.59 V from the rise before (tests/test_fa14_arc_states.py). ucan_maj3_1's
+1 fF entries of C to X fell 5.4% fast for the same reason (Between grid
+points). tests/test_settled_start.py holds the characteriser's edge to a
+deck that starts from the operating point, on a hand-made NOR2 whose PMOS
+stack node holds 0.47 V after a rise against 0.19 V at its operating point,
+and shows that an edge following its opposite differs by more than 5%.
+
+Each window is the ramp plus a settle time of 0.3 ns plus three times the
+output's estimated 20 to 80% time, taken as 0.03 ns + 8 ns/pF times the
 load, scaled by (1.2 V / VDD)^2. An output must be within 2% of VDD of its
-rail at the end of each window, and each crossing must lie in its own
-window. Each weak node that the finder (ucan/weak.py) reports in the cell's
-CDL must be within 2% of VDD of a rail at the end of each window too, so
-that the next edge starts from a state that its keeper has restored.
+rail at the end of its window, and each crossing must lie inside the window.
+Each weak node that the finder (ucan/weak.py) reports in the cell's CDL must
+be within 2% of VDD of a rail at the end of each window too.
 
-The check was added for ucan_fa14_1, where A to CO falling at 18.6 ps and
-1 fF came out 350.2 ps in the table against 288.5 ps in signoff's arcs
-check (CI run of commit 3ace9cd). It found X settled at that point, so the
-gap has another cause. tests/test_fa14_arc_states.py simulates the edge in a
-deck of its own from the operating point with A high: with B=1 and CI=0 it
-takes 273.7 ps, and with B=0 and CI=1 288.4 ps, which is signoff's figure.
-A scratch run of that deck with A first rising and then falling, as in the
-characteriser's transient, gave 350.2 ps, and at the falling edge the stack
-node n0 of the XOR's NMOS pair still held 0.59 V from the state before,
-against 0 V from the operating point. The characteriser does not settle
-stack nodes, nor does it choose the slower history on purpose, so the two
-arcs items and the test stay open as listed misses in signoff/pending.
+A point that fails is run again, up to five attempts in all. Each retry doubles
+the settle time and shortens the step by a tenth, which also moves any time
+step that met a ramp breakpoint (ngspice stopped once with "timestep too
+small" there). The rest of a run's grid starts at the attempt that its
+screened points needed, so a slow cell at a cold corner does not fail each
+point once more.
 
-A point that fails is run again up to three times in all. Each retry doubles the settle time and shortens the step by a tenth, which also
-moves any time step that met a ramp breakpoint (ngspice stopped once with
-"timestep too small" there).
-
-The largest step is the output's estimated 20 to 80% time divided by 20,
-within 2 ps and 50 ps. It follows the output rather than the input, because
-a slow input ramp still drives a sharp output edge. A probe run outside the
-project compared this rule with a 0.5 ps step on the 49 points of
-ucan_fa_1 with A toggling (B = 0, CI = 1). The largest difference in any
-delay or slew was 0.6% at typ_1p20V_25C and 1.0% at slow_1p08V_125C, against
-the 5% that signoff's arcs check allows. A step of the ramp time divided by
-100 was 25% off in the output slew at the slowest ramp and least load.
+The largest step is the output's estimated 20 to 80% time divided by 10,
+within 2 ps and 100 ps. It follows the output rather than the input, because
+a slow input ramp still drives a sharp output edge: ucan_fa_1's S rises in
+36 ps at the slowest ramp and least load. Scratch runs outside the project
+tried, on that run (B_01) and on A_00, steps that follow the ramp (a tenth
+of it or more, over 10 or 20) and ngspice's truncation-error control with a
+coarse largest step (trtol 1 and reltol 1e-4, also with newtrunc). Against
+the earlier rule of a twentieth of the output's time within 2 and 50 ps,
+each was 6 to 73% off in some slew at the slow ramps and least load,
+because a linear reading between coarse time points misses a sharp edge.
+The accuracy of the present rule is given under Accuracy below.
 
 Between grid points
 ===================

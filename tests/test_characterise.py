@@ -146,6 +146,25 @@ def test_extremes_crossing_states_in_both_sets():
     assert fastest == {"X", "Y"}
 
 
+@pytest.mark.parametrize("gap, both", [(1.009, False), (1.011, True)])
+@pytest.mark.parametrize("order", [("X", "Y"), ("Y", "X")])
+def test_extremes_tie_just_either_side(gap, both, order):
+    # Y is slowest at the second point, by just less or just more than the tie
+    values = {"X": [2.0, 1.0], "Y": [1.0, 1.0 * gap]}
+    screens = {state: values[state] for state in order}
+    slowest, _ = characterise.extremes(screens)
+    assert slowest == ({"X", "Y"} if both else {"X"})
+
+
+@pytest.mark.parametrize("order", [("A", "B", "C"), ("C", "B", "A")])
+def test_extremes_take_the_state_that_reaches_most(order):
+    # B alone is within the tie of the slowest at every point, so A and C are left out
+    values = {"A": [3.0, 1.0, 1.0], "B": [2.99, 2.0, 1.99], "C": [1.0, 1.0, 2.0]}
+    slowest, fastest = characterise.extremes({state: values[state] for state in order})
+    assert slowest == {"B"}
+    assert fastest == {"A", "C"}
+
+
 @pytest.mark.parametrize("screens", [
     {},
     {"X": [1.0, 2.0], "Y": [1.0]},

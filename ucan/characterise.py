@@ -24,6 +24,7 @@ LOW, MIDDLE, HIGH = 0.2, 0.5, 0.8
 SCREEN = (0, 3, 6)
 GRID = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
 SCREEN_GRID = [(i, j) for i in SCREEN for j in SCREEN]
+TIE = 0.01               # share within which a screened state stands for another
 
 # Input capacitance is the charge over the swing of one edge, at a middle slew and the least load
 CAPACITANCE_POINT = (3, 0)
@@ -38,7 +39,7 @@ THREADS = ".options num_threads=1"
 
 START = 0.05             # ns, the input edge
 SETTLED = 0.02           # share of VDD from its rail that outputs and weak nodes reach by the end of an edge
-ATTEMPTS = 4
+ATTEMPTS = 5
 STEPS = 10               # largest step, as a share of the output's estimated 20 to 80% time
 SMALLEST_STEP = 0.002    # ns
 LARGEST_STEP = 0.1       # ns
@@ -217,8 +218,28 @@ def mean(tables):
             for i, width in enumerate(shape)]
 
 
+def cover(screens, pick):
+    """Fewest states whose best value at every screening point lies within TIE of the best of all.
+
+    pick is max for the slowest states and min for the fastest. States are taken greedily, the one
+    that reaches the most points still open first, and the earlier state where two reach as many.
+    """
+    count = len(next(iter(screens.values())))
+    best = [pick(values[point] for values in screens.values()) for point in range(count)]
+    reaches = {state: {point for point in range(count)
+                       if abs(values[point] - best[point]) <= TIE * abs(best[point])}
+               for state, values in screens.items()}
+    chosen, open_points = set(), set(range(count))
+    while open_points:
+        state = max(screens, key=lambda candidate: len(reaches[candidate] & open_points))
+        chosen.add(state)
+        open_points -= reaches[state]
+    return chosen
+
+
 def extremes(screens):
-    """The states that are slowest at any screening point, and those that are fastest at any.
+    """The fewest states that hold the slowest value at every screening point, and the fewest that
+    hold the fastest, each within TIE.
 
     screens maps each state to its values, one for each screening point in the same order.
     """
@@ -227,13 +248,7 @@ def extremes(screens):
     counts = {len(values) for values in screens.values()}
     if len(counts) != 1 or 0 in counts:
         raise CharacteriseError("states screened at different numbers of points")
-    slowest, fastest = set(), set()
-    for point in range(counts.pop()):
-        values = {state: screened[point] for state, screened in screens.items()}
-        high, low = max(values.values()), min(values.values())
-        slowest |= {state for state, value in values.items() if value == high}
-        fastest |= {state for state, value in values.items() if value == low}
-    return slowest, fastest
+    return cover(screens, max), cover(screens, min)
 
 
 # DECKS
@@ -482,6 +497,7 @@ class CellResult:
     runs: list                                    # the first run of each class, which is simulated
     weak_nodes: tuple = ()
     alike: dict = field(default_factory=dict)     # first run: every run of its class
+    attempts: dict = field(default_factory=dict)  # run: the last attempt that its screened points needed
     leakage: dict = field(default_factory=dict)   # state number: (supply, inputs) static power (W)
     points: dict = field(default_factory=dict)    # run: {(i, j): figures}
     full: set = field(default_factory=set)        # runs with the full grid
@@ -492,21 +508,23 @@ def _batches(points):
 
 
 def simulate(pool, results, corner, netlists, stage, wanted):
-    """Fills results[...].points for the wanted (cell, run, points), with retries on unsettled points."""
-    pending = [(name, run, list(points)) for name, run, points in wanted]
-    for attempt in range(ATTEMPTS):
+    """Fills results[...].points for the wanted (cell, run, points, first attempt), with retries on
+    unsettled points, and records in results[...].attempts the last attempt that each run needed."""
+    pending = [(name, run, list(points), first) for name, run, points, first in wanted]
+    last_errors = {}
+    while pending:
         tasks, owners = [], []
-        for name, run, points in pending:
+        for name, run, points, attempt in pending:
             result = results[name]
             for number, batch in enumerate(_batches(points)):
                 deck = transient_deck(result.cell, corner, netlists[name], run, batch, pool.pdk_root, attempt,
                                       result.weak_nodes)
                 tasks.append((f"{name}_{run.label}_{stage}{number}_try{attempt}", deck, name, 2 * len(batch)))
-                owners.append((name, run, batch))
+                owners.append((name, run, batch, attempt))
         outputs = pool.map(tasks)
 
-        retry, last_errors = [], {}
-        for (name, run, batch), (text, log) in zip(owners, outputs):
+        retry = []
+        for (name, run, batch, attempt), (text, log) in zip(owners, outputs):
             measured = read_points(text)
             again = []
             for index in batch:
@@ -515,19 +533,19 @@ def simulate(pool, results, corner, netlists, stage, wanted):
                         raise CharacteriseError("no measurements")
                     results[name].points.setdefault(run, {})[index] = figures(
                         run, measured[index], corner.vdd, results[name].weak_nodes)
+                    attempts = results[name].attempts
+                    attempts[run] = max(attempts.get(run, 0), attempt)
                 except CharacteriseError as error:
                     again.append(index)
                     last_errors[(name, run, index)] = (str(error), log)
             if again:
-                retry.append((name, run, again))
-        if not retry:
-            return
+                if attempt + 1 >= ATTEMPTS:
+                    message, log = last_errors[(name, run, again[0])]
+                    raise CharacteriseError(f"{name} {run.label} at slew {SLEWS[again[0][0]]} ns, load "
+                                            f"{LOADS[again[0][1]]} pF, {corner.name}: {message} after "
+                                            f"{ATTEMPTS} attempts (log {log})")
+                retry.append((name, run, again, attempt + 1))
         pending = retry
-    name, run, points = pending[0]
-    message, log = last_errors[(name, run, points[0])]
-    raise CharacteriseError(f"{name} {run.label} at slew {SLEWS[points[0][0]]} ns, load "
-                            f"{LOADS[points[0][1]]} pF, {corner.name}: {message} after {ATTEMPTS} "
-                            f"attempts (log {log})")
 
 
 def groups(candidates):
@@ -543,13 +561,13 @@ def select(result):
     """Runs that need the full grid, and the fastest runs that get their own when arcs."""
     full, own = set(), set()
     for (pin, output, sense), members in groups(result.runs).items():
-        for table in ("cell_rise", "cell_fall"):
-            screens = {run: [result.points[run][index]["outputs"][output][table] for index in SCREEN_GRID]
-                       for run in members}
-            slowest, fastest = extremes(screens)
-            full |= slowest | fastest
-            if len(members) > 1:
-                own |= {(run, output) for run in fastest}
+        screens = {run: [result.points[run][index]["outputs"][output][table]
+                         for table in ("cell_rise", "cell_fall") for index in SCREEN_GRID]
+                   for run in members}
+        slowest, fastest = extremes(screens)
+        full |= slowest | fastest
+        if len(members) > 1:
+            own |= {(run, output) for run in fastest}
     return full, own
 
 
@@ -713,13 +731,15 @@ def characterise(names, corner, netlists, areas, work, jobs, pdk_root, report=pr
 
     # SCREENING, THEN THE FULL GRID FOR THE SLOWEST AND FASTEST STATES
     simulate(pool, results, corner, netlists, "screen",
-             [(name, run, SCREEN_GRID) for name in names for run in results[name].runs])
+             [(name, run, SCREEN_GRID, 0) for name in names for run in results[name].runs])
     wanted = []
     for name in names:
         full, _ = select(results[name])
         results[name].full = full
         rest = [index for index in GRID if index not in SCREEN_GRID]
-        wanted += [(name, run, rest) for run in results[name].runs if run in full]
+        # The rest of the grid starts at the settle time that the run's screened points needed
+        wanted += [(name, run, rest, results[name].attempts.get(run, 0)) for run in results[name].runs
+                   if run in full]
     simulate(pool, results, corner, netlists, "grid", wanted)
 
     cells = [cell_data(results[name], corner, areas[name]) for name in names]
