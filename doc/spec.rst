@@ -510,16 +510,16 @@ are declared there too. At each of them signoff's logic check runs the
 extracted netlist of each cell through every input vector against its Verilog
 model and Liberty function.
 
-At typ_1p20V_25C and slow_1p08V_125C signoff's liberty check reads our
-Liberty with OpenSTA and Yosys and compares its pins, area, senses and
-specify delays with the other views. Its arcs check simulates every table
+At typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C
+signoff's liberty check reads our Liberty with OpenSTA and Yosys and
+compares its pins, area, senses and specify delays with the other views. Its arcs check simulates every table
 at one grid point, and each ``when`` against its slowest side state, within
 5% or 2 ps, and pin capacitance, leakage and energy within a factor of 1.35.
 The characterisation form above (units, thresholds, index, ``when`` arcs,
 the point-wise maximum and the fastest states' own arcs) is written by the
 characteriser and held by its unit tests, not by a limit in
-signoff/ucan.limits.toml. slow_1p08V_m40C and fast_1p32V_m40C have no Liberty
-yet, and signoff notes them as corners without one.
+signoff/ucan.limits.toml. The skewed corners have no Liberty, and signoff
+notes them as corners without one.
 
 The weak-node finder (``python3 -m ucan.weak``) refuses a floating
 gate-driving node, a state that joins the rails, a node with both weak levels

@@ -13,7 +13,7 @@ Every cell is drawn by a Python generator on a row template that is measured fro
 | ucan_maj3_1 | X = maj(A,B,C) |
 | ucan_fa14_1 | as ucan_fa_1, on a 4T XOR with a half keeper (26 devices); its layout uses Metal2 under an OBS |
 
-Each cell has its own folder under cells/ with the CDL schematic, the layout generator, the committed LEF and the Verilog model. lib/ holds the Liberty of all cells at typ_1p20V_25C and slow_1p08V_125C, characterised with ngspice on the extracted netlists (doc/characterisation.rst).
+Each cell has its own folder under cells/ with the CDL schematic, the layout generator, the committed LEF and the Verilog model. lib/ holds the Liberty of all cells at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C, characterised with ngspice on the extracted netlists (doc/characterisation.rst).
 
 ## Requirements
 
@@ -34,9 +34,11 @@ make          # layouts, LEFs, extracted netlists, Liberty and Verilog in build/
 make check    # every test, then signoff run
 ```
 
-`make check` builds the layouts, LEFs and extracted netlists of the cells and of the kit cells that the compare bench uses (`make layout`), characterises the cells and writes their Verilog (`make liberty`, a few minutes on two cores), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`, whose spec check runs the weak bench on ucan_fa14_1's extracted netlist at every corner (`make weak` runs it on the schematic) and the compare bench, which holds each cell against its kit composition at the corners with Liberty (`make compare` runs it on the cells' extractions for design work). It stops at the first failure. On first use the Makefile makes a venv in build/venv from `$PYTHON_EXE` (or python3) and installs requirements.txt into it, and `PYTHON=...` overrides the choice.
+`make check` builds the layouts, LEFs and extracted netlists of the cells and of the kit cells that the compare bench uses (`make layout`), characterises the cells at the four Liberty corners and writes their Verilog (`make liberty`), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`, whose spec check runs the weak bench on ucan_fa14_1's extracted netlist at every corner (`make weak` runs it on the schematic) the compare bench, which holds each cell against its kit composition at the corners with Liberty (`make compare` runs it on the cells' extractions for design work), and the history bench, which bounds how much slower each arc is after any previous input change than from its settled start (`make history`). It stops at the first failure. On first use the Makefile makes a venv in build/venv from `$PYTHON_EXE` (or python3) and installs requirements.txt into it, and `PYTHON=...` overrides the choice.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs build/venv, checks that the tools are on PATH, runs the same steps, and prints signoff/pending and the time of each step.
+
+`make standin-liberty` characterises the six-input stand-in for ucan_xnfa_1 at the four corners, which measures the characteriser's cost at release-1 scale and is not part of `make check` (about an hour on two cores). `python3 benches/accuracy.py --cell CELL --run RUN` compares every grid point of one run with a fine fixed step.
 
 After a cell is changed, `make views` copies the built LEFs, Liberty and Verilog over the committed ones, which signoff compares with a fresh build. After a kit update, `make template` measures the row template again. `make clean` removes build/, including the venv.
 
