@@ -29,7 +29,7 @@ GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/
 CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
 	signoff/ucan.limits.toml
 
-.PHONY: all layout liberty views template template-check test weak compare signoff check clean widths venv neuron16
+.PHONY: all layout liberty views template template-check test weak compare history signoff check clean widths venv neuron16
 .DELETE_ON_ERROR:
 
 # PYTHON VENV
@@ -137,6 +137,20 @@ build/compare/%.txt: $(NETLISTS) $(KIT_NETLISTS) benches/compare.py | $(VENV_REA
 	@mkdir -p $(@D)
 	$(RUN) benches/compare.py --cell $(*D) --corner $(*F) --jobs 1 \
 		--netlist build/extracted/$(*D).spice --work build/compare/$* > $@.partial
+	@{ echo "$(*D) at $(*F):"; cat $@.partial; } > $@ && rm $@.partial
+
+# The history bench on every cell at the four corners of its rows, for design work; signoff's spec
+# check runs the same bench on its own extraction.
+HISTORY_CORNERS = typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C
+HISTORY_RUNS = $(foreach corner,$(HISTORY_CORNERS),$(CELLS:%=build/history/%/$(corner).txt))
+history:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(HISTORY_RUNS)
+	@cat $(HISTORY_RUNS)
+
+build/history/%.txt: $(NETLISTS) benches/history.py | $(VENV_READY)
+	@mkdir -p $(@D)
+	$(RUN) benches/history.py --cell $(*D) --corner $(*F) --jobs 1 \
+		--netlist build/extracted/$(*D).spice --work build/history/$* > $@.partial
 	@{ echo "$(*D) at $(*F):"; cat $@.partial; } > $@ && rm $@.partial
 
 # The verdict is kept in build/signoff.log, whose last line .ci/run reads.
