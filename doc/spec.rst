@@ -320,6 +320,13 @@ otherwise.
      - each output's worst delay at most the composition's (a static cell),
        or 1.25 times it (a weak-level cell), at the corners with Liberty
      - compare_CELL_OUTPUT
+   * - history
+     - each arc right after every one-input change into its start state, in
+       one walk per cell at the grid's least slew and load, against the same
+       arc from a settled start
+     - the slowest history at most 10% above the settled delay, at the four
+       Liberty corners
+     - history_CELL
 
 Compare bench
 -------------
@@ -369,6 +376,157 @@ separate supplies. The rules are these:
 - Every output level of both sides is checked against the cell's function at
   every operating point and at the end of every step, so a composition or
   cell that computes the wrong function fails the bench.
+
+History bench
+-------------
+
+Liberty tables are measured from settled starts, in which each edge starts
+from the operating point of its side state, inner stack nodes included. The
+same edge can be slower when it follows another input change, because a stack
+node that floats in the side state keeps the charge that the states before
+left on it. The history bench (benches/history.py) bounds that effect on each
+cell's extracted netlist. The rules are these:
+
+- Every input is driven by an ideal straight ramp at the grid's least slew
+  (18.6 ps from 20 to 80%, so the ramp lasts 31 ps), and every output is
+  loaded by the grid's least load (1 fF).
+- The settled delay of an arc (an input pin, a state of the other inputs and
+  an edge) is taken for every output that the edge moves, in a transient of
+  its own that starts from the operating point of the arc's start state.
+- The history delays come from one transient walk per cell, which starts
+  from the operating point of the state with every input low. In it every
+  ordered pair of consecutive one-input changes (into the arc's start state
+  by any pin, then the arc's own edge) occurs exactly once. The walk is an
+  Eulerian circuit of the line digraph of the directed input cube, built by
+  Hierholzer's algorithm with successors in pin order. It holds n x 2^n x n
+  pairs for n inputs (72 for three, 16 for two) in one change more than
+  that, so its cost grows with the number of changes and not with the grid.
+- A delay runs from the pin's crossing of VDD/2 to the output's last
+  crossing of VDD/2 within its step.
+- Every step of the walk and every settled transient lasts one period. At
+  its end every output must lie within 2% of VDD of the rail that the cell's
+  function gives, or the deck runs again with the period doubled (1, 2, 4
+  and 8 ns). The walk starts at the period at which the settled arcs
+  settled, and a deck that is still unsettled at 8 ns fails the bench.
+- The history delay of an arc and output is the slowest over the n changes
+  that can precede it. The spread is the largest of (history / settled - 1)
+  over every arc and output, and it must be at most 10% at the four Liberty
+  corners (rows history_CELL).
+- Both decks take a largest step of 5 ps. Against a 0.2 ps step it moved
+  no settled delay of ucan_fa_1 or ucan_fa14_1 by more than 0.35% (mean
+  0.08%) at typ_1p20V_25C and slow_1p08V_125C. A walk of ucan_fa14_1 at
+  typ_1p20V_25C with a 1.25 ps step gave a spread of 12.1% against 11.9%.
+
+The table gives the bench's figures for the tree of commit df91c33, each run
+standalone (``--corner``, ``--jobs 1``) with one ngspice thread on one core.
+The time is the wall time of the whole run, retries included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - spread
+     - worst arc (history after, settled)
+     - time
+   * - ucan_maj3_1
+     - typ_1p20V_25C
+     - 0.25%
+     - X on A fall (B=1 C=0), 91.1 ps after C fall (A=1 B=1), 90.9 ps
+     - 8 s
+   * - ucan_maj3_1
+     - slow_1p08V_125C
+     - 0.55%
+     - X on A fall (B=1 C=0), 142.1 ps after C fall (A=1 B=1), 141.3 ps
+     - 6 s
+   * - ucan_maj3_1
+     - slow_1p08V_m40C
+     - 0.00%
+     - X on A rise (B=1 C=0), 125.4 ps after B rise (A=0 C=0), 125.4 ps
+     - 7 s
+   * - ucan_maj3_1
+     - fast_1p32V_m40C
+     - 0.49%
+     - X on A fall (B=1 C=0), 59.3 ps after C fall (A=1 B=1), 59.0 ps
+     - 7 s
+   * - ucan_fa_1
+     - typ_1p20V_25C
+     - 1.70%
+     - S on CI fall (A=0 B=0), 183.2 ps after A fall (B=0 CI=1), 180.1 ps
+     - 20 s
+   * - ucan_fa_1
+     - slow_1p08V_125C
+     - 0.62%
+     - S on CI fall (A=0 B=0), 287.1 ps after A fall (B=0 CI=1), 285.4 ps
+     - 16 s
+   * - ucan_fa_1
+     - slow_1p08V_m40C
+     - 0.49%
+     - S on CI fall (A=0 B=0), 297.2 ps after A fall (B=0 CI=1), 295.8 ps
+     - 19 s
+   * - ucan_fa_1
+     - fast_1p32V_m40C
+     - 2.88%
+     - S on CI fall (A=0 B=0), 117.1 ps after A fall (B=0 CI=1), 113.8 ps
+     - 19 s
+   * - ucan_fa14_1
+     - typ_1p20V_25C
+     - 11.87% (miss)
+     - CO on A fall (B=1 CI=0), 305.3 ps after CI fall (A=1 B=1), 272.9 ps
+     - 18 s
+   * - ucan_fa14_1
+     - slow_1p08V_125C
+     - 0.51%
+     - CO on A fall (B=1 CI=0), 613.8 ps after CI fall (A=1 B=1), 610.7 ps
+     - 15 s
+   * - ucan_fa14_1
+     - slow_1p08V_m40C
+     - 0.35%
+     - S on A fall (B=1 CI=0), 692.7 ps after B rise (A=1 CI=0), 690.3 ps
+     - 57 s (4 ns period)
+   * - ucan_fa14_1
+     - fast_1p32V_m40C
+     - 4.48%
+     - CO on A fall (B=1 CI=0), 136.0 ps after CI fall (A=1 B=1), 130.2 ps
+     - 11 s
+   * - ucan_ha_1
+     - typ_1p20V_25C
+     - 0.33%
+     - S on B rise (A=0), 70.4 ps after A fall (B=0), 70.2 ps
+     - 3 s
+   * - ucan_ha_1
+     - slow_1p08V_125C
+     - 0.45%
+     - S on B rise (A=0), 108.9 ps after A fall (B=0), 108.4 ps
+     - 3 s
+   * - ucan_ha_1
+     - slow_1p08V_m40C
+     - 0.54%
+     - S on B rise (A=0), 109.1 ps after A fall (B=0), 108.5 ps
+     - 2 s
+   * - ucan_ha_1
+     - fast_1p32V_m40C
+     - 0.21%
+     - S on B rise (A=0), 47.5 ps after A fall (B=0), 47.4 ps
+     - 2 s
+
+Every run but ucan_fa14_1 at slow_1p08V_m40C settled at the 1 ns period, and
+the sixteen runs took 213 s in all. ucan_fa14_1 misses at typ_1p20V_25C,
+which signoff/pending lists. With A = B = 1 the stack node n0 of its XOR's
+NMOS pair floats. Before the A fall that follows CI falling, n0 holds 0.37 V
+from the states before, against 0 V at the operating point, and CO falls
+32 ps later. The cell must be changed, and its tables are not padded to cover
+the history.
+
+Each state of the walk lasts one period, so no arc starts right after a
+state that was held long enough for its stack nodes to reach their operating
+point, and such a history can be slower still. n0 sits at 1.03 V at the
+operating point of (A, B, CI) = (0, 1, 0) but reaches only 0.78 V after 1 ns
+there in the walk. From that operating point, A rising and falling 1 ns later
+gives 347.1 ps on the same arc (27% above settled). The characteriser's
+transient starts the same way, and gave the 350.2 ps of the table that
+signoff/pending lists (doc/characterisation.rst, Transients). The bench does
+not cover such starts.
 
 Weak bench and ucan_fa14_1
 --------------------------
@@ -537,6 +695,11 @@ VDD) in signoff/ucan.limits.toml, on the weak bench's figure, and signoff
 judges it on ucan_fa14_1's extracted netlist at every corner. ``make weak``
 runs the same bench on the schematic. The bench's output error and flagged
 nodes are printed but not encoded as a row.
+
+The history rows history_CELL (at most 10%) are encoded in
+signoff/ucan.limits.toml on the history bench's spread, and signoff judges
+them on each cell's extracted netlist at the four Liberty corners. ``make
+history`` runs the same bench on build/extracted at those corners.
 
 Nothing encodes or checks any other limit in this document: every other
 bench limit, the chain rated periods, the CI budget and the drive strength. The unit tests of the transition list check its coverage only, not
