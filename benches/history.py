@@ -23,7 +23,7 @@ RAMP = SLEW / (characterise.HIGH - characterise.LOW)
 START = 0.0523     # ns, the first edge
 PERIOD = 1.0       # ns from one edge to the next at the first attempt, doubled at each retry
 ATTEMPTS = 4
-STEP = 0.005       # ns, the largest step; 0.1 ps moved no settled delay by more than 0.35%
+STEP = 0.005       # ns, the largest step; a 0.2 ps step moved no settled delay by more than 0.35%
 SETTLED = 0.02     # share of VDD from its rail that a settled output may lie
 LIMIT = 10.0       # %, the slowest history above the settled delay
 
