@@ -333,3 +333,49 @@ models.
      - ucan_xnfa_1 gets its own keeper study before its layout.
      - Not built: the weak bench on ucan_xnfa_1 at mos_sf and -40 C with
        nand4_1 drivers.
+
+Review of the delay change
+==========================
+
+Review measurements found the drawn ucan_fa14_1 2.1 times slower than its
+kit composition at mos_tt and 8.4 times at mos_ss -40 C, a four-cell chain
+failing a period rated from the hot slow Liberty at both cold corners,
+ucan_ha_1 1.42 times slower on S, and a table that depends on a stack node's
+history. The plan was changed: cells are chosen by delay first, an
+input-gated restore is a candidate, static cells are held to their
+composition's delay, tables start settled with their history bounded by a
+bench, and a six-input stand-in proves the characterisation budget. One
+reviewer who had no part in the change read the requirements, the plan, the
+project's files and signoff's help. Nothing was simulated. Rows D2 and D3
+come with ucan_fa14_1's delay study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 20 25
+
+   * - id
+     - case
+     - severity
+     - fix
+     - test or run that covers it
+   * - D1
+     - The budget timed only the characteriser. signoff run with four cells
+       at two corners took 549 s on two cores. Arcs at two more corners
+       (+360 s), chain_xnfa (+186 s), its fault (+186 s) and a naive history
+       walk on ucan_xnfa_1 (+553 s) reach 1,834 s against signoff's 1,200 s,
+       before compare, correlate, skew and chain_fa14.
+     - high
+     - Every issue that adds a cell, corner, bench or fault reports the time
+       of each signoff check and projects release 1. The history bench is
+       one walk per cell at the least slew and load. The signoff line of the
+       budget holds every bench and fault.
+     - D1_RUN
+   * - D4
+     - Settled starts contradict one transient carrying both edges. After A
+       rises from (0,1,0) the stack node n0 holds 0.59 V with MN2 off, and
+       the falling edge that follows takes 350.2 ps against 273.7 ps from
+       the operating point.
+     - medium
+     - One transient carries one edge from the operating point of its side
+       state. The characteriser's cost is measured again on that basis.
+     - D4_RUN
