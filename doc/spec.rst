@@ -701,7 +701,12 @@ signoff/ucan.limits.toml on the history bench's spread, and signoff judges
 them on each cell's extracted netlist at the four Liberty corners. ``make
 history`` runs the same bench on build/extracted at those corners.
 
+The compare rows compare_CELL_OUTPUT (at most 1.00, or 1.25 for a cell with
+a weak node) are encoded on the compare bench's delay ratios, and signoff
+judges them at the four Liberty corners.
+
 Nothing encodes or checks any other limit in this document: every other
-bench limit, the chain rated periods, the CI budget and the drive strength. The unit tests of the transition list check its coverage only, not
-any bench.
+bench limit, the chain rated periods, the CI budget and the drive strength.
+The unit tests of the transition list check its coverage only, not any
+bench.
 signoff/pending holds a row for each part that will bring these checks.
