@@ -142,12 +142,14 @@ Accuracy
 of one run twice with the characteriser's own decks, once at the step rule
 and once at a fixed 0.5 ps step, and prints the worst error of each output's
 four tables with its point. Both runs use the same windows and measurements,
-so only the step differs.
+so only the step differs. The table gives the runs on the tree of commit
+768c64b at typ_1p20V_25C, each entry the largest difference over
+the 49 points with its (slew, load) indices.
 
 .. list-table::
    :header-rows: 1
 
-   * - run, typ_1p20V_25C
+   * - run
      - output
      - cell_rise
      - cell_fall
@@ -155,34 +157,35 @@ so only the step differs.
      - fall_transition
    * - ucan_fa_1 B_01
      - CO
-     - 0.79% (2, 4)
-     - 0.65% (1, 4)
-     - 1.63% (6, 4)
-     - 2.99% (6, 4)
+     - 0.63% (1, 4)
+     - 0.44% (0, 1)
+     - 1.36% (6, 3)
+     - 1.78% (4, 1)
    * - ucan_fa_1 B_01
      - S
-     - 2.88% (0, 4)
-     - 1.10% (1, 5)
+     - 0.86% (0, 3)
+     - 0.90% (1, 4)
      - 1.25% (4, 1)
      - 1.73% (6, 1)
    * - xnfa_standin A0_10001
      - CO
-     - STANDIN_CO_RISE
-     - STANDIN_CO_FALL
-     - STANDIN_CO_RT
-     - STANDIN_CO_FT
+     - 1.25% (3, 3)
+     - 1.26% (3, 3)
+     - 1.08% (4, 1)
+     - 1.93% (6, 2)
    * - xnfa_standin A0_10001
      - S
-     - STANDIN_S_RISE
-     - STANDIN_S_FALL
-     - STANDIN_S_RT
-     - STANDIN_S_FT
+     - 1.59% (3, 3)
+     - 1.44% (0, 3)
+     - 1.26% (0, 1)
+     - 1.71% (0, 1)
 
-Each entry is the largest difference over the 49 points and its (slew,
-load) indices. Every point of both runs is within the 5% or 2 ps of
-signoff's arcs check. The largest errors sit at the 0.108 pF column, where
-the step reaches its 100 ps bound. The ucan_fa_1 run took 28.4 s of ngspice
-at the rule and 708 s at 0.5 ps.
+Every point of both runs is within 2% of the fine step, inside the 5% or
+2 ps of signoff's arcs check. The ucan_fa_1 run took 17.5 s of ngspice at
+the rule and 491 s at 0.5 ps, the stand-in's 40.2 s and 1064 s. A largest
+step of 100 ps had put the stand-in's S fall delay 4.95% off at 0.6408 ns
+and 0.108 pF, because the internal stages of a multi-stage cell switch fast
+whatever the load, so the bound stays at 50 ps.
 
 Between grid points
 ===================
