@@ -35,9 +35,6 @@ def a_to_co_fall(folder, b, ci):
     return values["co_f"] - values["in_f"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the table's 350.2 ps comes from a transient in which "
-                   "the stack node n0 still holds charge from the state before (signoff/pending, "
-                   "ucan:arcs:ucan_fa14_1/typ_1p20V_25C/delay/A-CO*/fall/bend1)")
 def test_a_to_co_fall_table_holds_the_slower_side_state(tmp_path):
     # The table's least-slew, least-load entry against the slower of both side states from a settled start
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make layout first"

@@ -79,10 +79,6 @@ def test_interpolate_picks_the_inner_segment():
     assert interpolate([0.0, 1.0], index, values, 0.5, 5.0) == pytest.approx(29.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the table's 1 fF entries come from a C fall that follows "
-                   "a C rise in the same transient, with the PMOS stack node p1 at 0.38 V against 0.19 V "
-                   "settled, so they are 5.3 to 5.4% fast, and bilinear interpolation over the curve in load "
-                   "adds -2.3% (signoff/pending, test:offgrid_maj3_1_C_X_fall_transition)")
 def test_maj3_c_to_x_fall_transition_between_grid_points(tmp_path):
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make layout first"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"

@@ -12,8 +12,8 @@ module ucan_maj3_1 (X, A, B, C);
 	// TIMING
 	specify
 		(A => X) = (0.177, 0.184);
-		(B => X) = (0.175, 0.179);
-		(C => X) = (0.168, 0.173);
+		(B => X) = (0.175, 0.182);
+		(C => X) = (0.168, 0.174);
 	endspecify
 
 endmodule
