@@ -316,7 +316,7 @@ commit (88.6 against 92.7 ps), the 1 fF entries are 4.3% fast, and the
 settled grid values would give -1.0%.
 
 With every edge from its settled start (Transients), the Liberty of commit
-LIBERTY_COMMIT gives 66.7 ps at the point against 68.0 ps simulated (-1.9%),
+4c451f2 gives 66.7 ps at the point against 68.0 ps simulated (-1.9%),
 close to the curvature alone, and the test passes. The same Liberty holds
 ucan_fa14_1's A to CO fall at 18.6 ps and 1 fF at 288.4 ps, the slower of
 its two settled side states (273.7 and 288.4 ps), and
