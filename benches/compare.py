@@ -53,22 +53,6 @@ class BenchError(Exception):
 
 # NETLISTS
 
-def subckt_ports(path, name):
-    """Ports of subcircuit NAME in a SPICE file, continuation lines joined."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from None
-    for line in cdl.joined_lines(text):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            if not ports:
-                raise BenchError(f"{path}: subcircuit {name} has no ports")
-            return ports
-    raise BenchError(f"{path}: no subcircuit {name}")
-
-
 def composition_subckt(cell, parts, kit_ports):
     """SPICE subcircuit of the kit composition, with the cell's ports in the cell's order."""
     name = f"composition_{cell.name}"
@@ -372,9 +356,9 @@ def compare(cell, netlist, kit_netlists, model_lines, vdd, work, jobs=2):
         raise BenchError(f"{cell.name}: no kit composition in benches/compare.py")
     parts = COMPOSITIONS[cell.name]
     kit_cells = sorted({kit_cell for kit_cell, _ in parts} | {DRIVER})
-    kit_ports = {kit_cell: subckt_ports(Path(kit_netlists) / f"{kit_cell}.spice", kit_cell) for kit_cell in kit_cells}
+    kit_ports = {kit_cell: cdl.subckt_ports(Path(kit_netlists) / f"{kit_cell}.spice", kit_cell) for kit_cell in kit_cells}
     kit_files = [(Path(kit_netlists) / f"{kit_cell}.spice").resolve() for kit_cell in kit_cells]
-    cell_ports = subckt_ports(netlist, cell.name)
+    cell_ports = cdl.subckt_ports(netlist, cell.name)
     if cell_ports != cell.ports:
         raise BenchError(f"{netlist}: {cell.name} has ports {' '.join(cell_ports)}, the CDL "
                          f"{' '.join(cell.ports)}")

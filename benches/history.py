@@ -50,17 +50,8 @@ def line_walk(count):
     * count pairs in one more change than that."""
     if count < 1:
         raise BenchError("a walk needs at least one input")
-    changes = [(state, index) for state in itertools.product((0, 1), repeat=count) for index in range(count)]
-    unused = {change: [(toggle(*change), index) for index in reversed(range(count))] for change in changes}
-    stack, path = [((0,) * count, 0)], []
-    while stack:
-        here = stack[-1]
-        if unused[here]:
-            stack.append(unused[here].pop())
-        else:
-            path.append(stack.pop())
-    path.reverse()
-    return path
+    return logic.circuit(((0,) * count, 0),
+                         lambda change: [(toggle(*change), index) for index in range(count)])
 
 
 def walk_states(changes):
@@ -338,21 +329,9 @@ def settle(run, first=0):
     raise BenchError(f"{late[0]} ({PERIOD * 2 ** (ATTEMPTS - 1):g} ns after the edge)")
 
 
-def subckt_ports(path, name):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from None
-    for line in cdl.joined_lines(text):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return [word for word in words[2:] if "=" not in word]
-    raise BenchError(f"{path}: no subcircuit {name}")
-
-
 def measure(cell, netlist, model_lines, vdd, work, jobs=2):
     """Settled delays, the walk's steps and changes, and the walk's period (ns)."""
-    ports = subckt_ports(netlist, cell.name)
+    ports = cdl.subckt_ports(netlist, cell.name)
     if ports != cell.ports:
         raise BenchError(f"{netlist}: {cell.name} has ports {' '.join(ports)}, the CDL {' '.join(cell.ports)}")
     work = Path(work)

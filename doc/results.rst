@@ -370,6 +370,65 @@ and slow ramps, and fewer screened points for wide cells, are the levers
 left, and the characteriser's own budget row stays open
 (part:characteriser in signoff/pending).
 
+Four corners from settled starts
+--------------------------------
+
+With one edge a transient from its settled start, the step rule of a tenth
+of the output's estimated edge within 2 and 50 ps, alike side states
+simulated once and the 1% screening cover (doc/characterisation.rst), the
+characteriser ran at the four Liberty corners under ``taskset -c 2,3``
+while other jobs used the machine's other cores (tree of commit 768c64b,
+``make build/lib/ucan_CORNER.lib``). Seconds of ngspice are summed over both
+workers, and the last row is the wall time of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - classes, full grid
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - ucan_maj3_1
+     - 6, 6
+     - 43.8
+     - 41.3
+     - 45.3
+     - 39.3
+   * - ucan_fa_1
+     - 12, 12
+     - 191.2
+     - 176.3
+     - 205.6
+     - 194.4
+   * - ucan_fa14_1
+     - 12, 10
+     - 194.4
+     - 206.0
+     - 682.6
+     - 140.2
+   * - ucan_ha_1
+     - 4, 4
+     - 31.5
+     - 34.8
+     - 36.8
+     - 29.7
+   * - wall, two workers
+     -
+     - 232
+     - 232
+     - 490
+     - 204
+
+The four cells took 1,158 s (19.3 minutes) at four corners on two cores.
+ucan_fa_1 costs 0.16 s of ngspice per transient of one edge, against 0.22 s
+for each edge before. ucan_fa14_1 at slow_1p08V_m40C costs three times its
+other corners, because its kept node settles in up to 3.4 ns and its points
+need longer windows.
+
+STANDIN_TABLE
+
 CI time
 =======
 

@@ -46,6 +46,22 @@ def _length(text, where):
     return round(float(number) * SCALE[unit], 6)
 
 
+def subckt_ports(path, name):
+    """Ports of subcircuit NAME in a SPICE or CDL file, continuation lines joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CdlError(f"{path}: {error.strerror}") from None
+    for line in joined_lines(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+            if not ports:
+                raise CdlError(f"{path}: subcircuit {name} has no ports")
+            return ports
+    raise CdlError(f"{path}: no subcircuit {name}")
+
+
 def joined_lines(text):
     lines = []
     for raw in text.splitlines():

@@ -126,17 +126,25 @@ def states(pins):
     return [dict(zip(pins, values)) for values in itertools.product((0, 1), repeat=len(pins))]
 
 
-def walk(count):
-    """States (as bit tuples) of a closed walk through every one-input change of every state."""
-    unused = {state: [state ^ (1 << bit) for bit in reversed(range(count))] for state in range(2 ** count)}
-    stack, path = [0], []
+def circuit(start, successors):
+    """Closed walk from start that takes every edge of a balanced, connected digraph exactly once
+    (Hierholzer), each node's edges in the order that successors gives them."""
+    unused, stack, path = {}, [start], []
     while stack:
         here = stack[-1]
+        if here not in unused:
+            unused[here] = list(reversed(successors(here)))
         if unused[here]:
             stack.append(unused[here].pop())
         else:
             path.append(stack.pop())
     path.reverse()
+    return path
+
+
+def walk(count):
+    """States (as bit tuples) of a closed walk through every one-input change of every state."""
+    path = circuit(0, lambda state: [state ^ (1 << bit) for bit in range(count)])
     return [tuple((state >> (count - 1 - bit)) & 1 for bit in range(count)) for state in path]
 
 
