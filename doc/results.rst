@@ -427,7 +427,56 @@ for each edge before. ucan_fa14_1 at slow_1p08V_m40C costs three times its
 other corners, because its kept node settles in up to 3.4 ns and its points
 need longer windows.
 
-STANDIN_TABLE
+The six-input stand-in for ucan_xnfa_1 (``make standin-liberty``, tree of
+commit 768c64b) was characterised by the same code, each corner under
+``taskset`` on two cores of its own while other jobs used the rest of the
+machine. Its 192 side states form 48 classes, and every class was the
+slowest or the fastest of a group at some screened point, so all 48 took
+the full grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transients
+     - ngspice s
+     - wall s, two workers
+   * - typ_1p20V_25C
+     - 4,704
+     - 1,574
+     - 804
+   * - slow_1p08V_125C
+     - 4,828
+     - 2,304
+     - 1,166
+   * - slow_1p08V_m40C
+     - 4,848
+     - 2,315
+     - 1,174
+   * - fast_1p32V_m40C
+     - 4,704
+     - 1,638
+     - 832
+
+The stand-in took 3,976 s (66.3 minutes) at four corners. With the four
+cells, release 1 took 85.6 minutes on two cores before the kit cells'
+Liberty, against the specification's 25, 3.4 times the line. The stand-in
+costs 0.33 to 0.48 s of ngspice a transient, two to three times ucan_fa_1,
+for twice its devices, and its 48 full grids are 4.7 times ucan_fa_1's
+transients. The slow_1p08V_125C run shared its cores with another
+characterisation for its first minutes. The characteriser's budget row stays
+open (part:characteriser in signoff/pending), with what was tried:
+
+- One edge a transient from the settled start costs about what one
+  transient of both edges did, because each is half as long.
+- The step rule of a tenth of the output's edge within 2 and 50 ps cut
+  ucan_fa_1 from 0.22 to 0.16 s of ngspice an edge, inside 2% of a 0.5 ps
+  step (doc/characterisation.rst, Accuracy).
+- Alike side states cut the stand-in from 192 runs to 48 classes. The 1%
+  cover left 10 of ucan_fa14_1's 12 runs on the full grid, and none of the
+  stand-in's.
+- A coarse step through slow ramps, and ngspice's truncation-error control
+  with a coarse largest step, missed sharp output edges by 6 to 73%.
 
 CI time
 =======
