@@ -462,7 +462,7 @@ The stand-in took 3,976 s (66.3 minutes) at four corners. With the four
 cells, release 1 took 85.6 minutes on two cores before the kit cells'
 Liberty, against the specification's 25, 3.4 times the line. The stand-in
 costs 0.33 to 0.48 s of ngspice a transient, two to three times ucan_fa_1,
-for twice its devices, and its 48 full grids are 4.7 times ucan_fa_1's
+for twice its devices, and its 48 full grids are 4 times ucan_fa_1's
 transients. The slow_1p08V_125C run shared its cores with another
 characterisation for its first minutes. The characteriser's budget row stays
 open (part:characteriser in signoff/pending), with what was tried:
