@@ -524,9 +524,9 @@ point, and such a history can be slower still. n0 sits at 1.03 V at the
 operating point of (A, B, CI) = (0, 1, 0) but reaches only 0.78 V after 1 ns
 there in the walk. From that operating point, A rising and falling 1 ns later
 gives 347.1 ps on the same arc (27% above settled). The characteriser's
-transient starts the same way, and gave the 350.2 ps of the table that
-signoff/pending lists (doc/characterisation.rst, Transients). The bench does
-not cover such starts.
+earlier transient of both edges started the same way and gave 350.2 ps in
+the table (doc/characterisation.rst, Transients). The bench does not cover
+such starts.
 
 Weak bench and ucan_fa14_1
 --------------------------
