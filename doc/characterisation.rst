@@ -26,11 +26,10 @@ the cells and one corner and writes lib/ucan_CORNER.lib. It reads:
      - the kit's cornerMOSlv.lib, section mos_tt, mos_ss, mos_ff, mos_sf or
        mos_fs
 
-``make liberty`` builds build/lib/ucan_typ_1p20V_25C.lib and
-build/lib/ucan_slow_1p08V_125C.lib, then the Verilog models, and
-``make views`` copies them to lib/ and cells/CELL/. signoff's rebuilt check
-compares the committed files with a fresh build. The cold slow and the fast
-corners are not characterised yet.
+``make liberty`` builds build/lib/ucan_CORNER.lib at typ_1p20V_25C,
+slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C, then the Verilog
+models, and ``make views`` copies them to lib/ and cells/CELL/. signoff's
+rebuilt check compares the committed files with a fresh build.
 
 The Liberty form (units, thresholds, index, ``when`` arcs, leakage, internal
 power, pin capacitance) is the one in the specification, section
@@ -366,9 +365,11 @@ unit tests cover what signoff does not simulate or bounds loosely: the
 point-wise maximum and the choice of states, the crossing times and settle
 limit, the sharing of energy, which table entry each specify delay is,
 max_capacitance, a missing or garbled netlist and a failed or silent
-ngspice run (each stops the characteriser with no Liberty left), and, by a
-second simulation written apart from the characteriser, the leakage of one
-state and the energy of one event of ucan_ha_1.
+ngspice run (each stops the characteriser with no Liberty left), the tie of
+the screening cover just either side of 1%, and, by a second simulation
+written apart from the characteriser, the leakage of one state and the
+energy of one event of ucan_ha_1 and the settled start of one edge of the
+hand-made stack case.
 
 Stand-in for ucan_xnfa_1
 ========================

@@ -378,4 +378,8 @@ come with ucan_fa14_1's delay study.
      - medium
      - One transient carries one edge from the operating point of its side
        state. The characteriser's cost is measured again on that basis.
-     - D4_RUN
+     - tests/test_fa14_arc_states.py passes on the Liberty of commit 4c451f2
+       (288.4 ps in the table against 273.7 and 288.4 ps from the two
+       settled side states), and tests/test_settled_start.py holds one edge
+       of a hand-made stack case to its settled start. The cost was measured
+       again: doc/results.rst, Four corners from settled starts.
