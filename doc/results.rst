@@ -376,10 +376,10 @@ Four corners from settled starts
 With one edge a transient from its settled start, the step rule of a tenth
 of the output's estimated edge within 2 and 50 ps, alike side states
 simulated once and the 1% screening cover (doc/characterisation.rst), the
-characteriser ran at the four Liberty corners under ``taskset -c 2,3``
-while other jobs used the machine's other cores (tree of commit 768c64b,
-``make build/lib/ucan_CORNER.lib``). Seconds of ngspice are summed over both
-workers, and the last row is the wall time of each corner.
+step ``make liberty`` of ``CI=true bash .ci/run`` on a fresh clone of commit
+40d5e77 under ``taskset -c 0,1`` printed the figures below. Seconds of
+ngspice are summed over both workers, and the last row is the wall time of
+each corner.
 
 .. list-table::
    :header-rows: 1
@@ -392,40 +392,41 @@ workers, and the last row is the wall time of each corner.
      - fast_1p32V_m40C
    * - ucan_maj3_1
      - 6, 6
-     - 43.8
-     - 41.3
-     - 45.3
-     - 39.3
+     - 34.2
+     - 35.0
+     - 32.3
+     - 40.2
    * - ucan_fa_1
      - 12, 12
-     - 191.2
-     - 176.3
-     - 205.6
-     - 194.4
+     - 151.1
+     - 147.2
+     - 142.5
+     - 172.6
    * - ucan_fa14_1
      - 12, 10
-     - 194.4
-     - 206.0
-     - 682.6
-     - 140.2
+     - 144.3
+     - 149.2
+     - 541.2
+     - 148.9
    * - ucan_ha_1
      - 4, 4
-     - 31.5
-     - 34.8
-     - 36.8
-     - 29.7
+     - 25.8
+     - 27.0
+     - 33.9
+     - 34.9
    * - wall, two workers
      -
-     - 232
-     - 232
-     - 490
-     - 204
+     - 180.1
+     - 181.3
+     - 379.9
+     - 201.2
 
-The four cells took 1,158 s (19.3 minutes) at four corners on two cores.
-ucan_fa_1 costs 0.16 s of ngspice per transient of one edge, against 0.22 s
-for each edge before. ucan_fa14_1 at slow_1p08V_m40C costs three times its
-other corners, because its kept node settles in up to 3.4 ns and its points
-need longer windows.
+The four cells took 942 s (15.7 minutes) at four corners on two cores.
+ucan_fa_1 costs 0.13 s of ngspice per transient of one edge at
+typ_1p20V_25C, against 0.23 s for each edge of the two-edge transient
+before (267.9 s for 588 transients in the run of 43455e0). ucan_fa14_1 at
+slow_1p08V_m40C costs 3.6 times its other corners, because its kept node
+settles in up to 3.4 ns and its points need longer windows.
 
 The six-input stand-in for ucan_xnfa_1 (``make standin-liberty``, tree of
 commit 768c64b) was characterised by the same code, each corner under
@@ -459,9 +460,9 @@ the full grid.
      - 832
 
 The stand-in took 3,976 s (66.3 minutes) at four corners. With the four
-cells, release 1 took 85.6 minutes on two cores before the kit cells'
-Liberty, against the specification's 25, 3.4 times the line. The stand-in
-costs 0.33 to 0.48 s of ngspice a transient, two to three times ucan_fa_1,
+cells, release 1 took 82.0 minutes on two cores before the kit cells'
+Liberty, against the specification's 25, 3.3 times the line. The stand-in
+costs 0.33 to 0.48 s of ngspice a transient, 2.6 to 3.7 times ucan_fa_1,
 for twice its devices, and its 48 full grids are 4 times ucan_fa_1's
 transients. The slow_1p08V_125C run shared its cores with another
 characterisation for its first minutes. The characteriser's budget row stays
@@ -470,7 +471,7 @@ open (part:characteriser in signoff/pending), with what was tried:
 - One edge a transient from the settled start costs about what one
   transient of both edges did, because each is half as long.
 - The step rule of a tenth of the output's edge within 2 and 50 ps cut
-  ucan_fa_1 from 0.22 to 0.16 s of ngspice an edge, inside 2% of a 0.5 ps
+  ucan_fa_1 from 0.23 to 0.13 s of ngspice an edge, inside 2% of a 0.5 ps
   step (doc/characterisation.rst, Accuracy).
 - Alike side states cut the stand-in from 192 runs to 48 classes. The 1%
   cover left 10 of ucan_fa14_1's 12 runs on the full grid, and none of the
