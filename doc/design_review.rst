@@ -369,7 +369,10 @@ come with ucan_fa14_1's delay study.
        of each signoff check and projects release 1. The history bench is
        one walk per cell at the least slew and load. The signoff line of the
        budget holds every bench and fault.
-     - D1_RUN
+     - doc/results.rst, CI time, Four Liberty corners: the CI run of commit
+       40d5e77 under ``taskset -c 0,1`` (2,492 s, signoff 1,096 s, each
+       check's time), and the projection of release 1 from it, about 200
+       minutes against 60, which budget:release1 in signoff/pending lists.
    * - D4
      - Settled starts contradict one transient carrying both edges. After A
        rises from (0,1,0) the stack node n0 holds 0.59 V with MN2 off, and

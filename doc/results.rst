@@ -639,6 +639,121 @@ grows from 472 s toward 1,000 to 1,500 s on two cores. The whole run is now
 
 The budget for release 1 is 60 minutes on two cores.
 
+Four Liberty corners
+--------------------
+
+With Liberty at four corners, the history bench and the compare rows at the
+four corners, ``CI=true bash .ci/run`` on a fresh clone of commit 40d5e77
+under ``taskset -c 0,1``, with an empty HOME and no poppler-utils on the
+machine, exited 0 after 2,492 s (41.5 minutes). Its last line was
+``SIGNOFF OPEN ucan (not signed off): 12 passed; open: spec, goals; not
+applicable: lock``, and the unit tests reported 457 passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - two cores, s
+   * - install (venv, pip)
+     - 12
+   * - layout, LEF and extraction
+     - 19
+   * - Liberty at four corners and Verilog
+     - 945
+   * - neuron16 through ORFS
+     - 298
+   * - template comparison
+     - 0
+   * - unit tests (457)
+     - 122
+   * - signoff run
+     - 1,096
+   * - total
+     - 2,492
+
+The signoff checks ran side by side, and each took the time below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - seconds
+   * - lef, original, liberty, lvs, pex, rebuilt
+     - 1, 1, 6, 6, 6, 7
+   * - drc
+     - 93
+   * - routed
+     - 108
+   * - abutment
+     - 146
+   * - logic (six corners)
+     - 560
+   * - arcs (four corners, 1,499 items)
+     - 845
+   * - spec (weak bench at six corners, compare and history benches for
+       four cells at four)
+     - 930
+   * - goals
+     - 0
+   * - faults
+     - 165
+
+Within the spec check, from the times of the bench runs' files, the compare
+bench took 1,127 s summed over its 16 runs (ucan_fa_1 358 s), the history
+bench 329 s (ucan_fa_1 99 s) and the weak bench 367 s, so the check's wall
+time was about half their sum on two cores.
+
+Release 1 projects to about 200 minutes on two cores against the 60 of the
+specification, 3.4 times the line (budget:release1 in signoff/pending).
+These are estimates from the runs above, not runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - minutes
+     - from
+   * - install, layout, neuron16, unit tests
+     - 8
+     - this run, with half a minute more for ucan_xnfa_1
+   * - Liberty of the four cells
+     - 16
+     - this run
+   * - Liberty of ucan_xnfa_1
+     - 66
+     - the stand-in's four corners (Characterisation time)
+   * - Liberty of about nine kit cells
+     - 5
+     - taken at ucan_maj3_1 and ucan_ha_1's cost for each pair
+   * - signoff run of the present cells
+     - 18
+     - this run
+   * - arcs and logic of ucan_xnfa_1
+     - 18
+     - arcs as for the four cells (the stand-in's Liberty has 78 timing
+       groups against their 84), logic for 64 vectors against their 28,
+       half of each at two cores
+   * - compare bench of ucan_xnfa_1
+     - 21
+     - ucan_fa_1's 358 s times 4 for 48 classes against 12 runs and 1.7
+       for the devices, run by class as the characteriser does; the bench
+       takes every one of the 192 side states now, which would make it 81
+   * - history bench of ucan_xnfa_1
+     - 41
+     - 1,211 s of one core at typ_1p20V_25C for the stand-in's walk of
+       2,304 pairs, at four corners
+   * - weak bench of ucan_xnfa_1, chain_fa14, chain_xnfa, two faults
+     - 9
+     - ucan_fa14_1's weak bench, 186 s for each chain and for the restore
+       fault, 100 s for pass_pair_shrunk, half of their sum at two cores
+   * - total
+     - about 200
+     -
+
+The stand-in's characterisation and the history walk of a six-input cell
+are most of the excess. The walk's cost grows with n x 2^n x n changes, 32
+times ucan_fa_1's for ucan_xnfa_1.
+
 Weak bench time
 ===============
 
