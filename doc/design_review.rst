@@ -371,7 +371,7 @@ come with ucan_fa14_1's delay study.
        budget holds every bench and fault.
      - doc/results.rst, CI time, Four Liberty corners: the CI run of commit
        40d5e77 under ``taskset -c 0,1`` (2,492 s, signoff 1,096 s, each
-       check's time), and the projection of release 1 from it, about 200
+       check's time), and the projection of release 1 from it, about 205
        minutes against 60, which budget:release1 in signoff/pending lists.
    * - D4
      - Settled starts contradict one transient carrying both edges. After A

@@ -703,7 +703,7 @@ bench took 1,127 s summed over its 16 runs (ucan_fa_1 358 s), the history
 bench 329 s (ucan_fa_1 99 s) and the weak bench 367 s, so the check's wall
 time was about half their sum on two cores.
 
-Release 1 projects to about 200 minutes on two cores against the 60 of the
+Release 1 projects to about 205 minutes on two cores against the 60 of the
 specification, 3.4 times the line (budget:release1 in signoff/pending).
 These are estimates from the runs above, not runs.
 
@@ -723,8 +723,8 @@ These are estimates from the runs above, not runs.
      - 66
      - the stand-in's four corners (Characterisation time)
    * - Liberty of about nine kit cells
-     - 5
-     - taken at ucan_maj3_1 and ucan_ha_1's cost for each pair
+     - 10
+     - taken at ucan_maj3_1 and ucan_ha_1's cost for each two
    * - signoff run of the present cells
      - 18
      - this run
@@ -741,13 +741,13 @@ These are estimates from the runs above, not runs.
    * - history bench of ucan_xnfa_1
      - 41
      - 1,211 s of one core at typ_1p20V_25C for the stand-in's walk of
-       2,304 pairs, at four corners
+       2,304 pairs, at four corners, half of it at two cores
    * - weak bench of ucan_xnfa_1, chain_fa14, chain_xnfa, two faults
      - 9
      - ucan_fa14_1's weak bench, 186 s for each chain and for the restore
        fault, 100 s for pass_pair_shrunk, half of their sum at two cores
    * - total
-     - about 200
+     - about 205
      -
 
 The stand-in's characterisation and the history walk of a six-input cell
