@@ -95,11 +95,7 @@ def worst(delays):
     """(label, delay) of the largest delay; the first listed wins a tie."""
     if not delays:
         raise BenchError("no arc to pick a worst from")
-    best = None
-    for label, delay in delays:
-        if best is None or delay > best[1]:
-            best = (label, delay)
-    return best
+    return max(delays, key=lambda item: item[1])
 
 
 # DECKS

@@ -274,11 +274,7 @@ def slowest(history):
     """(previous change, delay) of the slowest history; the first listed wins a tie."""
     if not history:
         raise BenchError("no history to pick the slowest from")
-    best = None
-    for previous, delay in history:
-        if best is None or delay > best[1]:
-            best = (previous, delay)
-    return best
+    return max(history, key=lambda item: item[1])
 
 
 def spread_pct(history_delay, settled_delay):
