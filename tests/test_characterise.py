@@ -539,3 +539,59 @@ def test_deck_samples_each_weak_node(half_adder_run):
     assert "meas tran weak_x_after_down find v(xdut.x) at=" in deck
     plain = characterise.transient_deck(load("ucan_ha_1"), corner, "ha.spice", half_adder_run, [(0, 0)], "/pdk")
     assert "weak_" not in plain
+
+
+# ALIKE SIDE STATES
+
+INVERTER_PAIR = """\
+.SUBCKT pair Y Z A B VDD VSS
+*.PININFO A:I B:I Y:O Z:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN2 Z B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP2 Z B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS
+"""
+
+
+def test_classes_join_side_states_outside_the_cone():
+    from ucan import cdl, logic
+    subckt = cdl.parse(INVERTER_PAIR, "pair")
+    cell = library.Cell("pair", "two inverters", ["Y", "Z", "A", "B", "VDD", "VSS"], ["A", "B"], ["Y", "Z"],
+                        {"Y": logic.parse("!A"), "Z": logic.parse("!B")}, {"Y": "!A", "Z": "!B"})
+    alike = characterise.classes(subckt, characterise.runs(cell))
+    # A's two side states (B = 0, 1) reach no node of A's inverter, so they are one class; B's likewise
+    assert sorted(len(members) for members in alike.values()) == [2, 2]
+    assert {run.pin for run in alike} == {"A", "B"}
+
+
+def test_classes_keep_side_states_on_the_path_apart():
+    cell = load("ucan_fa_1")
+    from ucan import cdl
+    alike = characterise.classes(cdl.read(ROOT / "cells" / "ucan_fa_1" / "ucan_fa_1.cdl", "ucan_fa_1"),
+                                 characterise.runs(cell))
+    assert len(alike) == 12
+    assert all(len(members) == 1 for members in alike.values())
+
+
+# FIXTURE AREA
+
+@pytest.mark.parametrize("text, message", [
+    ("74.3904\n", None),
+    ("", "not one number"),
+    ("74.39 um2\n", "not one number"),
+    ("0\n", "is not positive"),
+])
+def test_read_area(tmp_path, text, message):
+    path = tmp_path / "fixture.area"
+    path.write_text(text)
+    if message is None:
+        assert characterise.read_area(path) == pytest.approx(74.3904)
+    else:
+        with pytest.raises(CharacteriseError, match=message):
+            characterise.read_area(path)
+
+
+def test_read_area_missing(tmp_path):
+    with pytest.raises(CharacteriseError, match="fixture.area"):
+        characterise.read_area(tmp_path / "fixture.area")

@@ -185,7 +185,9 @@ def classes(subckt, candidates):
 
     cones = {}
     def signature(run):
-        region = cones.setdefault(run.pin, cone(run.pin))
+        if run.pin not in cones:
+            cones[run.pin] = cone(run.pin)
+        region = cones[run.pin]
         nodes = {terminal for group in region for device in group
                  for terminal in (device.drain, device.gate, device.source)}
         low, high = solved(run, 0), solved(run, 1)
@@ -710,13 +712,11 @@ def characterise(names, corner, netlists, areas, work, jobs, pdk_root, report=pr
                          text, re.MULTILINE | re.IGNORECASE):
             raise CharacteriseError(f"{netlist}: no subcircuit {name} with the ports {' '.join(cell.ports)}")
         try:
-            found = weak.find(cdl.read(schematics[name], name))
+            subckt = cdl.read(schematics[name], name)
+            found = weak.find(subckt)
         except (cdl.CdlError, weak.WeakError) as error:
             raise CharacteriseError(f"{name}: {error}") from None
-        try:
-            alike = classes(cdl.read(schematics[name], name), runs(cell))
-        except cdl.CdlError as error:
-            raise CharacteriseError(f"{name}: {error}") from None
+        alike = classes(subckt, runs(cell))
         results[name] = CellResult(cell, list(alike), tuple(sorted(node.lower() for node in found.weak)), alike)
     start = time.monotonic()
 
