@@ -53,8 +53,7 @@ def within(share, seconds):
 
 def measure(pool, cell, corner, netlist, run, weak_nodes, step, label):
     tasks = []
-    batches = [characterise.GRID[start:start + characterise.BATCH]
-               for start in range(0, len(characterise.GRID), characterise.BATCH)]
+    batches = characterise._batches(characterise.GRID)
     for number, batch in enumerate(batches):
         deck = characterise.transient_deck(cell, corner, netlist, run, batch, pool.pdk_root,
                                            weak_nodes=weak_nodes, step=step)

@@ -32,10 +32,3 @@ def simulate(folder, title, netlist, instance, body, vdd):
             values[match.group(1).lower()] = float(match.group(2))
     return values
 
-
-def run(folder, deck):
-    """ngspice on a deck already written in folder; returns its output."""
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout[-2000:]
-    return result.stdout

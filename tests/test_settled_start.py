@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 import second_deck
-from ucan import characterise, library, logic
+from ucan import characterise, library, logic, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "tests" / "cases" / "stack_case.spice"
@@ -52,7 +52,7 @@ def test_characteriser_edge_starts_settled(tmp_path, pdk_root):
     (work / ".spiceinit").write_text(characterise.spiceinit(pdk_root))
     (work / "deck.sp").write_text(characterise.transient_deck(stack_cell(), CORNER, NETLIST, run, [(0, 0)],
                                                               pdk_root))
-    log = second_deck.run(work, "deck.sp")
+    log = ngspice.run(work, "deck.sp")
     figures = characterise.figures(run, characterise.read_points(log)[(0, 0)], VDD)
     table = figures["outputs"]["Y"]["cell_rise"]
 
