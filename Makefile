@@ -32,7 +32,7 @@ GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/
 CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
 	ucan/weak.py signoff/ucan.limits.toml
 
-.PHONY: all layout liberty views standin standin-liberty template template-check test weak compare history signoff check clean widths venv neuron16
+.PHONY: all layout liberty views standin standin-liberty template template-check test weak chain compare history signoff check clean widths venv neuron16
 .DELETE_ON_ERROR:
 
 # PYTHON VENV
@@ -148,6 +148,24 @@ build/weak/ucan_fa14_1/%.txt: cells/ucan_fa14_1/ucan_fa14_1.cdl benches/weak.py 
 	$(RUN) benches/weak.py --cell ucan_fa14_1 --corner $* --period 3.45 --require 10 \
 		--work build/weak/ucan_fa14_1/$* > $@.partial
 	@{ echo "$*:"; cat $@.partial; } > $@ && rm $@.partial
+
+# The chain bench on four extracted ucan_fa14_1 in series at every corner, for design work; signoff's
+# spec check runs the same bench on its own extraction. CHAIN_PERIOD must be the rated period of the
+# specification (Rated period), in ns; `benches/chain.py --cell ucan_fa14_1 --rate` prints the
+# computation from two Liberty files.
+CHAIN_RUNS = $(ALL_CORNERS:%=build/chain/ucan_fa14_1/%.txt)
+chain:
+	@test -n "$(CHAIN_PERIOD)" || { echo "chain: give CHAIN_PERIOD, the rated period in ns" >&2; exit 1; }
+	@$(MAKE) --no-print-directory -j$(JOBS) $(CHAIN_RUNS)
+	@cat $(CHAIN_RUNS)
+
+build/chain/ucan_fa14_1/%.txt: build/extracted/ucan_fa14_1.spice cells/ucan_fa14_1/ucan_fa14_1.cdl benches/chain.py \
+		benches/weak.py ucan/weak.py ucan/fanout.py | $(VENV_READY)
+	@test -n "$(CHAIN_PERIOD)" || { echo "chain: give CHAIN_PERIOD, the rated period in ns" >&2; exit 1; }
+	@mkdir -p $(@D)
+	$(RUN) benches/chain.py --cell ucan_fa14_1 --corner $* --period $(CHAIN_PERIOD) --jobs 1 \
+		--netlist build/extracted/ucan_fa14_1.spice --work build/chain/ucan_fa14_1/$* > $@.partial
+	@{ echo "$* at $(CHAIN_PERIOD) ns:"; cat $@.partial; } > $@ && rm $@.partial
 
 # The compare bench on every cell at each corner with Liberty, for design work; signoff's spec
 # check runs the same bench on its own extraction.

@@ -528,6 +528,79 @@ earlier transient of both edges started the same way and gave 350.2 ps in
 the table (doc/characterisation.rst, Transients). The bench does not cover
 such starts.
 
+Chain bench
+-----------
+
+A kept node's delay adds up along a carry-save chain, so the chain bench
+(benches/chain.py) samples four extracted ucan_fa14_1 in series at the rated
+period. S of each stage drives A of the next, and CO drives B. The rules are
+these:
+
+- Stage 1's A and B are driven by sg13g2_inv_1. The CI of every stage is
+  driven by sg13g2_nor4_1 in one set of decks and by sg13g2_nand4_1 in the
+  other, with the driver's other inputs holding its stack on, as in the weak
+  bench. Every driver is fed by an ideal 50 ps ramp.
+- Each CI net carries one cell pin, and every deck is checked against the
+  limit of two diffusion-driving pins on a net before it runs. S and CO of
+  stage 4 each carry 3 fF.
+- Stage 1's inputs follow the closed walk through every one-input change of
+  every state (24 steps). The CIs of stages 2 to 4 are held at 0, held at 1,
+  or toggled at every step at the same stimulus time as stage 1's change.
+  Two drivers and three modes give six decks per corner, which run side by
+  side (``--jobs``), each in a folder of its own.
+- Each step lasts the rated period plus 2 ns, within which every driven pin
+  must cross VDD/2. A pin that does not fails the bench.
+- The edge of a step is the latest VDD/2 crossing among the cell pins that
+  changed in it, which are stage 1's pin and, where they toggle, the CIs of
+  stages 2 to 4. The sample is taken one rated period after the edge.
+- At each sample, every S and CO of the four stages is compared with the
+  rail that the cell's function gives. Every gate-driving node of every stage
+  is compared with each of its readers' thresholds (the weak bench's
+  inverter switching voltage or pass-device threshold), signed positive on
+  the side of the node's switch-level solution in that stage's input state.
+  This holds whether or not the weak-node finder lists a weak node. Stack
+  nodes are not sampled.
+- The settle time of a step is the last simulated time after the edge, up
+  to the sample, at which an output lies more than 10% of VDD from its rail
+  or a margin is below 10% of VDD. A settle time equal to the period means
+  that the step had not settled at its sample.
+
+The bench prints three figures and notes that name where each was found
+(stage, output or node and reader, the step's change, driver and mode),
+followed by one line per driver and mode with its slowest settle time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - chain_outputs
+     - the largest distance of any output from its rail at any sample, in %
+       of VDD
+   * - chain_margin
+     - the least margin of any gate-driving node against any reader at any
+       sample, in % of VDD
+   * - chain_settle_ns
+     - the slowest settle time of any step, in ns
+
+``--rate`` with the Liberty of both slow corners prints the rated period and
+its computation. At each corner, ngspice measures the kit drivers' slews into
+the pin's Liberty capacitance (sg13g2_inv_1 on both edges, sg13g2_nor4_1
+rising, sg13g2_nand4_1 falling, each from a 50 ps ideal ramp), between the
+library's slew thresholds and divided by its slew_derate_from_library. Each
+stage's delay is the worst cell_rise or cell_fall over every arc and when
+group into S and CO, interpolated bilinearly at the slew of the arc's pin and
+the load of its output, as OpenSTA does. A point outside a table fails,
+because the rate does not extrapolate. A and B of stages 2 to 4 see the
+worst transition of the previous stage's S and CO, and CI and every pin of
+stage 1 see the driver's slew. S and CO load the next stage's A and B pin
+capacitance, and stage 4's outputs 3 fF.
+
+The decks take the weak bench's 19 ps largest step. At a steep point of an
+output edge at typ_1p20V_25C the bench's sample lay 2% of VDD from a run at
+a 5 ps step. A 50 ps step halved the run time and moved the slowest settle
+time at slow_1p08V_m40C by 0.3%, but put the same sample 15% of VDD off.
+
 Weak bench and ucan_fa14_1
 --------------------------
 
