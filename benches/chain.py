@@ -82,6 +82,11 @@ class Chain:
             raise BenchError(f"{subckt.name} has no pin {', '.join(missing)} to chain")
         self.free = [pin for pin in self.pins if pin not in LINKS]
         self.gates = sorted({device.gate for device in subckt.devices.values()} - set(self.pins) - {"VDD", "VSS"})
+        # Inner nodes that drive diffusion only (an inverse that feeds a mux's data) are held to their rail
+        # like the outputs; stack nodes are not sampled
+        ends = {net for device in subckt.devices.values() for net in (device.source, device.drain)}
+        self.inner = sorted(ends - set(self.gates) - set(self.pins) - set(self.outputs) - {"VDD", "VSS"} -
+                            set(weak.find(subckt).stack))
         self._levels = {}
 
     def net(self, stage, port):
@@ -112,11 +117,23 @@ class Chain:
         return found
 
     def level(self, state, node):
+        return self.solved(state, node)[0]
+
+    def solved(self, state, node):
         value = self.levels(state).get(node)
         if value is None:
             name = logic.when(dict(zip(self.pins, state)))
             raise BenchError(f"{self.subckt.name}: node {node} has no level in {name}")
-        return value[0]
+        return value
+
+    def rail(self, state, node):
+        """The rail of an inner node that drives diffusion only, which must be driven strongly."""
+        level, strength = self.solved(state, node)
+        if strength != weak.STRONG:
+            name = logic.when(dict(zip(self.pins, state)))
+            raise BenchError(f"{self.subckt.name}: node {node} drives no gate and is weak in {name}, "
+                             "and the bench has no limit for it")
+        return level
 
 
 def free_value(mode, number):
@@ -260,6 +277,12 @@ def analyse(rows, column, chain, thresholds, states, driver, mode, period, vdd):
                 checks.append(("output", stage, output, column[f"v({name})"], rail))
                 error = abs(weak_bench.value_at(rows_here, column[f"v({name})"], sample) - rail) / vdd * 100
                 outputs.append(Sample(error, stage, output, change, driver, mode))
+            for node in chain.inner:
+                rail = vdd * chain.rail(stage_state, node)
+                index = column[f"v({chain.node(stage, node)})"]
+                checks.append(("output", stage, node, index, rail))
+                error = abs(weak_bench.value_at(rows_here, index, sample) - rail) / vdd * 100
+                outputs.append(Sample(error, stage, node, change, driver, mode))
             for node in chain.gates:
                 level = chain.level(stage_state, node)
                 index = column[f"v({chain.node(stage, node)})"]
@@ -289,7 +312,7 @@ def analyse(rows, column, chain, thresholds, states, driver, mode, period, vdd):
 def saved_names(chain):
     nets = [chain.net(stage, pin) for stage, pin in chain.driven()]
     nets += [chain.net(stage, output) for stage in range(1, STAGES + 1) for output in chain.outputs]
-    nets += [chain.node(stage, node) for stage in range(1, STAGES + 1) for node in chain.gates]
+    nets += [chain.node(stage, node) for stage in range(1, STAGES + 1) for node in chain.gates + chain.inner]
     return [f"v({net})" for net in nets]
 
 

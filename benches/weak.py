@@ -119,13 +119,20 @@ def stdcells():
 def read_data(path, names):
     """Columns of an ngspice wrdata file: time, then one (time, value) pair per vector."""
     rows = []
-    for line in Path(path).read_text().splitlines():
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
         words = line.split()
         if not words:
             continue
         if len(words) != 2 * len(names):
             raise BenchError(f"{path}: a line with {len(words)} columns for {len(names)} vectors")
-        rows.append([float(words[0])] + [float(word) for word in words[1::2]])
+        try:
+            rows.append([float(words[0])] + [float(word) for word in words[1::2]])
+        except ValueError:
+            raise BenchError(f"{path}: a value that is not a number in {line.strip()!r}") from None
     if not rows:
         raise BenchError(f"{path}: no data")
     return rows

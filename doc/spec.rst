@@ -558,8 +558,10 @@ these:
   is compared with each of its readers' thresholds (the weak bench's
   inverter switching voltage or pass-device threshold), signed positive on
   the side of the node's switch-level solution in that stage's input state.
-  This holds whether or not the weak-node finder lists a weak node. Stack
-  nodes are not sampled.
+  This holds whether or not the weak-node finder lists a weak node. An inner
+  node that drives diffusion only (CIN, the data of the muxes) is compared
+  with its rail as the outputs are, and the bench fails if such a node is
+  weak in any state. Stack nodes are not sampled.
 - The settle time of a step is the last simulated time after the edge, up
   to the sample, at which an output lies more than 10% of VDD from its rail
   or a margin is below 10% of VDD. A settle time equal to the period means

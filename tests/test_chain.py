@@ -203,3 +203,23 @@ def test_sampled_output_against_a_second_simulation(tmp_path):
     assert len(found) == 1
     # The bench's 19 ps largest step puts this steep point about 2% of VDD early; a 5 ps step agrees within 0.1%
     assert found[0].value == pytest.approx(70, abs=5)
+
+
+# NODES SAMPLED
+
+def test_inner_diffusion_node_is_sampled_and_stack_nodes_are_not():
+    chain = bench.Chain(cdl.read(CDL, CELL))
+    assert chain.inner == ["CIN"]
+    assert not {"n0", "nr"} & set(chain.inner + chain.gates)
+    assert all(f"v(x{stage}.CIN)" in bench.saved_names(chain) for stage in range(1, bench.STAGES + 1))
+
+
+def test_a_weak_inner_node_that_reads_no_gate_fails(tmp_path):
+    # CIN passed from CI through one NMOS that is always on, so that its 1 is weak
+    path = tmp_path / "weak_inner.cdl"
+    lines = [line for line in CDL.read_text().splitlines() if not line.startswith("MP5 ")]
+    path.write_text("\n".join(lines).replace("MN6 CIN CI VSS VSS", "MN6 CIN VDD CI VSS") + "\n")
+    chain = bench.Chain(cdl.read(path, CELL))
+    with pytest.raises(bench.BenchError, match="CIN drives no gate and is weak"):
+        for state in [(0, 0, 0), (0, 0, 1)]:
+            chain.rail(state, "CIN")

@@ -56,12 +56,18 @@ def test_value_and_crossing_by_hand():
         bench.value_at(rows, 1, 3e-9)
 
 
-@pytest.mark.parametrize("text, message", [("", "no data"), ("0 1 0\n", "a line with 3 columns for 2 vectors")])
+@pytest.mark.parametrize("text, message", [("", "no data"), ("0 1 0\n", "a line with 3 columns for 2 vectors"),
+                                           ("0 1 0 nan?\n", "not a number")])
 def test_garbled_data_is_refused(tmp_path, text, message):
     path = tmp_path / "data.txt"
     path.write_text(text)
     with pytest.raises(bench.BenchError, match=message):
         bench.read_data(path, ["v(a)", "v(b)"])
+
+
+def test_missing_data_is_refused(tmp_path):
+    with pytest.raises(bench.BenchError, match="No such file"):
+        bench.read_data(tmp_path / "absent.txt", ["v(a)"])
 
 
 def test_missing_cdl_and_corner_fail(tmp_path, capsys, monkeypatch):
