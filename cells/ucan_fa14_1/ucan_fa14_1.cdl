@@ -1,29 +1,30 @@
 * ucan_fa14_1: S = A^B^CI, CO = maj(A,B,CI), after the 14-transistor adder of An Efficient LSI
 * Implementation of the Summation of Products in Convolution Operation for Binarized Neural Networks
-* (Section II.D): a 4T XOR X = AN^BN of in-cell inverses of A and B, whose weak 0 (A = B = 1) is held
-* by a one-device half keeper, and transmission-gate muxes SN = X ? CI : CIN and CON = X ? CIN : AN
-* into static output inverters. A and B drive gates only; CI drives the sum mux's diffusion.
-* Chosen by the keeper study (doc/fa14_study.rst), with the reader's PMOS doubled after the
-* weak bench on the extracted layout (doc/fa14_study.rst, Layout).
+* (Section II.D): a 4T XOR X = AN^BN of in-cell inverses of A and B, and transmission-gate muxes
+* SN = X ? CI : CIN and CON = X ? CIN : AN into static output inverters. With A = B = 1 the XOR's
+* PMOS pair passes a weak 0, and an input-gated restore, two NMOS in series from X to VSS gated by
+* A and B, pulls X to VSS. The restore conducts only in that state, so X has no weak level in any
+* settled state and nothing fights the pass pair (UCAN architecture, Delay of a kept node at cold).
+* A and B drive gates only; CI drives the sum mux's diffusion.
 .SUBCKT ucan_fa14_1 CO S A B CI VDD VSS
 *.PININFO A:I B:I CI:I CO:O S:O VDD:B VSS:B
-* input buffers, A and B drive gates only
-MN0 AN A VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+* input inverses, A and B drive gates only
+MN0 AN A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP0 AN A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN1 BN B VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MN1 BN B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP1 BN B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * 4T XOR of AN and BN
 MP2 X AN BN VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP3 X BN AN VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN2 X AN n0 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MN3 n0 BN VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-* reader, its PMOS doubled (MP12) after extraction so that XN rises in time from X's weak 0
-MN4 XN X VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MP4 XN X VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP12 XN X VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-* half keeper
-MN5 X XN VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
-* input inverses
+MN2 X AN n0 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 n0 BN VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* restore of X, conducting only with A = B = 1
+MN5 X A nr VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN13 nr B VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+* reader
+MN4 XN X VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP4 XN X VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
+* input inverse of CI
 MN6 CIN CI VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP5 CIN CI VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
 * sum, SN = X ? CI : CIN

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout generator of ucan_fa14_1; device sizes come from ucan_fa14_1.cdl."""
 
+import copy
 import sys
 from pathlib import Path
 
@@ -10,17 +11,17 @@ sys.path.insert(0, str(HERE.parent.parent))
 from ucan.layout import Break, Cell, Gate, Slot, generator_main, nm, read_subckt  # noqa: E402
 
 NAME = "ucan_fa14_1"
-SITES = 20
+SITES = 19
 ACTIV_LEFT = 0.20  # the S strap then reaches grid column 0.48
 
-# Four strips: the S and CI inverters, the two muxes, the XOR core with its reader, keeper and
-# A inverter, and the B and CO inverters. Each mux column is split: its NMOS and PMOS belong to
-# one transmission gate and take X and XN, so every mux slot holds one net in both rows. The
-# keeper has no PMOS and the reader's second PMOS no NMOS, and the other row breaks beside them.
+# Four strips: the S and CI inverters, the two muxes, the reader and CO inverter, and the XOR
+# core between the A inverter and the restore and B inverter. Each mux column is split: its NMOS
+# and PMOS belong to one transmission gate and take X and XN, so every mux slot holds one net in
+# both rows. The restore has no PMOS, and the PMOS row breaks above it.
 COLUMNS = [
     Slot("S", "S"),
     Gate("MN9", "MP8"),
-    Slot("VSS", "VDD", extra=0.07),  # room for the SN pad, jogged clear of the S strap
+    Slot("VSS", "VDD", extra=0.02),  # room for the SN pad, jogged clear of the S strap
     Gate("MN6", "MP5"),
     Slot("CIN", "CIN"),
     Break(),
@@ -34,53 +35,70 @@ COLUMNS = [
     Gate("MN11", "MP10", split=True),
     Slot("AN", "AN"),
     Break(),
-    Slot("VSS", "VDD", contact_n=False),
-    Gate(None, "MP12"),
     Slot("XN", "XN"),
     Gate("MN4", "MP4"),
-    Slot("VSS", "VDD", extra=0.06),  # the keeper's contact sits in the reader's Activ
-    Gate("MN5", None),
-    Slot("X", "BN", extra=0.06),  # and here in MN2's
-    Gate("MN2", "MP2"),
-    Slot("n0", "X", contact_n=False),
-    Gate("MN3", "MP3"),
-    Slot("VSS", "AN"),
-    Gate("MN0", "MP0"),
-    Slot("AN", "VDD"),
-    Break(),
-    Slot("BN", "BN"),
-    Gate("MN1", "MP1"),
-    Slot("VSS", "VDD", extra=0.07),  # room for the CON pad, jogged clear of the CO strap
+    Slot("VSS", "VDD"),
     Gate("MN12", "MP11"),
     Slot("CO", "CO"),
+    Break(),
+    Slot("AN", "VDD"),
+    Gate("MN0", "MP0"),
+    Slot("VSS", "AN"),
+    Gate("MN3", "MP3"),
+    Slot("n0", "X", contact_n=False),
+    Gate("MN2", "MP2"),
+    Slot("X", "BN"),
+    Gate("MN5", None),
+    Slot("nr", None, contact_n=False, contact_p=False),
+    Gate("MN13", None),
+    Slot("VSS", "VDD"),
+    Gate("MN1", "MP1"),
+    Slot("BN", "BN"),
 ]
 
-# Channel tracks (centres, um). The mux's XN poly line runs at the height of YM, Gat.b from the
-# X pads on Y1 and Y3; the gate contacts of the 1.12 um PMOS columns reach only Y1 to Y3. BN
-# runs a little above YM so that the A pin's landing below it reaches the grid row at 1.26 um.
-Y1, YM, YB, Y3, Y4, Y5 = (nm(value) for value in (1.12, 1.515, 1.525, 1.91, 2.325, 2.69))
+# An uncontacted slot cannot hold an Activ step, so the restore's stack node widens by this much
+# (um) where its two devices differ, and the cell takes one more site.
+STACK_STEP = 0.12
 
-# Sideways jogs of gate pads (um): the inverter pads clear the output straps, the CI pad the S
-# pad's corner, and the keeper pad BN's Via1 on one side and the reader's pads on the other
-OUTPUT_JOG = 0.185
+# Channel tracks (centres, um). Gate contacts stand on Y1 or Y2, where they keep Cnt.e from NMOS
+# up to 0.84 um and PMOS up to 1.12 um. The mux's X poly line runs at Y2, Gat.b from the XN pads
+# on Y1 and Y3.
+Y0, Y1, Y2, Y3, Y4 = (nm(value) for value in (1.14, 1.54, 1.935, 2.33, 2.695))
+
+# Sideways jogs of gate pads (um): the SN pad clears the S strap, with its Metal1 endcaps above
+# and below the contact, and the CI pad clears the SN pad
+OUTPUT_JOG = 0.135
 CI_JOG = 0.06
-READER_JOG = 0.08
-KEEPER_JOG = 0.175
-XN_PAD = 0.48  # centre of the XN poly line's contact, right of the last mux column
 
-# SN and CON run on past their Via1s on Y3 to reach M1.d (um); CON's from left of its column
-SN_RUN_END = 1.25
-CON_RUN = 0.915
-CO_ARM = 2.94  # the CO strap misses the grid columns, so an arm reaches one on this row
+# The B restore gate joins the B inverter's gate in a poly bridge over their VSS/VDD slot, Gat.d
+# above the inverter's NMOS Activ. The A restore gate rises beside it and turns over the uncontacted
+# stack node to a contact between the PMOS Activ on either side (um).
+B_BRIDGE = (1.30, 1.43)
+A_TURN = (1.79, 1.92)
 
 # Metal1 around a Via1 on a slot contact, to reach M1.d (um)
 CONTACT_PAD = (0.26, 0.36)
 
+# Pin landings (x0, y0, x1, y1; um), each covering a point of the routing grid. Metal2 is free
+# above or below CI left of the CIN link, and above A and below B over the restore's stack node.
+# The CO pin reaches left to CO_REACH, between the XN and CO links, for the same reason.
+CI_LANDING = (0.90, 1.22, 1.50, 1.52)
+CO_LANDING = (5.615, 2.09, 5.905, 2.41)
+CO_REACH = 4.93
+A_LANDING = (8.015, 2.25, 8.305, 2.53)
+B_LANDING = (8.015, 1.24, 8.305, 1.62)
+
 
 def build(cdl_path=HERE / f"{NAME}.cdl"):
-    cell = Cell(NAME, read_subckt(cdl_path, NAME), SITES, align={"p": "high"})
+    subckt = read_subckt(cdl_path, NAME)
+    columns = copy.deepcopy(COLUMNS)
+    sites = SITES
+    if subckt.devices["MN5"].w != subckt.devices["MN13"].w:
+        next(item for item in columns if isinstance(item, Slot) and item.n == "nr").extra = STACK_STEP
+        sites += 1
+    cell = Cell(NAME, subckt, sites, align={"p": "high"})
     cell.draw_template()
-    columns = cell.place(COLUMNS, nm(ACTIV_LEFT))
+    columns = cell.place(columns, nm(ACTIV_LEFT))
     cell.draw_rows()
     r = cell.r
     half, endcap = r("Cnt.a") // 2, r("M1.c1")
@@ -88,6 +106,10 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
 
     def run(y, x0, x1):
         cell.metal(min(x0, x1), y - half, max(x0, x1), y + half)
+
+    def rise(x, y0, y1):
+        """A vertical Metal1 strap at x between two tracks."""
+        cell.metal(x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
 
     def x_of(index):
         """Centre of a slot's contacts, or of a gate column."""
@@ -108,50 +130,55 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     def landing(index, y, lift=0):
         x = x_of(index)
         cell.metal(x - pad_x, y - pad_y + lift, x + pad_x, y + pad_y + lift)
-        return y
+        return y + lift
 
     def n_via(index):
         return landing(index, n_contact(index))
 
     def p_via(index):
-        # Raised so that it clears a Via1 on Y5 by M1.b
+        # Raised so that it clears a Via1 on Y4 by M1.b
         return landing(index, p_contact(index), lift=nm(0.01))
 
-    def wall(index, track):
-        """Both rows of a slot joined in Metal2, with a Via1 on the net's track."""
-        cell.link(x_of(index), n_via(index), p_via(index), track, along=(track,))
+    def wall(index, *tracks):
+        """Both rows of a slot joined in Metal2, with a Via1 on each of the net's tracks."""
+        cell.link(x_of(index), n_via(index), p_via(index), *tracks, along=tracks)
 
     def pad(index, y, **options):
         box = cell.gate_contact(index, y, **options)
         return box[0] - endcap, box[2] + endcap
 
-    # Columns by device, and the slots beside them
+    def pad_rise(index, y, to, **options):
+        """A gate pad with a strap to another track. The pad's Metal1 reaches an endcap towards
+        the strap, because a strap as wide as the contact would leave it at a corner (M1.c1)."""
+        box = cell.gate_contact(index, y, **options)
+        grow = endcap if to < y else 0, endcap if to > y else 0
+        cell.metal(box[0] - endcap, box[1] - grow[0], box[2] + endcap, box[3] + grow[1])
+        rise((box[0] + box[2]) // 2, y, to)
+        return box[0] - endcap, box[2] + endcap
+
+    # Columns by device
     column = {name: index for index, item in enumerate(columns) if isinstance(item, Gate)
               for name in (item.n, item.p) if name}
     s_inv, ci_inv, t1, t2, t3, t4 = (column[name] for name in ("MN9", "MN6", "MN7", "MN8", "MN10", "MN11"))
-    reader_b, reader, xor_a, xor_b = (column[name] for name in ("MP12", "MN4", "MN2", "MN3"))
-    a_inv, b_inv, co_inv = (column[name] for name in ("MN0", "MN1", "MN12"))
+    reader, co_inv, a_inv, xor_b, xor_a = (column[name] for name in ("MN4", "MN12", "MN0", "MN3", "MN2"))
+    restore_a, restore_b, b_inv = (column[name] for name in ("MN5", "MN13", "MN1"))
 
     # SUPPLIES
-    for index in (s_inv + 1, reader + 1, b_inv + 1):
+    for index in (s_inv + 1, reader + 1, restore_b + 1):
         cell.supply(index, "n")
         cell.supply(index, "p")
-    cell.supply(reader_b - 1, "p")
-    cell.supply(xor_b + 1, "n")
-    cell.supply(a_inv + 1, "p")
+    cell.supply(a_inv - 1, "p")
+    cell.supply(a_inv + 1, "n")
 
     # OUTPUTS
     cell.output(0, "S")
-    cell.output(len(columns) - 1, "CO", arm=nm(CO_ARM))
 
     # MUX GATES
-    # X reaches the NMOS pieces of the first and third columns on Y1 and the PMOS pieces of the
-    # second and fourth on Y3; XN joins the other four pieces in a poly line at YM and leaves
-    # through a contact right of the last column.
-    x_low = [pad(t1, Y1, piece="n"), pad(t3, Y1, piece="n")]
-    x_high = [pad(t2, Y3, piece="p"), pad(t4, Y3, piece="p")]
-    line_bottom, line_top = YM - poly_half, YM + poly_half
-    for index, piece in ((t1, "p"), (t2, "n"), (t3, "p"), (t4, "n")):
+    # X joins the NMOS pieces of the first and third columns and the PMOS pieces of the second and
+    # fourth in a poly line at Y2, which runs on into the reader's column. XN takes the other four
+    # pieces through pads on Y1 and Y3.
+    line_bottom, line_top = Y2 - poly_half, Y2 + poly_half
+    for index, piece in ((t1, "n"), (t2, "p"), (t3, "n"), (t4, "p")):
         gate = columns[index]
         if piece == "n":
             bottom = cell.device_extent("n", gate.widths["n"])[1]
@@ -159,90 +186,111 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
         else:
             top = cell.device_extent("p", gate.widths["p"])[0]
             cell.box("GatPoly", gate.x0, line_bottom, gate.x1, top)
-    xn_x = columns[t4].middle + nm(XN_PAD)
-    cell.box("GatPoly", columns[t1].x0, line_bottom, xn_x, line_top)
-    xn_pad = cell.poly_contact(xn_x, YM)
+    cell.box("GatPoly", columns[t1].x0, line_bottom, columns[reader].x1, line_top)
 
-    # X, whose two reader pads on Y3 are bridged in poly across the XN slot
-    pad(reader_b, Y3)
-    pad_half = half + r("Cnt.d")
-    reader_x = columns[reader].middle - nm(READER_JOG)
-    pad(reader, Y1, x=reader_x)
-    reader_high = pad(reader, Y3, x=reader_x)
-    cell.box("GatPoly", columns[reader_b].middle, Y3 - pad_half, reader_x, Y3 + pad_half)
-    run(Y1, x_low[0][0], x_of(xor_a + 1))
-    cell.strap(cell.slot_contacts(xor_a - 1, "n", "low", 1)[0], (Y1 - half, Y1 + half))
-    cell.link(x_of(xor_a + 1), p_via(xor_a + 1), Y1, along=(Y1,))
-    run(Y3, x_high[0][0], reader_high[1])
-
-    # XN, on to the keeper's gate
-    wall(reader - 1, YM)
-    keeper = column["MN5"]
-    keeper_pad = pad(keeper, YM, x=columns[keeper].middle - nm(KEEPER_JOG))
-    run(YM, xn_pad[0] - endcap, keeper_pad[1])
+    # XN, from the reader's slot along Y0 and Y3 to the pads; the pads on Y1 step down to Y0
+    for index in (t2, t4):
+        pad_rise(index, Y1, Y0, piece="n")
+    xn_high = [pad(t1, Y3, piece="p"), pad(t3, Y3, piece="p")]
+    run(Y0, x_of(t2) - half, x_of(reader - 1))
+    run(Y3, xn_high[0][0], x_of(reader - 1))
+    wall(reader - 1, Y0, Y3)
 
     # SN
-    wall(t1 + 1, Y4)
-    run(Y4, x_of(t1 + 1), x_of(s_inv + 1))
-    cell.link(x_of(s_inv + 1), Y3, Y4, along=(Y3, Y4))
-    sn_pad = pad(s_inv, Y3, x=columns[s_inv].middle + nm(OUTPUT_JOG))
-    run(Y3, sn_pad[0], nm(SN_RUN_END))
+    wall(t1 + 1, Y2)
+    sn = cell.gate_contact(s_inv, Y2, x=columns[s_inv].middle + nm(OUTPUT_JOG))
+    cell.metal(sn[0], sn[1] - endcap, sn[2], sn[3] + endcap)
+    run(Y2, sn[0], x_of(t1 + 1))
 
     # CI
-    wall(t1 - 1, YM)
-    ci_pad = pad(ci_inv, YM, x=columns[ci_inv].middle + nm(CI_JOG))
-    ci_track = (ci_pad[0], YM - half, x_of(t1 - 1), YM + half)
+    wall(t1 - 1, Y1)
+    ci_pad = pad(ci_inv, Y1, x=columns[ci_inv].middle + nm(CI_JOG))
+    ci_track = (ci_pad[0], Y1 - half, x_of(t1 - 1), Y1 + half)
 
     # CIN
-    wall(ci_inv + 1, Y5)
-    wall(t2 + 1, Y5)
-    run(Y5, x_of(ci_inv + 1), x_of(t2 + 1))
+    wall(ci_inv + 1, Y4)
+    wall(t2 + 1, Y4)
+    run(Y4, x_of(ci_inv + 1), x_of(t2 + 1))
 
     # CON
-    wall(t3 + 1, Y5)
-    run(Y5, x_of(t3 + 1), x_of(co_inv - 1))
-    cell.link(x_of(co_inv - 1), Y3, Y5, along=(Y3, Y5))
-    con_pad = pad(co_inv, Y3, x=columns[co_inv].middle - nm(OUTPUT_JOG))
-    run(Y3, columns[co_inv].middle - nm(CON_RUN), con_pad[1])
+    wall(t3 + 1, Y2)
+    con_pad = pad(co_inv, Y2)
+    run(Y2, x_of(t3 + 1), con_pad[1])
+
+    # X
+    # The reader's pad on Y1 steps down to Y0 over the reader's VSS/VDD slot, and Y0 runs to the
+    # link of the XOR's PMOS slot. The XOR's NMOS slot reaches that link in a Metal1 stub along the
+    # NMOS contacts, past the stack node n0, which has none.
+    x_pad = pad(reader, Y1)
+    x_turn = x_of(reader + 1)
+    run(Y1, x_pad[0], x_turn)
+    rise(x_turn, Y1, Y0)
+    x_p = x_of(xor_b + 1)
+    run(Y0, x_turn, x_p)
+    x_n = cell.slot_contacts(xor_a + 1, "n", "low", 1)[0]
+    stub_y = (x_n[1] + x_n[3]) // 2
+    cell.metal(x_p - pad_x, stub_y - pad_y, x_p + pad_x, stub_y + pad_y)
+    cell.metal(x_p, x_n[1], x_n[2] + endcap, x_n[3])
+    cell.link(x_p, stub_y, Y0, p_via(xor_b + 1), along=(Y0,))
 
     # AN
+    # Y4 from the mux to the A inverter's NMOS slot, then Y1 to its PMOS slot and the XOR's gate
     wall(t4 + 1, Y4)
-    run(Y4, x_of(t4 + 1), x_of(xor_b + 1))
-    cell.link(x_of(xor_b + 1), p_via(xor_b + 1), Y4, Y3, along=(Y4, Y3))
-    cell.link(x_of(a_inv + 1), n_via(a_inv + 1), Y3, along=(Y3,))
-    an_pad = pad(xor_a, Y3)
-    run(Y3, an_pad[0], x_of(a_inv + 1))
+    an_n, an_p = a_inv - 1, a_inv + 1
+    run(Y4, x_of(t4 + 1), x_of(an_n))
+    cell.link(x_of(an_n), n_via(an_n), Y1, Y4, along=(Y1, Y4))
+    cell.link(x_of(an_p), Y1, p_via(an_p), along=(Y1,))
+    run(Y1, x_of(an_n), pad(xor_a, Y1)[1])
 
     # BN
-    cell.link(x_of(xor_a - 1), p_via(xor_a - 1), YB, along=(YB,))
-    pad(xor_b, YB)
-    run(YB, x_of(xor_a - 1), x_of(b_inv - 1))
-    wall(b_inv - 1, YB)
+    bn_pad = pad(xor_b, Y2)
+    bn_p = xor_a + 1
+    run(Y2, bn_pad[0], x_of(b_inv + 1))
+    cell.link(x_of(bn_p), Y2, p_via(bn_p), along=(Y2,))
+    wall(b_inv + 1, Y2)
 
-    # INPUTS
-    # Each pin is its gate's pad on a track, with a Via1 landing that reaches a grid row
-    def input_pin(net, index, track, landing):
-        middle = columns[index].middle
-        x0, y0, x1, y1 = landing
-        cell.pin(net, (middle + nm(x0), nm(y0), middle + nm(x1), nm(y1)))
-        cell.box("Metal1", *track)
-        cell.box("Metal1_pin", *track)
+    # CO
+    co = co_inv + 1
+    wall(co, Y3)
+    run(Y3, nm(CO_REACH), x_of(co))
 
-    a_pad = pad(a_inv, Y1)
+    # A
+    # The inverter's pad on Y2 rises to Y3, which runs to the restore gate's contact over the
+    # stack node.
+    a_pad = pad_rise(a_inv, Y2, Y3)
+    gate = columns[restore_a]
+    turn_x = columns[restore_a + 1].middle
+    turn_bottom, turn_top = nm(A_TURN[0]), nm(A_TURN[1])
+    n_top = cell.device_extent("n", gate.widths["n"])[1]
+    cell.box("GatPoly", gate.x0, n_top, gate.x1, turn_top)
+    cell.box("GatPoly", gate.x0, turn_bottom, turn_x + poly_half, turn_top)
+    cell.box("GatPoly", turn_x - poly_half, turn_bottom, turn_x + poly_half, Y3)
+    cell.poly_contact(turn_x, Y3)
+    run(Y3, a_pad[0], nm(A_LANDING[2]))
+
+    # B
+    gate = columns[restore_b]
+    bridge_bottom, bridge_top = nm(B_BRIDGE[0]), nm(B_BRIDGE[1])
+    n_top = cell.device_extent("n", gate.widths["n"])[1]
+    cell.box("GatPoly", gate.x0, n_top, gate.x1, bridge_top)
+    cell.box("GatPoly", gate.x0, bridge_bottom, columns[b_inv].x1, bridge_top)
     b_pad = pad(b_inv, Y1)
-    input_pin("A", a_inv, (a_pad[0], Y1 - half, a_pad[1], Y1 + half), A_LANDING)
-    input_pin("B", b_inv, (b_pad[0], Y1 - half, b_pad[1], Y1 + half), B_LANDING)
-    input_pin("CI", ci_inv, ci_track, CI_LANDING)
+    run(Y1, nm(B_LANDING[0]), b_pad[1])
+
+    # PINS
+    def pin(net, box, track=None):
+        cell.pin(net, tuple(nm(value) for value in box))
+        if track is not None:
+            cell.box("Metal1", *track)
+            cell.box("Metal1_pin", *track)
+
+    pin("CI", CI_LANDING, ci_track)
+    pin("A", A_LANDING)
+    pin("B", B_LANDING)
+    pin("CO", CO_LANDING)
 
     cell.check_nets()
     return cell
-
-
-# Via1 landings of the inputs (x from the gate column's middle, y; um), each reaching the grid
-# row at 1.26 um
-A_LANDING = (-0.435, 1.04, 0.085, 1.265)
-B_LANDING = (0.035, 1.04, 0.365, 1.265)
-CI_LANDING = (-0.285, 1.22, 0.315, 1.52)
 
 
 def main(argv=None):
