@@ -251,6 +251,42 @@ def test_landing_just_either_side_of_a_via1_landing(tmp_path, size, refused):
         cell.landing("A", box)
 
 
+# DEVICES TOO NARROW FOR A CONTACT
+
+def narrow_pair(middle=0.06, ends=0.06):
+    return [Slot("Y", "Y", extra=ends), Gate("MN0", "MP0"), Slot("VSS", "VDD", extra=middle),
+            Gate("MN1", "MP1"), Slot("Z", "Z", extra=ends)]
+
+
+def test_contact_between_two_narrow_devices_takes_activ_of_its_own(tmp_path):
+    cell = pair_cell(tmp_path, p1="150n", p2="150n", align={"p": "high"})
+    cell.place(narrow_pair(), nm(0.24))
+    cell.draw_rows()
+    contact = cell.slot_contacts(2, "p", "high", 1)[0]
+    enclosure = cell.r("Cnt.c")
+    grown = db.Region(db.Box(*contact)).sized(enclosure)
+    assert (grown - cell.region("Activ")).is_empty()
+    # The contact's Activ is a contact high at the row's top and keeps Gat.d from both gates
+    assert cell.activ_extent(2, "p") == cell.device_extent("p", cell.contact_room())
+    box, closer = cell.contact_activ(2, "p")
+    assert closer is None
+    assert box[0] - cell.columns[1].x1 >= cell.r("Gat.d") and cell.columns[3].x0 - box[2] >= cell.r("Gat.d")
+    # Devices that hold a contact need none
+    assert cell.contact_activ(2, "n") is None
+
+
+@pytest.mark.parametrize("extra, refused", [(0.06, False), (0.055, True)])
+def test_contact_activ_slot_just_either_side_of_its_width(tmp_path, extra, refused):
+    cell = pair_cell(tmp_path, p1="150n", p2="150n", align={"p": "high"})
+    cell.place(narrow_pair(middle=extra), nm(0.24))
+    cell.draw_rows()
+    if refused:
+        with pytest.raises(LayoutError, match="too narrow for the Activ around its contact, Gat.d from MP0"):
+            cell.slot_contacts(2, "p", "high", 1)
+    else:
+        cell.slot_contacts(2, "p", "high", 1)
+
+
 # A COLUMN WITHOUT A PMOS
 
 def keeper_cell(tmp_path, keeper="150n", sites=8):

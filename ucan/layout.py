@@ -330,10 +330,33 @@ class Cell:
         widths = [self.columns[i].widths[kind] for i in (index - 1, index + 1) if self.has_device(i, kind)]
         if not widths:
             raise LayoutError(f"{self.name}: slot {index} has no {kind.upper()} device on either side")
+        contact = self.contact_activ(index, kind)
+        if contact and not contact[1]:
+            return self.device_extent(kind, self.contact_room())
         if min(widths) < self.contact_room():
             return self.device_extent(kind, max(widths))
         return self.device_extent(kind, min(widths))
 
+    def contact_activ(self, index, kind):
+        """Activ around the contact of a slot whose devices are all too narrow to hold one, as a box,
+        and the device whose gate it comes closer to than Gat.d (None where it keeps Gat.d); None
+        for a slot that needs no such Activ."""
+        slot = self.columns[index]
+        if not isinstance(slot, Slot) or not getattr(slot, f"contact_{kind}"):
+            return None
+        widths = [self.columns[i].widths[kind] for i in (index - 1, index + 1) if self.has_device(i, kind)]
+        if not widths or max(widths) >= self.contact_room():
+            return None
+        x0 = self._contact_x(index) - self.r("Cnt.c")
+        x1 = x0 + self.contact_room()
+        bottom, top = self.device_extent(kind, self.contact_room())
+        for side in (-1, +1):
+            if self.has_device(index + side, kind):
+                gate = self.columns[index + side]
+                room = x0 - gate.x1 if side < 0 else gate.x0 - x1
+                if room < self.r("Gat.d"):
+                    return (x0, bottom, x1, top), getattr(gate, kind)
+        return (x0, bottom, x1, top), None
     def _activ_step(self, index, kind, side):
         """Where the Activ of the gate at `index` ends on one side (-1 left, +1 right).
 
@@ -370,6 +393,10 @@ class Cell:
                 x1 = self._activ_step(index, kind, +1)
                 bottom, top = self.device_extent(kind, item.widths[kind])
                 region.insert(db.Box(x0, bottom, x1, top))
+            for index in range(len(columns)):
+                contact = self.contact_activ(index, kind)
+                if contact and not contact[1]:
+                    region.insert(db.Box(*contact[0]))
             for polygon in region.merged().each():
                 self.top.shapes(self.layer("Activ")).insert(polygon)
 
@@ -406,6 +433,10 @@ class Cell:
         room = top - bottom - 2 * enclosure
         most = (room + space) // (size + space)
         count = most if count is None else count
+        contact = self.contact_activ(index, kind)
+        if contact and contact[1]:
+            raise LayoutError(f"{self.name}: slot {index} ({getattr(slot, kind)}) is too narrow for the Activ "
+                              f"around its contact, Gat.d from {contact[1]}")
         if count < 1 or count > most:
             raise LayoutError(f"{self.name}: slot {index} ({getattr(slot, kind)}) holds {most} contacts, "
                               f"not {count}")
@@ -475,6 +506,10 @@ class Cell:
         slot = self.columns[index]
         bottom, top = self.activ_extent(index, kind)
         size, enclosure = self.r("Cnt.a"), self.r("Cnt.c")
+        contact = self.contact_activ(index, kind)
+        if contact and contact[1]:
+            raise LayoutError(f"{self.name}: slot {index} ({getattr(slot, kind)}) is too narrow for the Activ "
+                              f"around its contact, Gat.d from {contact[1]}")
         if y0 < bottom + enclosure or y0 + size > top - enclosure:
             raise LayoutError(f"{self.name}: slot {index} ({getattr(slot, kind)}) has no room for a "
                               f"contact at y {y0 * DBU:.3f}")

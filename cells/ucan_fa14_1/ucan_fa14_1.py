@@ -9,6 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
 from ucan.layout import Break, Cell, Gate, Slot, generator_main, nm, read_subckt  # noqa: E402
+from ucan.rules import Rules  # noqa: E402
 
 NAME = "ucan_fa14_1"
 SITES = 19
@@ -57,8 +58,11 @@ COLUMNS = [
 ]
 
 # An uncontacted slot cannot hold an Activ step, so the restore's stack node widens by this much
-# (um) where its two devices differ, and the cell takes one more site.
+# (um) where its two devices differ. A pass PMOS too narrow to enclose a contact needs the PMOS
+# slots of the XOR wider by PASS_STEP, for Activ that runs past the contact and stops Gat.d short
+# of its gate. Either way the cell takes one more site.
 STACK_STEP = 0.12
+PASS_STEP = 0.06
 
 # Channel tracks (centres, um). Gate contacts stand on Y1 or Y2, where they keep Cnt.e from NMOS
 # up to 0.84 um and PMOS up to 1.12 um. The mux's X poly line runs at Y2, Gat.b from the XN pads
@@ -95,7 +99,13 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     sites = SITES
     if subckt.devices["MN5"].w != subckt.devices["MN13"].w:
         next(item for item in columns if isinstance(item, Slot) and item.n == "nr").extra = STACK_STEP
-        sites += 1
+        sites = SITES + 1
+    rules = Rules()
+    if min(subckt.devices[name].w for name in ("MP2", "MP3")) < rules("Cnt.a") + 2 * rules("Cnt.c"):
+        passes = [index for index, item in enumerate(columns) if isinstance(item, Gate) and item.p in ("MP2", "MP3")]
+        for index in {index + side for index in passes for side in (-1, +1)}:
+            columns[index].extra += PASS_STEP
+        sites = SITES + 1
     cell = Cell(NAME, subckt, sites, align={"p": "high"})
     cell.draw_template()
     columns = cell.place(columns, nm(ACTIV_LEFT))
