@@ -83,6 +83,11 @@ A_TURN = (1.79, 1.92)
 # Metal1 around a Via1 on a slot contact, to reach M1.d (um)
 CONTACT_PAD = (0.26, 0.36)
 
+# The XOR's PMOS slots take their contacts this low (um) where the Activ allows, which shortens
+# their links beside X's, with Metal1 around them for M1.d (um) that keeps M1.b from Y3
+P_LOW = 2.75
+P_LOW_PAD = (0.29, 0.32)
+
 # Pin landings (x0, y0, x1, y1; um), each covering a point of the routing grid. Metal2 is free
 # above or below CI left of the CIN link, and above A and below B over the restore's stack node.
 # The CO pin reaches left to CO_REACH, between the XN and CO links, for the same reason.
@@ -148,6 +153,14 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     def p_via(index):
         # Raised so that it clears a Via1 on Y4 by M1.b
         return landing(index, p_contact(index), lift=nm(0.01))
+
+    def p_low(index):
+        bottom, top = cell.activ_extent(index, "p")
+        y = min(max(nm(P_LOW), bottom + r("Cnt.c") + half), top - r("Cnt.c") - half)
+        cell.slot_contact(index, "p", y - half)
+        x, (width, height) = x_of(index), (nm(value) // 2 for value in P_LOW_PAD)
+        cell.metal(x - width, y - height, x + width, y + height)
+        return y
 
     def wall(index, *tracks):
         """Both rows of a slot joined in Metal2, with a Via1 on each of the net's tracks."""
@@ -228,20 +241,15 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     run(Y2, x_of(t3 + 1), con_pad[1])
 
     # X
-    # The reader's pad on Y1 steps down to Y0 over the reader's VSS/VDD slot, and Y0 runs to the
-    # link of the XOR's PMOS slot. The XOR's NMOS slot reaches that link in a Metal1 stub along the
-    # NMOS contacts, past the stack node n0, which has none.
+    # The reader's pad on Y1 steps down to Y0 over the reader's VSS/VDD slot, and Y0 runs past the
+    # link of the XOR's PMOS slot to a strap down to its NMOS slot
     x_pad = pad(reader, Y1)
     x_turn = x_of(reader + 1)
     run(Y1, x_pad[0], x_turn)
     rise(x_turn, Y1, Y0)
-    x_p = x_of(xor_b + 1)
-    run(Y0, x_turn, x_p)
-    x_n = cell.slot_contacts(xor_a + 1, "n", "low", 1)[0]
-    stub_y = (x_n[1] + x_n[3]) // 2
-    cell.metal(x_p - pad_x, stub_y - pad_y, x_p + pad_x, stub_y + pad_y)
-    cell.metal(x_p, x_n[1], x_n[2] + endcap, x_n[3])
-    cell.link(x_p, stub_y, Y0, p_via(xor_b + 1), along=(Y0,))
+    run(Y0, x_turn, x_of(xor_a + 1))
+    cell.strap(cell.slot_contacts(xor_a + 1, "n", "low", 1)[0], (Y0 - half, Y0 + half))
+    cell.link(x_of(xor_b + 1), Y0, p_low(xor_b + 1), along=(Y0,))
 
     # AN
     # Y4 from the mux to the A inverter's NMOS slot, then Y1 to its PMOS slot and the XOR's gate
@@ -249,14 +257,14 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     an_n, an_p = a_inv - 1, a_inv + 1
     run(Y4, x_of(t4 + 1), x_of(an_n))
     cell.link(x_of(an_n), n_via(an_n), Y1, Y4, along=(Y1, Y4))
-    cell.link(x_of(an_p), Y1, p_via(an_p), along=(Y1,))
+    cell.link(x_of(an_p), Y1, p_low(an_p), along=(Y1,))
     run(Y1, x_of(an_n), pad(xor_a, Y1)[1])
 
     # BN
     bn_pad = pad(xor_b, Y2)
     bn_p = xor_a + 1
     run(Y2, bn_pad[0], x_of(b_inv + 1))
-    cell.link(x_of(bn_p), Y2, p_via(bn_p), along=(Y2,))
+    cell.link(x_of(bn_p), Y2, p_low(bn_p), along=(Y2,))
     wall(b_inv + 1, Y2)
 
     # CO
