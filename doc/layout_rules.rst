@@ -154,6 +154,18 @@ than that. The step must stay Gat.d clear of the narrower gate's poly, so a
 slot between such devices is at least 0.30 wide, and an uncontacted slot
 (0.18) cannot hold a step.
 
+A column may hold one device only. Its poly then stops Gat.c past the
+device, and the other row ends Cnt.c past the centred contact of the slot on
+each side.
+
+A device narrower than a contact with its enclosure (0.30) cannot hold the
+contacts of its slots. Where the device on the other side is wider, that
+device's Activ runs on Cnt.c past the contact and stops Gat.d short of the
+narrow gate. Where both devices are narrower, the slot takes Activ of its own
+around the contact, 0.30 by 0.30 at the row's edge, Gat.d clear of both
+gates. Either way the slot must be 0.06 wider than the minimum, and the
+generator names the gate that comes too close when it is not.
+
 Channel tracks
 ==============
 
@@ -341,26 +353,78 @@ each takes an arm on the grid row at 0.84.
 ucan_fa14_1
 -----------
 
-ucan_fa14_1 needs three kinds of column that the other cells do not. The
-keeper (0.15 um) is an NMOS with no PMOS above it, and the reader's second
-PMOS has no NMOS below it. The poly of such a column stops Gat.c past its
-device, and the other row ends Cnt.c past the centred contact on each side,
-which leaves 0.21 um of Activ gap with contacted slots of 0.38 um. The keeper
-cannot enclose a contact (0.30 um), so each slot beside it is 0.06 um wider,
-and the wider neighbour's Activ runs on Cnt.c past the contact and stops
-Gat.d short of the keeper's poly. Each mux column is split: its NMOS and PMOS
-belong to one transmission gate and take X and XN, on two poly pieces that
-the generator contacts on their own.
+ucan_fa14_1 is 19 sites wide and drawn in four strips, with three breaks
+between them:
 
-Its channel holds five tracks at 1.12, 1.515, 1.91, 2.325 and 2.69 um. The
-mux pieces of XN meet in a poly line at 1.515 um, Gat.b from the X pads at
-1.12 and 1.91 um. The inputs' landings reach the grid row at 1.26 um.
+.. list-table::
+   :header-rows: 1
+
+   * - strip
+     - columns, left to right
+   * - S and CI inverters
+     - MN9/MP8, MN6/MP5
+   * - muxes
+     - MN7/MP6, MN8/MP7, MN10/MP9, MN11/MP10, each split
+   * - reader and CO inverter
+     - MN4/MP4, MN12/MP11
+   * - XOR core
+     - MN0/MP0 (A inverter), MN3/MP3, MN2/MP2, MN5, MN13, MN1/MP1 (B inverter)
+
+Each mux column is split: its NMOS and PMOS belong to one transmission gate
+and take X and XN, on two poly pieces. The restore, MN5 and MN13, has no PMOS,
+so the PMOS row breaks above it, and its stack node nr takes no contact.
+
+The channel holds five tracks at 1.14, 1.54, 1.935, 2.33 and 2.695 um. Gate
+contacts stand on 1.54 or 1.935 um, which keeps Cnt.e from NMOS up to 0.84 um
+and PMOS up to 1.12 um. X joins its four mux pieces in a poly line at 1.935 um
+that runs on into the reader's column, Gat.b from the XN pads at 1.54 and
+2.33 um. XN's two runs, on 1.14 and 2.33 um, meet in the reader's XN slot. The
+reader's X pad steps down to 1.14 um, which runs to the XOR, and the XOR's
+PMOS slots take their contacts 2.75 um high where the Activ allows, which
+shortens their Metal2 links.
+
+The B restore gate is bridged in poly to the B inverter's gate over their
+VSS/VDD slot, 1.30 to 1.43 um high, Gat.d above the inverter's NMOS Activ.
+The A restore gate rises beside it to 1.92 um and turns over the stack node to
+a contact at 2.33 um, between the PMOS Activ on either side.
+
+CO leaves its slot inside the cell, so its two rows join in Metal2 and the pin
+lies on the track at 2.33 um. Each pin covers a point of the routing grid
+where Metal2 is free above or below it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - landing (x0 y0 x1 y1)
+     - grid point
+   * - CI
+     - 0.90 1.22 1.50 1.52
+     - 0.96 1.26
+   * - CO
+     - 5.615 2.09 5.905 2.41
+     - 5.76 2.10
+   * - A
+     - 8.015 2.25 8.305 2.53
+     - 8.16 2.52
+   * - B
+     - 8.015 1.24 8.305 1.62
+     - 8.16 1.26
+
+The CO pin also runs left on its track to 4.93 um, between the XN and CO
+links. S is the strap of the left end slot.
+
+The generator reads every width from the CDL. Where MN5 and MN13 differ, the
+stack node widens by 0.12 um to hold the Activ step. Where MP2 or MP3 is
+narrower than 0.30 um, the three PMOS slots around them widen by 0.06 um each
+(Device rows). The cell then takes 20 sites.
 
 Most of its nets join the two rows, or cross the channel, in Metal2, which
 the LEF carries as an OBS. The architecture allows this for a cell that
-cannot be routed in Metal1, and doc/fa14_study.rst (Layout) gives the
-reason. Each Metal2 link runs straight up through Via1s, 0.20 um wide, and
-grows to Mn.d (0.144 um2) where it is short. A Via1 on a horizontal track has
-its Metal1 endcaps along the track (0.29 by 0.21 um), so a track with a Via1
-needs 0.365 um to the next track, and 0.39 um where both carry one. A Via1 on
-a slot contact sits in Metal1 of 0.26 by 0.36 um, for M1.d.
+cannot be routed in Metal1 (UCAN architecture, Layout generation). Each Metal2
+link runs straight up through Via1s, 0.20 um wide, and grows to Mn.d
+(0.144 um2) where it is short. A Via1 on a horizontal
+track has its Metal1 endcaps along the track (0.29 by 0.21 um), so a track
+with a Via1 needs 0.365 um to the next track, and 0.39 um where both carry
+one. A Via1 on a slot contact sits in Metal1 of 0.26 by 0.36 um, or 0.29 by
+0.32 um at the XOR's low PMOS contacts, for M1.d.
