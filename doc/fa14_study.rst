@@ -1,6 +1,6 @@
-=========================
-ucan_fa14_1 keeper study
-=========================
+==========================
+ucan_fa14_1 circuit study
+==========================
 
 ucan_fa14_1 is the full adder of An Efficient LSI Implementation of the
 Summation of Products in Convolution Operation for Binarized Neural Networks
@@ -9,8 +9,409 @@ polarity and full swing. This note chooses its circuit at L 0.13 um. The
 chosen CDL is cells/ucan_fa14_1/ucan_fa14_1.cdl, and every candidate is kept
 beside it in cells/ucan_fa14_1/candidates/.
 
-The circuit
+The circuit was chosen twice. The keeper study chose the first drawn circuit
+by the weak bench and then the fewest devices. It passed the weak bench at
+every corner but was 2.1 times slower than the kit composition at
+typ_1p20V_25C and 8.4 times at slow_1p08V_m40C, so the delay study below
+chose again with delay deciding. The keeper study is kept after it as the
+record of the first circuit.
+
+The chosen circuit
+==================
+
+A and B are buffered by in-cell inverters, and a 4T XOR gives X = AN^BN. With
+A = B = 1 both pass PMOS carry a weak 0, and two NMOS in series from X to VSS,
+gated by A and B, pull X to the rail in that state only. X therefore has no
+weak level in any settled state, and ``python3 -m ucan.weak`` lists no weak
+node. The restore never fights the pass pair in a settled state, and it
+starts from the input edge rather than from the reader.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - role
+     - NMOS (um)
+     - PMOS (um)
+   * - MN0 MP0, MN1 MP1
+     - input inverters AN, BN
+     - 0.74
+     - 1.24
+   * - MP2 MP3, MN2 MN3
+     - 4T XOR, pass pair and series pair
+     - 0.64
+     - 1.12
+   * - MN5 MN13
+     - input-gated restore, X to VSS through nr
+     - 0.30
+     -
+   * - MN4 MP4
+     - reader XN
+     - 0.74
+     - 0.50
+   * - MN6 MP5
+     - CI inverter CIN
+     - 0.42
+     - 0.64
+   * - MN7 MP6 MN8 MP7
+     - sum mux SN = X ? CI : CIN
+     - 0.30
+     - 0.30
+   * - MN10 MP9 MN11 MP10
+     - carry mux CON = X ? CIN : AN
+     - 0.30
+     - 0.30
+   * - MN9 MP8, MN12 MP11
+     - output inverters S, CO
+     - 0.84
+     - 1.12
+
+That is 26 devices and 16.70 um of device width. CI drives the sum mux's
+diffusion and is the one diffusion-driving pin; A and B drive gates only.
+
+Delay study
 ===========
+
+Method
+------
+
+``python3 benches/fa14_study.py`` runs four benches on each candidate's
+schematic at the six corners:
+
+- The weak bench (benches/weak.py) with every diffusion-driving pin driven by
+  sg13g2_nor4_1 and by sg13g2_nand4_1, two cells on each net, sampled 3.45 ns
+  (the single-stage rated period) after each pin edge. A candidate passes at
+  a corner if every weak node's margin is at least 10% of VDD and every
+  output is within 10% of VDD of its rail.
+- The compare bench's method (benches/compare.py) with both sides as
+  schematics: the candidate against 2 sg13g2_xor2_1, sg13g2_a22oi_1 and
+  sg13g2_inv_1 from the kit's SPICE, each input driven by sg13g2_inv_1 and
+  each output loaded by four, every sensitising arc on both edges from a
+  settled start. The composition runs once a corner.
+- The history bench (benches/history.py) at the four Liberty corners.
+- A glitch walk: every one-input change of the closed walk, 5 ns apart, with
+  the compare bench's drivers and loads. For each output that a change leaves
+  alone, the deepest swing towards the other rail is recorded. A swing of
+  90% of VDD or more is a full-swing glitch.
+
+The choice is the fastest at every corner among the candidates that pass the
+weak bench at all six, then the fewest devices. The specification's target
+is a worst delay at most 1.25 times the composition's for a cell with a weak
+node in a settled state, and at most 1.00 for a cell without one.
+
+Candidates
+----------
+
+The four candidates of the keeper study that passed it, the first drawn
+circuit, and six with the input-gated restore:
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - circuit
+     - devices
+     - width (um)
+   * - stack8
+     - eight minimum keepers in series
+     - 30
+     - 14.34
+   * - conditional
+     - keeper stack gated by XN, AN and BN
+     - 27
+     - 14.65
+   * - buffered_keep2
+     - A and B buffered, two minimum keepers in series
+     - 26
+     - 14.90
+   * - buffered_wide
+     - A and B buffered with 1.12 um PMOS, one minimum keeper
+     - 25
+     - 15.87
+   * - drawn
+     - buffered_wide with a second 1.12 um reader PMOS (the first drawn cell)
+     - 26
+     - 16.99
+   * - gated_probe
+     - drawn with the keeper and the second reader PMOS replaced by the
+       input-gated restore (0.30 um), the sizes of the design review's probe
+     - 26
+     - 16.32
+   * - gated
+     - gated_probe resized for delay (below)
+     - 26
+     - 16.26
+   * - gated_out
+     - gated with 0.84 um output NMOS
+     - 26
+     - 16.46
+   * - gated_row
+     - gated_out with 1.24 um input inverter PMOS, the widest that the
+       PMOS row holds
+     - 26
+     - 16.70
+   * - gated_wide
+     - gated_out with 1.50 um input inverter PMOS
+     - 26
+     - 17.22
+   * - gated_nand
+     - gated with the carry mux's data from a NAND2 of A and B in place of
+       AN, against CO's glitch
+     - 30
+     - 18.38
+
+Results
+-------
+
+Each cell gives the larger of the S and CO delay ratios against the
+composition, and FAIL marks a corner where the weak bench failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+     - sf_1p08V_m40C
+     - fs_1p08V_m40C
+   * - stack8
+     - 2.020
+     - 2.366
+     - 12.192 FAIL
+     - 1.572
+     - 2.796
+     - 7.342
+   * - conditional
+     - 1.489
+     - 1.724
+     - 7.911 FAIL
+     - 1.218
+     - 1.967
+     - 4.764
+   * - buffered_keep2
+     - 1.562
+     - 1.811
+     - 8.556 FAIL
+     - 1.318
+     - 2.116
+     - 5.144
+   * - buffered_wide
+     - 1.455
+     - 1.554
+     - 6.693
+     - 1.368
+     - 1.804
+     - 4.029
+   * - drawn
+     - 1.674
+     - 1.662
+     - 6.159
+     - 1.568
+     - 1.765
+     - 3.526
+   * - gated_probe
+     - 1.032
+     - 1.063
+     - 1.079
+     - 1.027
+     - 1.117
+     - 1.009
+   * - gated
+     - 0.895
+     - 0.915
+     - 0.927
+     - 0.893
+     - 0.939
+     - 0.915
+   * - gated_out
+     - 0.889
+     - 0.908
+     - 0.923
+     - 0.886
+     - 0.932
+     - 0.912
+   * - gated_row
+     - 0.875
+     - 0.894
+     - 0.907
+     - 0.873
+     - 0.918
+     - 0.895
+   * - gated_wide
+     - 0.853
+     - 0.872
+     - 0.902
+     - 0.852
+     - 0.917
+     - 0.867
+   * - gated_nand
+     - 0.924
+     - 0.966
+     - 0.998
+     - 0.912
+     - 0.994
+     - 0.944
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - charge ratio, typ_1p20V_25C
+     - history, worst of four corners (%)
+     - deepest CO glitch (% of VDD)
+     - weak bench settle at slow_1p08V_m40C (ns)
+   * - stack8
+     - 0.781
+     - 1.46
+     - 53
+     - 3.45
+   * - conditional
+     - 0.762
+     - 1.39
+     - 35
+     - 3.18
+   * - buffered_keep2
+     - 1.012
+     - 0.96
+     - 103 (full)
+     - 3.43
+   * - buffered_wide
+     - 1.092
+     - 0.66
+     - 103 (full)
+     - 2.74
+   * - drawn
+     - 1.180
+     - 1.98
+     - 103 (full)
+     - 2.55
+   * - gated_probe
+     - 0.939
+     - 1.17
+     - 70
+     - no weak node
+   * - gated
+     - 0.910
+     - 1.76
+     - 66
+     - no weak node
+   * - gated_out
+     - 0.918
+     - 1.73
+     - 65
+     - no weak node
+   * - gated_row
+     - 0.919
+     - 1.72
+     - 63
+     - no weak node
+   * - gated_wide
+     - 0.921
+     - 1.69
+     - 60
+     - no weak node
+   * - gated_nand
+     - 0.903
+     - 1.86
+     - 2
+     - no weak node
+
+No candidate has a glitch on S. Every CO glitch comes from A rising into
+A&!B&!CI, where AN reaches the carry mux before X switches it. The first
+eight candidates ran as ``python3 benches/fa14_study.py`` with ``--jobs 4``
+under ``taskset -c 0-3`` on the tree of commit 8aed72a, whose table did not
+yet label a glitch full or part, in 44 minutes beside other jobs. gated_out
+and gated_wide ran the same way with ``--jobs 8`` in 6 minutes, and gated_row
+on its own in 5 minutes.
+
+Observations:
+
+- At the 3.45 ns sample, stack8, conditional and buffered_keep2 fail at
+  slow_1p08V_m40C. stack8's margin falls to -1.7%, and the other two leave an
+  output off its rail at the sample. The keeper study sampled at 10 ns and
+  passed them.
+- Every keeper candidate is 3.5 to 12 times slower than the composition at
+  slow_1p08V_m40C and fs_1p08V_m40C, because the kept node starts from a
+  weak level near the reader's threshold.
+- The input-gated restore removes that start. gated_probe is within 1.12
+  times the composition everywhere, which the design review's probe
+  reported, but it is not below 1.00.
+- The reader no longer has to read a weak 0, so its NMOS can be 0.74 um and
+  its PMOS small. That, stronger input inverters, a wider XOR NMOS pair and
+  minimum mux devices (less gate load on X and XN) bring gated to 0.89 to
+  0.94.
+- gated_nand removes CO's glitch (2% of VDD against 66%), but the NAND2 loads
+  A and B and it is slower than gated at every corner, by up to 7.7% at
+  slow_1p08V_m40C, with four more devices.
+- gated_wide is the fastest at every corner, but ucan.layout places one
+  device a column, and a PMOS of 1.50 um does not fit the PMOS row, which
+  holds 1.24 um. The generator stops on it. Two fingers would add a column
+  to each input inverter.
+
+gated_row is the fastest at every corner among the candidates that pass and
+can be drawn in one row, so it is chosen. It has 26 devices, as the first
+drawn cell had. Its CO glitch reaches 54 to 63% of VDD, which is not a full
+swing, and its history spread is at most 1.72% on the schematic. On the
+schematic it is 0.87 to 0.92 times the composition's worst delay, where the
+static limit of 1.00 now applies, because the finder lists no weak node.
+Extraction slowed the first drawn cell by 11 to 13% against its schematic
+and sped the composition up by 7 to 10%, so the drawing has little room.
+
+Sizing
+------
+
+The sizes of gated came from changing one group at a time from gated_probe
+and keeping what was faster, with the compare bench on schematics at
+typ_1p20V_25C (a scratch sweep, run before the study and not kept as
+candidates). Each row includes the changes above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - S ratio
+     - CO ratio
+   * - gated_probe
+     - 1.032
+     - 0.967
+   * - reader NMOS 0.30 to 0.74 um
+     - 0.988
+     - 1.015
+   * - input inverters' NMOS 0.42 to 0.74 um
+     - 0.973
+     - 1.026
+   * - XOR NMOS pair 0.42 to 0.64 um
+     - 0.917
+     - 0.946
+   * - reader PMOS 1.12 to 0.84 um
+     - 0.896
+     - 0.924
+   * - mux devices 0.42 to 0.30 um
+     - 0.883
+     - 0.920
+   * - reader PMOS to 0.50 um (gated)
+     - 0.857
+     - 0.895
+   * - output NMOS 0.74 to 0.84 um (gated_out)
+     - 0.851
+     - 0.889
+   * - input inverters' PMOS 1.12 to 1.24 um (gated_row)
+     - 0.842
+     - 0.875
+
+The last two rows are from the study runs. Changes that were tried and not
+kept: mux devices at 0.64 um (S 1.061), the restore at 0.64 um (S 0.943
+against 0.917), the XOR NMOS pair at 0.74 um (0.903 against 0.896), output
+inverters at 0.64 um (0.907), a reader NMOS of 0.50 um (0.871 against
+0.868), and output inverters of 1.00 and 1.50 um with 0.64 um muxes (1.081).
+
+Keeper study (the first circuit)
+================================
+
+The first circuit
+-----------------
 
 Every candidate shares one core:
 

@@ -62,8 +62,13 @@ def test_ratio_either_side_of_its_limit(ratio, ratio_limit, verdict):
 
 
 def test_weak_level_cell_takes_the_looser_limit():
-    assert bench.limit(cdl.read(ROOT / "cells/ucan_fa14_1/ucan_fa14_1.cdl", "ucan_fa14_1")) == 1.25
+    candidates = ROOT / "cells" / "ucan_fa14_1" / "candidates"
+    assert bench.limit(cdl.read(candidates / "drawn.cdl", "ucan_fa14_1")) == 1.25
     assert bench.limit(cdl.read(ROOT / "cells/ucan_fa_1/ucan_fa_1.cdl", "ucan_fa_1")) == 1.00
+
+
+def test_input_gated_restore_takes_the_static_limit():
+    assert bench.limit(cdl.read(ROOT / "cells/ucan_fa14_1/ucan_fa14_1.cdl", "ucan_fa14_1")) == 1.00
 
 
 def test_every_output_has_a_spec_row_at_its_limit():

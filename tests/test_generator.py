@@ -184,11 +184,11 @@ def test_ha_antenna_areas_by_hand():
 def test_fa14_antenna_areas_by_hand():
     areas = load_generator("ucan_fa14_1").build().antenna_areas()
     # A and B each gate their own inverter (0.74 um NMOS, 1.12 um PMOS) and one restore NMOS
-    # (0.30 um), CI its inverter (0.42, 0.64)
+    # (0.30 um), CI its inverter (0.42, 0.64); S and CO are the drains of 0.84 and 1.12 um output devices
     assert areas["A"] == ("gate", pytest.approx((0.74 + 1.12 + 0.30) * 0.13))
     assert areas["B"] == areas["A"]
     assert areas["CI"] == ("gate", pytest.approx((0.42 + 0.64) * 0.13))
-    assert areas["CO"] == areas["S"] == ("diff", pytest.approx(0.34 * (0.74 + 1.12)))
+    assert areas["CO"] == areas["S"] == ("diff", pytest.approx(0.34 * (0.84 + 1.12)))
 
 
 def test_a_size_change_in_the_fa_cdl_reaches_the_layout(tmp_path):

@@ -127,15 +127,29 @@ def test_finder_and_bench_agree_on_the_keeperless_xor(tmp_path):
 
 
 def test_finder_and_bench_agree_on_ucan_fa14_1(tmp_path):
+    # The input-gated restore leaves X no weak level in any settled state
     from ucan import weak
     path = ROOT / "cells" / "ucan_fa14_1" / "ucan_fa14_1.cdl"
     report = weak.find(cdl.read(path, "ucan_fa14_1"))
-    assert set(report.weak) == set(report.kept) == {"X"}
+    assert report.weak == {}
     lines, vdd = header("typ_1p20V_25C")
     netlist = bench.cdl_as_spice(path, tmp_path / "ucan_fa14_1.spice")
     results = bench.run(path, "ucan_fa14_1", netlist, lines, vdd, 3.45, tmp_path)
     assert results["flagged"] == set()
-    assert results["margin"] >= 10
+    assert (results["margin"], results["where"]) == (100.0, "no weak node")
+
+
+def test_finder_and_bench_agree_on_ucan_fa14_1_without_its_restore(tmp_path):
+    from ucan import weak
+    text = (ROOT / "cells" / "ucan_fa14_1" / "ucan_fa14_1.cdl").read_text()
+    path = tmp_path / "unrestored.cdl"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith(("MN5 ", "MN13 "))) + "\n")
+    report = weak.find(cdl.read(path, "ucan_fa14_1"))
+    assert set(report.weak) == {"X"} and not report.kept
+    lines, vdd = header("typ_1p20V_25C")
+    netlist = bench.cdl_as_spice(path, tmp_path / "ucan_fa14_1.spice")
+    results = bench.run(path, "ucan_fa14_1", netlist, lines, vdd, 3.45, tmp_path)
+    assert "X" in results["flagged"]
 
 
 @pytest.mark.parametrize("margin, status", [(9.99, 1), (10.01, 0)])

@@ -5,7 +5,8 @@
 * PMOS pair passes a weak 0, and an input-gated restore, two NMOS in series from X to VSS gated by
 * A and B, pulls X to VSS. The restore conducts only in that state, so X has no weak level in any
 * settled state and nothing fights the pass pair (UCAN architecture, Delay of a kept node at cold).
-* A and B drive gates only; CI drives the sum mux's diffusion.
+* A and B drive gates only; CI drives the sum mux's diffusion. Sizes from the delay study of the
+* ucan_fa14_1 circuit study (candidate gated_out).
 .SUBCKT ucan_fa14_1 CO S A B CI VDD VSS
 *.PININFO A:I B:I CI:I CO:O S:O VDD:B VSS:B
 * input inverses, A and B drive gates only
@@ -23,22 +24,22 @@ MN5 X A nr VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN13 nr B VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 * reader
 MN4 XN X VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP4 XN X VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
+MP4 XN X VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 * input inverse of CI
 MN6 CIN CI VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP5 CIN CI VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
 * sum, SN = X ? CI : CIN
-MN7 SN X CI VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP6 SN XN CI VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-MN8 SN XN CIN VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP7 SN X CIN VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-MN9 S SN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN7 SN X CI VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP6 SN XN CI VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MN8 SN XN CIN VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP7 SN X CIN VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MN9 S SN VSS VSS sg13_lv_nmos m=1 w=840.00n l=130.00n ng=1
 MP8 S SN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * carry, CON = X ? CIN : AN
-MN10 CON X CIN VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP9 CON XN CIN VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-MN11 CON XN AN VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP10 CON X AN VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-MN12 CO CON VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN10 CON X CIN VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP9 CON XN CIN VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MN11 CON XN AN VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP10 CON X AN VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MN12 CO CON VSS VSS sg13_lv_nmos m=1 w=840.00n l=130.00n ng=1
 MP11 CO CON VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 .ENDS
