@@ -3,8 +3,8 @@
 * (Section II.D): a 4T XOR X = AN^BN of in-cell inverses of A and B, and transmission-gate muxes
 * SN = X ? CI : CIN and CON = X ? CIN : AN into static output inverters. With A = B = 1 the XOR's
 * PMOS pair passes a weak 0, and an input-gated restore, two NMOS in series from X to VSS gated by
-* A and B, pulls X to VSS. The restore conducts only in that state, so X has no weak level in any
-* settled state and nothing fights the pass pair (UCAN architecture, Delay of a kept node at cold).
+* A and B, pulls X to VSS. It conducts only in that state, so in no settled state does X sit at a
+* weak level or the restore fight the pass pair (UCAN architecture, Delay of a kept node at cold).
 * A and B drive gates only; CI drives the sum mux's diffusion.
 .SUBCKT ucan_fa14_1 CO S A B CI VDD VSS
 *.PININFO A:I B:I CI:I CO:O S:O VDD:B VSS:B
