@@ -346,8 +346,7 @@ input-gated restore is a candidate, static cells are held to their
 composition's delay, tables start settled with their history bounded by a
 bench, and a six-input stand-in proves the characterisation budget. One
 reviewer who had no part in the change read the requirements, the plan, the
-project's files and signoff's help. Nothing was simulated. Rows D2 and D3
-come with ucan_fa14_1's delay study.
+project's files and signoff's help. Nothing was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +372,39 @@ come with ucan_fa14_1's delay study.
        40d5e77 under ``taskset -c 0,1`` (2,492 s, signoff 1,096 s, each
        check's time), and the projection of release 1 from it, about 205
        minutes against 60, which budget:release1 in signoff/pending lists.
+   * - D2
+     - The chain period would be frozen from the cell that the delay study
+       replaces: about 17.5 ns from the present cell's cold Liberty, against
+       about 2.2 ns of settle for a cell that meets 1.25 times the
+       composition, so the pass-pair fault would have to slow the chain
+       eightfold to be caught.
+     - high
+     - The period is computed once from the first Liberty at both slow
+       corners of the circuit that the chain's cells finally use. The shrink
+       is accepted only when the patched chain misses that period.
+     - doc/spec.rst, Rated period: 2.35 ns from the Liberty of commit
+       e012a96, the first of the input-gated restore (the keeper cell's
+       Liberty gave 18.05 ns). chain_fa14's rows in the CI run of the closing
+       commit, and the pass_pair_shrunk fault in signoff's faults check
+       (doc/fa14_study.rst, Faults).
+   * - D3
+     - The input-gated restore removes X's only settled weak state, so the
+       finder lists no weak node: weak_margin and the chain's margin row lose
+       their node, keeper_deleted has nothing to delete, and the cell falls
+       under the static delay limit. The old smallest-device rule would still
+       pick the keeper cell.
+     - medium
+     - A cell with no weak node in any settled state takes the static limit.
+       The keeper fault becomes a deleted-restore fault, the pass-pair fault
+       must fail chain_fa14's output row, and the smallest-device rule is
+       replaced by delay first.
+     - The delay study (doc/fa14_study.rst) chose by delay. tests/
+       test_compare.py holds the static limit for the new CDL, and the
+       compare rows of ucan_fa14_1 are at 1.00. The chain's margin row samples
+       every gate-driving node, weak or not (tests/test_chain.py). signoff's
+       faults check runs restore_deleted against spec:weak_margin and
+       pass_pair_shrunk against spec:chain_fa14_outputs in the CI run of the
+       closing commit.
    * - D4
      - Settled starts contradict one transient carrying both edges. After A
        rises from (0,1,0) the stack node n0 holds 0.59 V with MN2 off, and

@@ -36,7 +36,7 @@ starts from the input edge rather than from the reader.
    * - MN0 MP0, MN1 MP1
      - input inverters AN, BN
      - 0.74
-     - 1.24
+     - 1.12
    * - MP2 MP3, MN2 MN3
      - 4T XOR, pass pair and series pair
      - 0.64
@@ -66,7 +66,8 @@ starts from the input edge rather than from the reader.
      - 0.84
      - 1.12
 
-That is 26 devices and 16.70 um of device width. CI drives the sum mux's
+That is 26 devices and 16.46 um of device width, the candidate gated_out
+below. CI drives the sum mux's
 diffusion and is the one diffusion-driving pin; A and B drive gates only.
 
 Delay study
@@ -350,14 +351,21 @@ Observations:
   holds 1.24 um. The generator stops on it. Two fingers would add a column
   to each input inverter.
 
-gated_row is the fastest at every corner among the candidates that pass and
-can be drawn in one row, so it is chosen. It has 26 devices, as the first
-drawn cell had. Its CO glitch reaches 54 to 63% of VDD, which is not a full
-swing, and its history spread is at most 1.72% on the schematic. On the
-schematic it is 0.87 to 0.92 times the composition's worst delay, where the
-static limit of 1.00 now applies, because the finder lists no weak node.
-Extraction slowed the first drawn cell by 11 to 13% against its schematic
-and sped the composition up by 7 to 10%, so the drawing has little room.
+gated_wide and then gated_row are the fastest at every corner. gated_wide
+cannot be drawn in one row. gated_row can in principle, but the drawn cell's
+gate contacts on the 1.935 um track keep Cnt.e only from PMOS up to 1.12 um,
+and the A inverter's contact stands there. The generator stops on it, and
+moving that contact was not done here. We therefore chose gated_out, the
+fastest candidate that the drawn cell holds. gated_row is 1.5 to 1.9% faster
+at every corner on the schematic, and signoff/pending keeps it as a study row.
+
+gated_out has 26 devices, as the first drawn cell had. Its CO glitch reaches
+55 to 65% of VDD, which is not a full swing, and its history spread is at
+most 1.73% on the schematic. On the schematic it is 0.85 to 0.93 times the
+composition's worst delay, where the static limit of 1.00 now applies,
+because the finder lists no weak node. Extraction slowed the first drawn
+cell by 11 to 13% against its schematic and sped the composition up by 7 to
+10%, so the drawing has little room (Layout, below).
 
 Sizing
 ------
@@ -406,6 +414,169 @@ kept: mux devices at 0.64 um (S 1.061), the restore at 0.64 um (S 0.943
 against 0.917), the XOR NMOS pair at 0.74 um (0.903 against 0.896), output
 inverters at 0.64 um (0.907), a reader NMOS of 0.50 um (0.871 against
 0.868), and output inverters of 1.00 and 1.50 um with 0.64 um muxes (1.081).
+
+Layout
+======
+
+cells/ucan_fa14_1/ucan_fa14_1.py draws gated_out in 19 sites (9.12 um,
+34.47 um2), one site fewer than the first drawn cell. It passes drc, lvs,
+pex, lef, abutment and original in ``signoff run``. Its 14 gate columns
+stand in four strips with three breaks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - strip
+     - columns
+   * - 1
+     - S inverter (MN9/MP8), CI inverter (MN6/MP5)
+   * - 2
+     - the four split mux columns (MN7/MP6, MN8/MP7, MN10/MP9, MN11/MP10)
+   * - 3
+     - reader (MN4/MP4), CO inverter (MN12/MP11)
+   * - 4
+     - A inverter (MN0/MP0), XOR (MN3/MP3, MN2/MP2), restore (MN5, nr without
+       a contact, MN13), B inverter (MN1/MP1)
+
+The restore sits between the A and B inverters, so its gate nets are short.
+B reaches it through a poly bridge from its inverter's gate, and A's restore
+gate turns over nr in poly. X runs as a poly line through the muxes into the
+reader. The channel holds five tracks at 1.14, 1.54, 1.935, 2.33 and
+2.695 um, and doc/layout_rules.rst (ucan_fa14_1) gives the rules that the
+drawing needed. The generator reads every width from the CDL. Unequal restore
+widths or a pass pair below 0.30 um widen a slot and cost one site.
+
+The extraction of the committed drawing puts 2.83 fF on X, 2.99 fF on XN,
+3.79 fF on AN and 1.71 fF on BN, coupling included. The compare bench on the
+extracted netlists (signoff's spec check, CI run of the closing commit) gives
+these worst-delay ratios against the extracted composition:
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - S
+     - SRATIO_TYP
+     - SRATIO_125
+     - SRATIO_M40
+     - SRATIO_FAST
+   * - CO
+     - CORATIO_TYP
+     - CORATIO_125
+     - CORATIO_M40
+     - CORATIO_FAST
+
+The first drawn cell gave 2.07 and 2.08 at typ_1p20V_25C and 8.35 and 8.74 at
+slow_1p08V_m40C. The new cell misses the static limit of 1.00 by 6 to 18%,
+which signoff/pending lists. On the schematic gated_out was 0.85 to 0.93, so
+the drawing costs about 25%, against 11 to 13% for the first drawn cell.
+Against its schematic the extracted cell's CO is slowest on B into A&!CI,
+where X rises through the pass PMOS from BN and drives the muxes and the
+reader over its wiring, and AN carries the most wiring of any net because it
+reaches the XOR, the carry mux and the restore's strip. A drawing that keeps
+the muxes beside the XOR core would shorten X, XN and AN, and gated_row's
+wider input PMOS would drive AN and BN harder.
+
+Chain
+=====
+
+chain_fa14 runs four extracted cells at the rated period of 2.35 ns
+(doc/spec.rst, Rated period). Each corner's slowest settle, from the step's
+edge until every output and inner node is within 10% of VDD of its rail and
+every gate-driving node's margin is at least 10% of VDD:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle (ns)
+     - slowest step
+   * - typ_1p20V_25C
+     - 1.146
+     - A falling into !A&B&CI, CIs held at 1, nor4_1 drivers
+   * - slow_1p08V_125C
+     - 1.858
+     - the same
+   * - slow_1p08V_m40C
+     - 2.010
+     - the same
+   * - fast_1p32V_m40C
+     - 0.715
+     - the same
+   * - sf_1p08V_m40C
+     - 1.426
+     - B falling into A&!B&CI, CIs held at 1, nor4_1 drivers
+   * - fs_1p08V_m40C
+     - 1.612
+     - A rising into A&!B&CI, CIs held at 1, nor4_1 drivers
+
+In every case stage 4's S is the last to settle. Every output was within
+0.05% of VDD of its rail at the sample, and the least margin was 27.2% of
+VDD (fast_1p32V_m40C). The runs were ``python3 benches/chain.py --period
+2.35 --jobs 1`` on the extraction of commit e012a96, one corner a process,
+in 145 to 156 s each beside other jobs. The first drawn cell's chain, at the
+18.05 ns that its own Liberty rated, settled in 13.8 ns at slow_1p08V_m40C.
+
+Faults
+======
+
+Three deliberate test bugs under tests/faults/ guard the cell, and signoff's
+faults check plants each in a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - change
+     - must fail
+   * - restore_deleted
+     - MN5 and MN13 out of the CDL and the generator, whose restore columns
+       become a break
+     - spec:weak_margin
+   * - pass_pair_shrunk
+     - MP2 and MP3 at 0.30 um in the CDL, which the generator reads
+     - spec:chain_fa14_outputs
+   * - inner_node_cut
+     - X's Metal1 cut between the reader and the XOR, in the generator only
+     - lvs:ucan_fa14_1
+
+The shrink was chosen from the clean chain's slack at slow_1p08V_m40C, where
+it settles in 2.010 ns of 2.35 ns. ``benches/chain.py --period 2.35`` at that
+corner on extractions of the shrunk cell (drawn in a scratch copy, DRC and
+LVS clean at each width) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pass pair (um)
+     - chain_outputs (% of VDD)
+     - settle (ns)
+   * - 1.12 (drawn)
+     - 0.05
+     - 2.010
+   * - 0.60
+     - 0.21
+     - 2.197
+   * - 0.42
+     - 12.08
+     - 2.350
+   * - 0.30
+     - 102.62
+     - 2.350
+   * - 0.15
+     - 103.47
+     - 2.350
+
+0.60 um only slows the chain within its period, and 0.42 um misses the
+output row by 2% of VDD, too close to count on. At 0.30 um stage 4's S is
+still at the other rail at the sample. At typ_1p20V_25C both 0.30 and
+0.15 um settle within the period (1.430 and 1.543 ns). restore_deleted and
+pass_pair_shrunk were caught in the CI run of the closing commit (signoff's
+faults check).
 
 Keeper study (the first circuit)
 ================================
@@ -473,7 +644,7 @@ this study. Its carry stage and sum PMOS were widened later for speed, to
 21.50 um (doc/layout_rules.rst, ucan_fa_1).
 
 Method
-======
+------
 
 Each candidate ran the weak bench (benches/weak.py) at the six corners. Every
 diffusion-driving pin was driven by sg13g2_nor4_1 in one run and by
@@ -493,7 +664,7 @@ project, which found them passing in a bench of its own. The same command on
 those two, with ``--jobs 6``, took 92 s at commit c14c207.
 
 Results
-=======
+-------
 
 Margins are in % of VDD. The settle time is the slowest edge at
 slow_1p08V_m40C, from the pin's edge until every reader's margin stays
@@ -609,15 +780,15 @@ rounded up to 3.45 ns. It is written into the specification once, and the
 weak bench samples at it.
 
 Not measured
-============
+------------
 
 The driver's slew on a diffusion pin with the keeper, against a capacitive
 load of the same size (finding K1 of the keeper review), was not run by the
 project, and it stays open in signoff/pending (review:K1). With A and B
 buffered, the keeper no longer loads a pin net.
 
-Layout
-======
+The first drawing
+-----------------
 
 cells/ucan_fa14_1/ucan_fa14_1.py draws the cell in 20 sites. It passes drc,
 lvs, pex, lef, abutment and original in ``signoff run``, and its weak bench
@@ -626,7 +797,7 @@ led to one change of the circuit,
 a second reader PMOS (MP12, 1.12 um), which brings the cell to 26 devices.
 
 Rows and wiring
----------------
+~~~~~~~~~~~~~~~
 
 The devices stand in four strips: the S and CI inverters, the two muxes, the
 XOR core with the reader, the keeper and the A inverter, and the B and CO
@@ -647,7 +818,7 @@ channel would cut every track that passes it. The LEF carries the Metal2 as
 an OBS (doc/layout_rules.rst, ucan_fa14_1).
 
 Width
------
+~~~~~
 
 ``python -m ucan.arrangement cells/ucan_fa14_1/candidates/buffered_wide.cdl
 --cell ucan_fa14_1`` tries every pairing of the 25 devices into columns of
@@ -689,7 +860,7 @@ These are the widths that ``make widths`` printed at commit 3ace9cd
 (doc/results.rst).
 
 Weak bench on the extracted netlist
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 signoff's spec check runs the weak bench (benches/weak.py) on the extracted
 netlist at the six corners, with the drivers and the 3.45 ns sample time of
@@ -782,7 +953,7 @@ settle time, about 3.4 ns at slow_1p08V_m40C, rather than the schematic's
 2.74 ns, before chain_fa14 rates the period of a chain.
 
 Faults
-------
+~~~~~~
 
 Two deliberate test bugs under tests/faults/ guard the drawn cell, and
 signoff's faults check plants each in a copy of the project. keeper_deleted

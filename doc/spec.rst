@@ -694,8 +694,17 @@ once, from the first characterisation of the chain's cells, and written here
 as a number. It is never recomputed from a later Liberty, so a slower design
 cannot pass by slowing its own bar.
 
-Neither rated period is computed yet, because no cell of either chain has been
-characterised.
+chain_fa14's period comes from the first Liberty of the ucan_fa14_1 circuit
+with the input-gated restore (lib/ of commit e012a96), by ``python3
+benches/chain.py --cell ucan_fa14_1 --rate lib/ucan_slow_1p08V_125C.lib
+lib/ucan_slow_1p08V_m40C.lib``. Each stage's delay is its slowest arc at the
+slews on its pins and the loads on its outputs. Stages 2 to 4 see the
+previous stage's output transition on A and B, every CI sees the nor4_1 or
+nand4_1 slew, stage 1's A and B see the sg13g2_inv_1 slew, and those driver
+slews are simulated into the pins' Liberty capacitance. The four stages sum
+to 1.824 ns at slow_1p08V_125C and 1.851 ns at slow_1p08V_m40C, and 1.25
+times the larger is 2.314 ns. chain_xnfa's period is not computed yet,
+because ucan_xnfa_1 has no Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -703,7 +712,7 @@ characterised.
    * - chain
      - rated period
    * - chain_fa14
-     - not computed yet
+     - 2.35 ns
    * - chain_xnfa
      - not computed yet (at least 7.75 ns by the design review, case C4)
 
