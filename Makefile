@@ -150,9 +150,10 @@ build/weak/ucan_fa14_1/%.txt: cells/ucan_fa14_1/ucan_fa14_1.cdl benches/weak.py 
 	@{ echo "$*:"; cat $@.partial; } > $@ && rm $@.partial
 
 # The chain bench on four extracted ucan_fa14_1 in series at every corner, for design work; signoff's
-# spec check runs the same bench on its own extraction. CHAIN_PERIOD must be the rated period of the
+# spec check runs the same bench on its own extraction. CHAIN_PERIOD is chain_fa14's rated period of the
 # specification (Rated period), in ns; `benches/chain.py --cell ucan_fa14_1 --rate` prints the
 # computation from two Liberty files.
+CHAIN_PERIOD ?= 2.35
 CHAIN_RUNS = $(ALL_CORNERS:%=build/chain/ucan_fa14_1/%.txt)
 chain:
 	@test -n "$(CHAIN_PERIOD)" || { echo "chain: give CHAIN_PERIOD, the rated period in ns" >&2; exit 1; }

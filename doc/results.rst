@@ -10,11 +10,11 @@ gives the same function. Widths are in 0.48 um sites of the 3.78 um row. The
 table below was printed by ``make widths`` (``python3 -m ucan.widths``, which
 reads the committed LEF of each cell and the kit's LEF). signoff's lvs check
 reports the same areas (``ucan_maj3_1.area_um2=14.515``,
-``ucan_fa_1.area_um2=30.845``, ``ucan_fa14_1.area_um2=36.288`` and
+``ucan_fa_1.area_um2=30.845``, ``ucan_fa14_1.area_um2=34.474`` and
 ``ucan_ha_1.area_um2=19.958`` in ``signoff run signoff/ucan.toml``), and each
 aim is bound by a goal in signoff/ucan.limits.toml. ucan_fa14_1 misses its
-aim of 12 sites by 8, and its goal stays open in signoff/pending
-(doc/fa14_study.rst, Width). ucan_ha_1 grew from 10 to 11 sites when its S
+aim of 12 sites by 7, and its goal stays open in signoff/pending
+(doc/fa14_study.rst, Layout). ucan_ha_1 grew from 10 to 11 sites when its S
 path became two stages, so that it is no slower than its composition, and
 its goal of 10 sites stays open too (doc/layout_rules.rst, ucan_ha_1). The
 other two cells meet theirs.
@@ -44,8 +44,8 @@ other two cells meet theirs.
      - 25
      - 45.36
    * - ucan_fa14_1
-     - 20
-     - 36.29
+     - 19
+     - 34.47
      - 12 (missed)
      - 2 xor2_1, 1 a22oi_1, 1 inv_1
      - 25

@@ -60,9 +60,10 @@ listed.
      - A B CI
      - S CO
      - the adder on a 4T XOR of the paper's Section II.D, Fig. 6(b), fed by in-cell
-       inverters of A and B, a half keeper on the XOR node, transmission-gate muxes and
-       static output stages (26 devices, the reader's PMOS doubled after extraction)
-     - XOR node (weak 0)
+       inverters of A and B, an input-gated restore on the XOR node (two NMOS in
+       series gated by A and B), transmission-gate muxes and static output stages
+       (26 devices)
+     - none in a settled state (the XOR node's weak 0 is restored)
    * - ucan_xnfa_1
      - 1
      - P_i = !(A_i^W_i), S = P0^P1^P2, CO = maj(P0,P1,P2)
@@ -609,8 +610,11 @@ Weak bench and ucan_fa14_1
 A half keeper fights the pass device that must move its node. At mos_fs and
 -40 C, with A = B = 0 and the keeper on, a rising A must lift the XOR node
 through the pass PMOS against the keeper, and a weak driver or a net shared by
-several diffusion pins can lose that fight. ucan_fa14_1 must therefore meet
-these rules, and so must ucan_xnfa_1 for its XNOR nodes on the falling edge:
+several diffusion pins can lose that fight. A cell with a kept node must
+therefore meet these rules, as ucan_xnfa_1 must for its XNOR nodes on the
+falling edge. ucan_fa14_1's input-gated restore conducts only when the pass
+pair already drives X to 0, so it fights no driver, but the weak bench runs on
+it all the same:
 
 - The keeper and pass pair are sized for the weakest kit driver of the edge
   that fights the keeper, and for a stated number of diffusion pins on one
@@ -625,11 +629,10 @@ these rules, and so must ucan_xnfa_1 for its XNOR nodes on the falling edge:
 
 The single-stage rated period, at which the weak bench samples each node
 after each pin edge, is 3.45 ns. It is 1.25 times the slowest settle time of
-the chosen ucan_fa14_1 at the two slow corners (2.74 ns at slow_1p08V_m40C),
-rounded up to 50 ps, from the keeper study (doc/fa14_study.rst). It is not
-recomputed here. On the extracted layout the same edge settles in 3.37 ns,
-which leaves the outputs no room before the sample (doc/fa14_study.rst, Layout),
-and signoff/pending holds that as study:fa14_extracted_settle.
+the keeper circuit that the keeper study chose (2.74 ns at slow_1p08V_m40C),
+rounded up to 50 ps (doc/fa14_study.rst, Keeper study). It is not
+recomputed here. The cell now drawn has no weak node, and its weak bench
+flags no node at the sample.
 
 chain_xnfa transition list
 --------------------------
@@ -771,8 +774,9 @@ The fanout check reads Verilog with Yosys and flattens the hierarchy, names
 positional connections by the port order of the cell's Verilog model, and
 fails on a netlist that Yosys cannot read or on an instance of a UCAN cell
 that is not among the cells it was given.
-ucan_fa14_1 has one weak node (X) and one diffusion-driving pin (CI), and a
-unit test runs the fanout check on neuron16's netlist.
+ucan_fa14_1 has no weak node in a settled state, one diffusion-driving pin
+(CI) and two stack nodes (n0, nr), and a unit test runs the fanout check on
+neuron16's netlist.
 
 The weak margin is encoded as the [[spec]] row weak_margin (at least 10% of
 VDD) in signoff/ucan.limits.toml, on the weak bench's figure, and signoff
@@ -789,8 +793,13 @@ The compare rows compare_CELL_OUTPUT (at most 1.00, or 1.25 for a cell with
 a weak node) are encoded on the compare bench's delay ratios, and signoff
 judges them at the four Liberty corners.
 
+The chain rows chain_fa14_outputs (at most 10% of VDD) and chain_fa14_margin
+(at least 10% of VDD) are encoded on the chain bench's figures, with
+chain_fa14's rated period in its command, and signoff judges them at every
+corner.
+
 Nothing encodes or checks any other limit in this document: every other
-bench limit, the chain rated periods, the CI budget and the drive strength.
+bench limit, chain_xnfa's rated period, the CI budget and the drive strength.
 The unit tests of the transition list check its coverage only, not any
 bench.
 signoff/pending holds a row for each part that will bring these checks.

@@ -698,6 +698,17 @@ class Cell:
         short = max(0, least - (y1 - y0))
         grow = -(-short // (2 * grid)) * grid
         self.box("Metal2", x0, y0 - grow, x1, y1 + grow)
+        return x0, y0 - grow, x1, y1 + grow
+
+    def metal2_pin(self, net, box):
+        """A Metal2 link of a pin's net as a second port shape, for a pin whose Metal1 lies between
+        Metal2 links that leave a router no Via1 onto it."""
+        if net not in self.pins:
+            raise LayoutError(f"{self.name}: Metal2 pin shape of {net}, which has no Metal1 pin")
+        x0, y0, x1, y1 = box
+        self.box("Metal2_pin", x0, y0, x1, y1)
+        text = db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2))
+        self.top.shapes(self.layer("Metal2_text")).insert(text)
 
     def pad(self, box, left_limit=None, right_limit=None):
         """Widen a Metal1 pad sideways to M1.d's area and until it covers a routing grid column."""

@@ -164,7 +164,7 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
 
     def wall(index, *tracks):
         """Both rows of a slot joined in Metal2, with a Via1 on each of the net's tracks."""
-        cell.link(x_of(index), n_via(index), p_via(index), *tracks, along=tracks)
+        return cell.link(x_of(index), n_via(index), p_via(index), *tracks, along=tracks)
 
     def pad(index, y, **options):
         box = cell.gate_contact(index, y, **options)
@@ -226,7 +226,7 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     run(Y2, sn[0], x_of(t1 + 1))
 
     # CI
-    wall(t1 - 1, Y1)
+    ci_wall = wall(t1 - 1, Y1)
     ci_pad = pad(ci_inv, Y1, x=columns[ci_inv].middle + nm(CI_JOG))
     ci_track = (ci_pad[0], Y1 - half, x_of(t1 - 1), Y1 + half)
 
@@ -269,7 +269,7 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
 
     # CO
     co = co_inv + 1
-    wall(co, Y3)
+    co_wall = wall(co, Y3)
     run(Y3, nm(CO_REACH), x_of(co))
 
     # A
@@ -306,6 +306,11 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     pin("A", A_LANDING)
     pin("B", B_LANDING)
     pin("CO", CO_LANDING)
+
+    # The Metal1 of CI and CO lies between the muxes' Metal2 links, where no Via1 of a router fits, so
+    # each pin's own link is a port shape too
+    cell.metal2_pin("CI", ci_wall)
+    cell.metal2_pin("CO", co_wall)
 
     cell.check_nets()
     return cell

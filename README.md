@@ -11,7 +11,7 @@ Every cell is drawn by a Python generator on a row template that is measured fro
 | ucan_fa_1 | S = A^B^CI, CO = maj(A,B,CI) |
 | ucan_ha_1 | S = A^B, CO = A&B, two stages from each pin as in the kit's xor2 and and2 (16 devices); its layout uses Metal2 under an OBS |
 | ucan_maj3_1 | X = maj(A,B,C) |
-| ucan_fa14_1 | as ucan_fa_1, on a 4T XOR with a half keeper (26 devices); its layout uses Metal2 under an OBS |
+| ucan_fa14_1 | as ucan_fa_1, on a 4T XOR whose weak 0 an input-gated restore pulls to VSS (26 devices); its layout uses Metal2 under an OBS |
 
 Each cell has its own folder under cells/ with the CDL schematic, the layout generator, the committed LEF and the Verilog model. lib/ holds the Liberty of all cells at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C, characterised with ngspice on the extracted netlists (doc/characterisation.rst).
 
@@ -34,7 +34,7 @@ make          # layouts, LEFs, extracted netlists, Liberty and Verilog in build/
 make check    # every test, then signoff run
 ```
 
-`make check` builds the layouts, LEFs and extracted netlists of the cells and of the kit cells that the compare bench uses (`make layout`), characterises the cells at the four Liberty corners and writes their Verilog (`make liberty`), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`, whose spec check runs the weak bench on ucan_fa14_1's extracted netlist at every corner (`make weak` runs it on the schematic) the compare bench, which holds each cell against its kit composition at the corners with Liberty (`make compare` runs it on the cells' extractions for design work), and the history bench, which bounds how much slower each arc is after any previous input change than from its settled start (`make history`). It stops at the first failure. On first use the Makefile makes a venv in build/venv from `$PYTHON_EXE` (or python3) and installs requirements.txt into it, and `PYTHON=...` overrides the choice.
+`make check` builds the layouts, LEFs and extracted netlists of the cells and of the kit cells that the compare bench uses (`make layout`), characterises the cells at the four Liberty corners and writes their Verilog (`make liberty`), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`, whose spec check runs the weak bench on ucan_fa14_1's extracted netlist at every corner (`make weak` runs it on the schematic), the chain bench, which samples four ucan_fa14_1 in series at their rated period (`make chain`), the compare bench, which holds each cell against its kit composition at the corners with Liberty (`make compare` runs it on the cells' extractions for design work), and the history bench, which bounds how much slower each arc is after any previous input change than from its settled start (`make history`). It stops at the first failure. On first use the Makefile makes a venv in build/venv from `$PYTHON_EXE` (or python3) and installs requirements.txt into it, and `PYTHON=...` overrides the choice.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs build/venv, checks that the tools are on PATH, runs the same steps, and prints signoff/pending and the time of each step.
 
@@ -49,7 +49,7 @@ After a cell is changed, `make views` copies the built LEFs, Liberty and Verilog
 | cells/ | one folder per cell |
 | tech/ | layer numbers and rule values taken from the kit's layout rules, and the row template |
 | lib/ | Liberty, one file per corner |
-| benches/ | the weak and compare benches and the ucan_fa14_1 keeper study |
+| benches/ | the weak, chain, compare and history benches and the ucan_fa14_1 circuit study |
 | ucan/ | Python package: layout and LEF code, characteriser, Liberty and Verilog writers, weak-node finder |
 | signoff/ | signoff configuration and the pending list |
 | doc/ | engineering notes |
