@@ -414,6 +414,15 @@ where Metal2 is free above or below it:
 The CO pin also runs left on its track to 4.93 um, between the XN and CO
 links. S is the strap of the left end slot.
 
+The grid points of CI and CO lie between Metal2 links 0.31 um apart, where a
+router's Via1 cover cannot keep Mn.b to both. neuron16 failed in global
+routing with no access point for CO in four instances and for CI in two, at
+placements where the router's Metal2 tracks (0.42 um pitch) missed the narrow
+gaps. Each of the two pins therefore also carries its own Metal2 link (CI at
+1.80 um, CO at 5.37 um, 0.485 to 3.305 um high) as a Metal2 pin shape with a
+Metal2 label, which the LEF writes into the pin's port and leaves out of the
+OBS. A router then reaches CI and CO on Metal2 or through Via2.
+
 The generator reads every width from the CDL. Where MN5 and MN13 differ, the
 stack node widens by 0.12 um to hold the Activ step. Where MP2 or MP3 is
 narrower than 0.30 um, the three PMOS slots around them widen by 0.06 um each

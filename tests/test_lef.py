@@ -121,6 +121,23 @@ def test_via1_under_metal2_is_not_written():
     assert parse(text)["obs"]["Metal2"] == [("1.5", "1", "1.7", "2")]
 
 
+def metal2_label(layout, cell, text, x, y):
+    index = layout.layer(*RULES.layer("Metal2_text"))
+    cell.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+
+def test_labelled_metal2_pin_piece_joins_its_port():
+    layout, cell = inverter()
+    draw(layout, cell, "Metal2", (880, 700, 1060, 2400), (1500, 1000, 1700, 2000))
+    draw(layout, cell, "Metal2_pin", (880, 700, 1060, 2400))
+    metal2_label(layout, cell, "Y", 970, 1500)
+    text = lef_text(cell, RULES, DIRECTIONS)
+    port = text[text.index("  PIN Y"):text.index("  END Y")]
+    assert "      LAYER Metal2 ;\n        RECT 0.88 0.7 1.06 2.4 ;\n    END" in port
+    assert port.count("PORT") == 1
+    assert parse(text)["obs"]["Metal2"] == [("1.5", "1", "1.7", "2")]
+
+
 def test_repeatable(tmp_path):
     layout, cell = inverter()
     write_lef(cell, tmp_path / "first.lef", RULES, DIRECTIONS)
@@ -162,6 +179,26 @@ def diagonal_metal(layout, cell):
     cell.shapes(index).insert(db.Polygon([db.Point(1500, 2300), db.Point(1700, 2500), db.Point(1700, 2300)]))
 
 
+def metal2_pin_without_label(layout, cell):
+    draw(layout, cell, "Metal2", (1500, 1000, 1700, 2000))
+    draw(layout, cell, "Metal2_pin", (1500, 1000, 1700, 2000))
+
+
+def metal2_label_of_no_pin(layout, cell):
+    draw(layout, cell, "Metal2", (1500, 1000, 1700, 2000))
+    draw(layout, cell, "Metal2_pin", (1500, 1000, 1700, 2000))
+    metal2_label(layout, cell, "B", 1600, 1500)
+
+
+def metal2_label_without_pin_shape(layout, cell):
+    draw(layout, cell, "Metal2", (1500, 1000, 1700, 2000))
+    metal2_label(layout, cell, "Y", 1600, 1500)
+
+
+def uncovered_metal2_pin(layout, cell):
+    draw(layout, cell, "Metal2_pin", (1500, 1000, 1700, 2000))
+
+
 def via2(layout, cell):
     cell.shapes(layout.layer(29, 0)).insert(db.Box(1550, 1050, 1740, 1240))
 
@@ -179,6 +216,10 @@ def via2(layout, cell):
         (uncovered_pin, DIRECTIONS, True, "pin shape at (1.75, 1) is not covered"),
         (diagonal_metal, DIRECTIONS, True, "is not Manhattan"),
         (via2, DIRECTIONS, True, "layer 29/0 holds shapes"),
+        (metal2_pin_without_label, DIRECTIONS, True, "Metal2 (1.5, 1; 1.7, 2) has a pin shape but no label"),
+        (metal2_label_of_no_pin, DIRECTIONS, True, "Metal2 label B names no signal pin"),
+        (metal2_label_without_pin_shape, DIRECTIONS, True, "Metal2 (1.5, 1; 1.7, 2) of pin Y has no pin shape"),
+        (uncovered_metal2_pin, DIRECTIONS, True, "Metal2 pin shape at (1.5, 1) is not covered"),
     ],
 )
 def test_fault(tmp_path, fault, directions, boundary, message):
