@@ -384,9 +384,9 @@ project's files and signoff's help. Nothing was simulated.
        is accepted only when the patched chain misses that period.
      - doc/spec.rst, Rated period: 2.35 ns from the Liberty of commit
        e012a96, the first of the input-gated restore (the keeper cell's
-       Liberty gave 18.05 ns). chain_fa14's rows in the CI run of the closing
-       commit, and the pass_pair_shrunk fault in signoff's faults check
-       (doc/fa14_study.rst, Faults).
+       Liberty gave 18.05 ns). chain_fa14's rows pass at six corners and the
+       pass_pair_shrunk fault is caught, in ``signoff run signoff/ucan.toml`` on the tree of commit 2c9dd93
+       (doc/fa14_study.rst, Chain and Faults).
    * - D3
      - The input-gated restore removes X's only settled weak state, so the
        finder lists no weak node: weak_margin and the chain's margin row lose
@@ -402,9 +402,8 @@ project's files and signoff's help. Nothing was simulated.
        test_compare.py holds the static limit for the new CDL, and the
        compare rows of ucan_fa14_1 are at 1.00. The chain's margin row samples
        every gate-driving node, weak or not (tests/test_chain.py). signoff's
-       faults check runs restore_deleted against spec:weak_margin and
-       pass_pair_shrunk against spec:chain_fa14_outputs in the CI run of the
-       closing commit.
+       faults check caught restore_deleted on spec:weak_margin and
+       pass_pair_shrunk on spec:chain_fa14_outputs in ``signoff run signoff/ucan.toml`` on the tree of commit 2c9dd93.
    * - D4
      - Settled starts contradict one transient carrying both edges. After A
        rises from (0,1,0) the stack node n0 holds 0.59 V with MN2 off, and

@@ -444,11 +444,14 @@ gate turns over nr in poly. X runs as a poly line through the muxes into the
 reader. The channel holds five tracks at 1.14, 1.54, 1.935, 2.33 and
 2.695 um, and doc/layout_rules.rst (ucan_fa14_1) gives the rules that the
 drawing needed. The generator reads every width from the CDL. Unequal restore
-widths or a pass pair below 0.30 um widen a slot and cost one site.
+widths or a pass pair below 0.30 um widen a slot and cost one site. CI and CO
+carry their own Metal2 links as port shapes too, because the muxes' Metal2
+links leave a router no Via1 onto their Metal1 (doc/layout_rules.rst,
+ucan_fa14_1).
 
 The extraction of the committed drawing puts 2.83 fF on X, 2.99 fF on XN,
 3.79 fF on AN and 1.71 fF on BN, coupling included. The compare bench on the
-extracted netlists (signoff's spec check, CI run of the closing commit) gives
+extracted netlists (signoff's spec check in ``signoff run signoff/ucan.toml`` on the tree of commit 2c9dd93) gives
 these worst-delay ratios against the extracted composition:
 
 .. list-table::
@@ -460,26 +463,35 @@ these worst-delay ratios against the extracted composition:
      - slow_1p08V_m40C
      - fast_1p32V_m40C
    * - S
-     - SRATIO_TYP
-     - SRATIO_125
-     - SRATIO_M40
-     - SRATIO_FAST
+     - 1.061
+     - 1.096
+     - 1.105
+     - 1.075
    * - CO
-     - CORATIO_TYP
-     - CORATIO_125
-     - CORATIO_M40
-     - CORATIO_FAST
+     - 1.115
+     - 1.144
+     - 1.174
+     - 1.081
 
 The first drawn cell gave 2.07 and 2.08 at typ_1p20V_25C and 8.35 and 8.74 at
-slow_1p08V_m40C. The new cell misses the static limit of 1.00 by 6 to 18%,
+slow_1p08V_m40C. The new cell misses the static limit of 1.00 by 6 to 17%,
 which signoff/pending lists. On the schematic gated_out was 0.85 to 0.93, so
-the drawing costs about 25%, against 11 to 13% for the first drawn cell.
-Against its schematic the extracted cell's CO is slowest on B into A&!CI,
-where X rises through the pass PMOS from BN and drives the muxes and the
-reader over its wiring, and AN carries the most wiring of any net because it
-reaches the XOR, the carry mux and the restore's strip. A drawing that keeps
-the muxes beside the XOR core would shorten X, XN and AN, and gated_row's
-wider input PMOS would drive AN and BN harder.
+the drawing costs about 25%, against 11 to 13% for the first drawn cell. Its
+charge per transition is 1.07 to 1.10 times the composition's (0.91 to 0.93
+on the schematic), its leakage 0.71 to 0.94 times and its area 0.76 times.
+
+CO is slowest when B changes with A = 1 and CI = 0, where X follows BN
+through the pass PMOS and drives the muxes and the reader over its wiring,
+and S when A changes with B = 0 and CI = 1. AN carries the most wiring of any
+net, because it reaches the XOR, the carry mux and the restore's strip. A
+drawing that keeps the muxes beside the XOR core would shorten X, XN and AN,
+and gated_row's wider input PMOS would drive AN and BN harder. Neither was
+done in this issue.
+
+The history bench on the extraction (same run) gives a spread of at most
+1.12% at the four Liberty corners, against 11.87% for the first drawn cell at
+typ_1p20V_25C, and the weak bench, which finds no weak node, flags no node at
+any corner.
 
 Chain
 =====
@@ -575,8 +587,8 @@ LVS clean at each width) gave:
 output row by 2% of VDD, too close to count on. At 0.30 um stage 4's S is
 still at the other rail at the sample. At typ_1p20V_25C both 0.30 and
 0.15 um settle within the period (1.430 and 1.543 ns). restore_deleted and
-pass_pair_shrunk were caught in the CI run of the closing commit (signoff's
-faults check).
+pass_pair_shrunk were caught, with inner_node_cut, by signoff's faults check
+in ``signoff run signoff/ucan.toml`` on the tree of commit 2c9dd93 (3 of 3).
 
 Keeper study (the first circuit)
 ================================

@@ -290,8 +290,50 @@ The absolute figures at typ_1p20V_25C, cell against composition:
 Every static cell is now at least as fast as its composition at every corner
 with Liberty, and at slow_1p08V_m40C too. ucan_ha_1 pays for it with 7% more
 charge per transition and 1 to 7% more leakage than its composition, and
-with one site over its aim. ucan_fa14_1 stays a listed miss against its
-limit of 1.25 until its delay study.
+with one site over its aim. ucan_fa14_1's rows above are the keeper circuit's.
+
+ucan_fa14_1 with the input-gated restore
+----------------------------------------
+
+The delay study (doc/fa14_study.rst) replaced the keeper with an input-gated
+restore, so the finder lists no weak node and the cell takes the static
+limit of 1.00. The compare bench in ``signoff run signoff/ucan.toml`` on the
+tree of commit 2c9dd93 gave, cell over composition:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - S, worst delay
+     - 1.061 (287.4 against 270.8 ps)
+     - 1.096
+     - 1.105
+     - 1.075
+   * - CO, worst delay
+     - 1.115 (275.4 against 247.1 ps)
+     - 1.144
+     - 1.174
+     - 1.081
+   * - charge per transition
+     - 1.082
+     - 1.086
+     - 1.104
+     - 1.070
+   * - leakage, loaded
+     - 0.912
+     - 0.936
+     - 0.712
+     - 0.872
+
+The area is 0.760 of the composition's (19 sites against 25). The keeper
+cell was 2.07 and 2.08 times slower at typ_1p20V_25C and 8.35 and 8.74 at
+slow_1p08V_m40C, so the new cell is within 1.25 at every corner but misses
+the static limit by 6 to 17%, which signoff/pending lists with its cause
+(doc/fa14_study.rst, Layout).
 
 ucan_ha_1 was first drawn in 12 sites with Metal1 only, in three diffusion
 strips (commit 7c75735). It gave S 0.977, 0.975 and 0.980 and CO 0.967, 0.966
