@@ -169,10 +169,9 @@ def arc_deck(title, model_lines, includes, cell, subckt, driver_ports, vdd, wind
     return "\n".join(deck), fixtures
 
 
-def walk_deck(title, model_lines, includes, cell, subckt, driver_ports, vdd, step):
-    """A closed walk through every one-input change, with the charge from the cell's own supply."""
-    states = logic.walk(len(cell.inputs))
-    fixture = Fixture(0, cell, subckt, driver_ports)
+def walk_waves(cell, states, vdd, step):
+    """pin: the PWL into its driver for a walk of states, one change every `step` ns from START; the
+    stimulus is inverted, because every driver inverts."""
     waves = {}
     for index, pin in enumerate(cell.inputs):
         points = [(0.0, vdd * (1 - states[0][index]))]
@@ -182,6 +181,14 @@ def walk_deck(title, model_lines, includes, cell, subckt, driver_ports, vdd, ste
                 time_ = START + (number - 1) * step
                 points += [(time_, points[-1][1]), (time_ + EDGE, value)]
         waves[pin] = "pwl(" + " ".join(f"{time_:.4f}n {value:g}" for time_, value in points) + ")"
+    return waves
+
+
+def walk_deck(title, model_lines, includes, cell, subckt, driver_ports, vdd, step):
+    """A closed walk through every one-input change, with the charge from the cell's own supply."""
+    states = logic.walk(len(cell.inputs))
+    fixture = Fixture(0, cell, subckt, driver_ports)
+    waves = walk_waves(cell, states, vdd, step)
     stop = START + (len(states) - 1) * step
     control = [f"meas tran charge integ i({fixture.supply()}) from={START}n to={stop}n"]
     for number in range(len(states)):

@@ -121,15 +121,7 @@ def glitch_deck(title, model_lines, includes, cell, subckt, driver_ports, vdd):
     """The closed walk of every one-input change, the maximum and minimum of each output within each step."""
     states = logic.walk(len(cell.inputs))
     fixture = compare.Fixture(0, cell, subckt, driver_ports)
-    waves = {}
-    for index, pin in enumerate(cell.inputs):
-        points = [(0.0, vdd * (1 - states[0][index]))]
-        for number in range(1, len(states)):
-            value = vdd * (1 - states[number][index])
-            if value != points[-1][1]:
-                time_ = compare.START + (number - 1) * GLITCH_STEP
-                points += [(time_, points[-1][1]), (time_ + compare.EDGE, value)]
-        waves[pin] = "pwl(" + " ".join(f"{time_:.4f}n {value:g}" for time_, value in points) + ")"
+    waves = compare.walk_waves(cell, states, vdd, GLITCH_STEP)
     stop = compare.START + (len(states) - 1) * GLITCH_STEP
     control = []
     for number in range(1, len(states)):
