@@ -316,15 +316,6 @@ def saved_names(chain):
     return [f"v({net})" for net in nets]
 
 
-def read_rows(path, names):
-    try:
-        return weak_bench.read_data(path, names)
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from None
-    except ValueError as error:
-        raise BenchError(f"{path}: a value that is not a number ({error})") from None
-
-
 def run_deck(chain, netlist, header, vdd, period, work, driver, mode, states, thresholds, known, ports):
     folder = Path(work) / f"{driver}_{mode}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -334,7 +325,7 @@ def run_deck(chain, netlist, header, vdd, period, work, driver, mode, states, th
     fanout.check(fanout.spice_instances(deck, known), known)
     (folder / "chain.sp").write_text(deck)
     weak_bench.simulate(folder, "chain.sp")
-    rows = read_rows(folder / "chain.txt", saved)
+    rows = weak_bench.read_data(folder / "chain.txt", saved)
     column = {name: index + 1 for index, name in enumerate(saved)}
     return analyse(rows, column, chain, thresholds, states, driver, mode, period, vdd)
 

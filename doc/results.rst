@@ -796,6 +796,71 @@ The stand-in's characterisation and the history walk of a six-input cell
 are most of the excess. The walk's cost grows with n x 2^n x n changes, 32
 times ucan_fa_1's for ucan_xnfa_1.
 
+ucan_fa14_1 with the input-gated restore
+----------------------------------------
+
+With the redrawn ucan_fa14_1, chain_fa14 and three faults, ``CI=true bash
+.ci/run`` on a fresh clone of commit 0e502ca under ``taskset -c 0,1``, with an
+empty HOME, exited 0 after 3,245 s (54.1 minutes). Its last line was
+``SIGNOFF OPEN ucan (not signed off): 11 passed; open: arcs, spec, goals;
+not applicable: lock``, and the unit tests reported 504 passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - two cores, s
+   * - install (venv, pip)
+     - 15
+   * - layout, LEF and extraction
+     - 26
+   * - Liberty at four corners and Verilog
+     - 956
+   * - neuron16 through ORFS
+     - 216
+   * - template comparison
+     - 1
+   * - unit tests (504)
+     - 171
+   * - signoff run
+     - 1,860
+   * - total
+     - 3,245
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - seconds
+   * - lef, original, rebuilt, lvs, pex, liberty
+     - 1, 1, 5, 6, 6, 6
+   * - abutment
+     - 71
+   * - routed
+     - 95
+   * - drc
+     - 113
+   * - logic (six corners)
+     - 755
+   * - arcs (four corners, 1,487 items)
+     - 1,171
+   * - spec (weak and chain benches at six corners, compare and history
+       benches for four cells at four)
+     - 1,254
+   * - goals
+     - 0
+   * - faults (three)
+     - 604
+
+From the times of its files, the chain bench took 111 to 259 s a corner
+(1,112 s summed), each corner's six decks on two processes. ucan_fa14_1's
+Liberty took 170 to 220 s of ngspice a corner, against 144 to 541 s for the
+keeper cell, and the four corners took 956 s on two workers. The whole run is
+54 of the 60 minutes, so release 1 now projects to about 210 minutes on two
+cores: the table above less this run's 13 minutes more of signoff, and less
+about 5 of the 9 minutes that chain_fa14 and the two ucan_fa14_1 faults took
+in the estimate (budget:release1 in signoff/pending).
+
 Weak bench time
 ===============
 
