@@ -856,10 +856,11 @@ From the times of its files, the chain bench took 111 to 259 s a corner
 (1,112 s summed), each corner's six decks on two processes. ucan_fa14_1's
 Liberty took 170 to 220 s of ngspice a corner, against 144 to 541 s for the
 keeper cell, and the four corners took 956 s on two workers. The whole run is
-54 of the 60 minutes, so release 1 now projects to about 210 minutes on two
-cores: the table above less this run's 13 minutes more of signoff, and less
-about 5 of the 9 minutes that chain_fa14 and the two ucan_fa14_1 faults took
-in the estimate (budget:release1 in signoff/pending).
+54 of the 60 minutes. Release 1 now projects to about 210 minutes on two
+cores, an estimate and not a run: the 205 minutes of Four Liberty corners,
+plus this run's 13 more minutes of signoff, less about 5 of the 9 minutes
+that the estimate gave chain_fa14 and the two ucan_fa14_1 faults
+(budget:release1 in signoff/pending).
 
 Weak bench time
 ===============
