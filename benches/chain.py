@@ -7,7 +7,6 @@ import bisect
 import concurrent.futures
 import math
 import os
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -17,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ucan import cdl, characterise, fanout, liberty, logic, weak  # noqa: E402
+import compare  # noqa: E402
 import weak as weak_bench  # noqa: E402
 
 BenchError = weak_bench.BenchError
@@ -172,15 +172,7 @@ def transient_deck(header, netlist, chain, driver, mode, states, period, vdd, sa
         net = chain.net(stage, pin)
         values = [state[chain.pins.index(pin)] if stage == 1 else free_value(mode, number)
                   for number, state in enumerate(states)]
-        # Stimulus inverted, because every driver inverts
-        points = [(0.0, vdd * (1 - values[0]))]
-        for number in range(1, len(states)):
-            value = vdd * (1 - values[number])
-            if value != points[-1][1]:
-                start = number * step + weak_bench.OFFSET
-                points += [(start, points[-1][1]), (start + weak_bench.RAMP, value)]
-        wave = " ".join(f"{time_:.4f}n {value:g}" for time_, value in points)
-        lines.append(f"vstim_{net} stim_{net} 0 pwl({wave})")
+        lines.append(f"vstim_{net} stim_{net} 0 {weak_bench.stimulus(values, vdd, step)}")
         if pin in chain.free:
             nets = {"Y": net, "A": f"stim_{net}", "B": held, "C": held, "D": held, "VDD": "VDD", "VSS": "VSS"}
             lines.append(driver_line(f"xdrive_{net}", ports[cell_name], cell_name, nets))
@@ -210,21 +202,9 @@ def reader_thresholds(chain, header, vdd, work):
         raise BenchError(f"{chain.subckt.name}: no gate-driving node to sample")
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(characterise.spiceinit(os.environ["PDK_ROOT"]))
-    (work / "thresholds.sp").write_text(weak_bench.threshold_deck(header, every, vdd))
-    text = weak_bench.simulate(work, "thresholds.sp")
-    values = {}
-    for number, reader in enumerate(every):
-        match = re.search(rf"^threshold{number}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-        if not match:
-            raise BenchError(f"no threshold for reader {reader_label(reader)} (log {work / 'thresholds.log'})")
-        values[id(reader)] = float(match.group(1))
-    return {node: [(reader_label(reader), values[id(reader)]) for reader in found[node]] for node in chain.gates}
-
-
-def reader_label(reader):
-    if reader[0] == "inverter":
-        return f"inverter {reader[1].name}/{reader[2].name}"
-    return reader[1].name
+    values = weak_bench.measure_thresholds(every, header, vdd, work)
+    return {node: [(weak_bench.reader_label(reader), values[id(reader)]) for reader in found[node]]
+            for node in chain.gates}
 
 
 # ONE DECK
@@ -571,12 +551,7 @@ def driver_slews(library, cell_name, work):
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(characterise.spiceinit(os.environ["PDK_ROOT"]))
     (work / "slews.sp").write_text(deck)
-    text = weak_bench.simulate(work, "slews.sp")
-    values = {}
-    for line in text.splitlines():
-        match = characterise.MEASURE.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
+    values = compare.measurements(weak_bench.simulate(work, "slews.sp"))
     found = {}
     for label, pin, edge, name in measures:
         if f"{name}_low" not in values or f"{name}_high" not in values:

@@ -78,7 +78,38 @@ def threshold_deck(header, readers_, vdd):
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 
+def measure_thresholds(every, header, vdd, work):
+    """id(reader): its threshold (V), from one DC deck in WORK."""
+    (Path(work) / "thresholds.sp").write_text(threshold_deck(header, every, vdd))
+    text = simulate(work, "thresholds.sp")
+    thresholds = {}
+    for number, reader in enumerate(every):
+        match = re.search(rf"^threshold{number}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+        if not match:
+            raise BenchError(f"no threshold for reader {reader_label(reader)} (log {Path(work) / 'thresholds.log'})")
+        # For a PMOS the sweep gives the gate voltage below which it conducts, VDD less |Vt|
+        thresholds[id(reader)] = float(match.group(1))
+    return thresholds
+
+
+def reader_label(reader):
+    if reader[0] == "inverter":
+        return f"inverter {reader[1].name}/{reader[2].name}"
+    return reader[1].name
+
+
 # TRANSIENT
+
+def stimulus(values, vdd, step):
+    """The PWL text into a driver for one value a step; inverted, because every driver inverts."""
+    points = [(0.0, vdd * (1 - values[0]))]
+    for number in range(1, len(values)):
+        value = vdd * (1 - values[number])
+        if value != points[-1][1]:
+            start = number * step + OFFSET
+            points += [(start, points[-1][1]), (start + RAMP, value)]
+    return "pwl(" + " ".join(f"{time_:.4f}n {value:g}" for time_, value in points) + ")"
+
 
 def transient_deck(header, netlist, subckt, pins, diffusion, driver, states, period, vdd, saved, data):
     cell_name, level = DRIVERS[driver]
@@ -86,15 +117,8 @@ def transient_deck(header, netlist, subckt, pins, diffusion, driver, states, per
     lines = ["* weak bench", *header, f".include {netlist}", f".include {stdcells()}",
              f"vvdd VDD 0 {vdd}", "vvss VSS 0 0"]
     for pin in pins:
-        # Stimulus inverted, because every driver inverts
-        points = [(0.0, vdd * (1 - states[0][pins.index(pin)]))]
-        for number in range(1, len(states)):
-            value = vdd * (1 - states[number][pins.index(pin)])
-            if value != points[-1][1]:
-                start = number * step + OFFSET
-                points += [(start, points[-1][1]), (start + RAMP, value)]
-        wave = " ".join(f"{time_:.4f}n {value:g}" for time_, value in points)
-        lines.append(f"vstim_{pin} stim_{pin} 0 pwl({wave})")
+        wave = stimulus([state[pins.index(pin)] for state in states], vdd, step)
+        lines.append(f"vstim_{pin} stim_{pin} 0 {wave}")
         if pin in diffusion:
             held = "VDD" if level else "VSS"
             lines.append(f"xdrive_{pin} {pin} stim_{pin} {held} {held} {held} VDD VSS {cell_name}")
@@ -172,16 +196,7 @@ def run(cdl_path, cell, netlist, header, vdd, period, work, drivers=("nor4", "na
     # READER THRESHOLDS
     found = {node: readers(subckt, node) for node in report.weak}
     every = [reader for node in report.weak for reader in found[node]]
-    thresholds = {}
-    if every:
-        (work / "thresholds.sp").write_text(threshold_deck(header, every, vdd))
-        text = simulate(work, "thresholds.sp")
-        for number, reader in enumerate(every):
-            match = re.search(rf"^threshold{number}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-            if not match:
-                raise BenchError(f"no threshold for reader {number} (log {work / 'thresholds.log'})")
-            # For a PMOS the sweep gives the gate voltage below which it conducts, VDD less |Vt|
-            thresholds[id(reader)] = float(match.group(1))
+    thresholds = measure_thresholds(every, header, vdd, work) if every else {}
 
     # SOLVED LEVELS OF EVERY STATE
     states = logic.walk(len(pins))

@@ -195,6 +195,10 @@ def metal2_label_without_pin_shape(layout, cell):
     metal2_label(layout, cell, "Y", 1600, 1500)
 
 
+def stray_metal2_label(layout, cell):
+    metal2_label(layout, cell, "Y", 1600, 1500)
+
+
 def uncovered_metal2_pin(layout, cell):
     draw(layout, cell, "Metal2_pin", (1500, 1000, 1700, 2000))
 
@@ -220,6 +224,7 @@ def via2(layout, cell):
         (metal2_label_of_no_pin, DIRECTIONS, True, "Metal2 label B names no signal pin"),
         (metal2_label_without_pin_shape, DIRECTIONS, True, "Metal2 (1.5, 1; 1.7, 2) of pin Y has no pin shape"),
         (uncovered_metal2_pin, DIRECTIONS, True, "Metal2 pin shape at (1.5, 1) is not covered"),
+        (stray_metal2_label, DIRECTIONS, True, "Metal2 label Y is on no Metal2"),
     ],
 )
 def test_fault(tmp_path, fault, directions, boundary, message):

@@ -357,6 +357,13 @@ class Cell:
                 if room < self.r("Gat.d"):
                     return (x0, bottom, x1, top), getattr(gate, kind)
         return (x0, bottom, x1, top), None
+
+    def _refuse_narrow_contact(self, index, kind):
+        contact = self.contact_activ(index, kind)
+        if contact and contact[1]:
+            raise LayoutError(f"{self.name}: slot {index} ({getattr(self.columns[index], kind)}) is too narrow for "
+                              f"the Activ around its contact, Gat.d from {contact[1]}")
+
     def _activ_step(self, index, kind, side):
         """Where the Activ of the gate at `index` ends on one side (-1 left, +1 right).
 
@@ -433,10 +440,7 @@ class Cell:
         room = top - bottom - 2 * enclosure
         most = (room + space) // (size + space)
         count = most if count is None else count
-        contact = self.contact_activ(index, kind)
-        if contact and contact[1]:
-            raise LayoutError(f"{self.name}: slot {index} ({getattr(slot, kind)}) is too narrow for the Activ "
-                              f"around its contact, Gat.d from {contact[1]}")
+        self._refuse_narrow_contact(index, kind)
         if count < 1 or count > most:
             raise LayoutError(f"{self.name}: slot {index} ({getattr(slot, kind)}) holds {most} contacts, "
                               f"not {count}")
@@ -506,10 +510,7 @@ class Cell:
         slot = self.columns[index]
         bottom, top = self.activ_extent(index, kind)
         size, enclosure = self.r("Cnt.a"), self.r("Cnt.c")
-        contact = self.contact_activ(index, kind)
-        if contact and contact[1]:
-            raise LayoutError(f"{self.name}: slot {index} ({getattr(slot, kind)}) is too narrow for the Activ "
-                              f"around its contact, Gat.d from {contact[1]}")
+        self._refuse_narrow_contact(index, kind)
         if y0 < bottom + enclosure or y0 + size > top - enclosure:
             raise LayoutError(f"{self.name}: slot {index} ({getattr(slot, kind)}) has no room for a "
                               f"contact at y {y0 * DBU:.3f}")

@@ -208,7 +208,8 @@ def lef_text(cell, rules, directions, site="CoreSite", order=None, antenna=None)
                          f"Metal2 drawing")
     metal2_ports, metal2_obstructions = {}, []
     metal2_labels = _labels(cell, rules, "Metal2_text")
-    for polygon in metal2.merged().each():
+    metal2_pieces = list(metal2.merged().each())
+    for polygon in metal2_pieces:
         labels = {label for label, x, y in metal2_labels if polygon.inside(db.Point(x, y))}
         box = polygon.bbox()
         where = f"({um(box.left)}, {um(box.bottom)}; {um(box.right)}, {um(box.top)})"
@@ -227,7 +228,7 @@ def lef_text(cell, rules, directions, site="CoreSite", order=None, antenna=None)
             raise ValueError(f"{name}: Metal2 {where} of pin {label} has no pin shape")
         metal2_ports.setdefault(label, []).extend(_rectangles(polygon))
     stray = [label for label, x, y in metal2_labels
-             if not any(polygon.inside(db.Point(x, y)) for polygon in metal2.merged().each())]
+             if not any(polygon.inside(db.Point(x, y)) for polygon in metal2_pieces)]
     if stray:
         raise ValueError(f"{name}: Metal2 label {stray[0]} is on no Metal2")
 
