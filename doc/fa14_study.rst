@@ -558,7 +558,8 @@ faults check plants each in a copy of the project:
 
 The shrink was chosen from the clean chain's slack at slow_1p08V_m40C, where
 it settles in 2.010 ns of 2.35 ns. ``benches/chain.py --period 2.35`` at that
-corner on extractions of the shrunk cell (drawn in a scratch copy, DRC and
+corner on extractions of the shrunk cell (the drawing of commit e012a96 with
+the pass pair changed, built in a scratch copy, DRC and
 LVS clean at each width) gave:
 
 .. list-table::
