@@ -32,7 +32,7 @@ GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/
 CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
 	ucan/weak.py signoff/ucan.limits.toml
 
-.PHONY: all layout liberty views standin standin-liberty template template-check test weak chain compare history signoff check clean widths venv neuron16
+.PHONY: all layout liberty views standin standin-liberty template template-check test weak chain compare history settle signoff check clean widths venv neuron16
 .DELETE_ON_ERROR:
 
 # PYTHON VENV
@@ -194,6 +194,20 @@ build/history/%.txt: $(NETLISTS) benches/history.py | $(VENV_READY)
 	$(RUN) benches/history.py --cell $(*D) --corner $(*F) --jobs 1 \
 		--netlist build/extracted/$(*D).spice --work build/history/$* > $@.partial
 	@{ echo "$(*D) at $(*F):"; cat $@.partial; } > $@ && rm $@.partial
+
+# The settle bench on ucan_fa14_1 at the four Liberty corners, for design work; signoff's spec check runs the
+# same bench on its own extraction.
+SETTLE_RUNS = $(CORNERS:%=build/settle/ucan_fa14_1/%.txt)
+settle:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(SETTLE_RUNS)
+	@cat $(SETTLE_RUNS)
+
+build/settle/ucan_fa14_1/%.txt: build/extracted/ucan_fa14_1.spice build/extracted/sg13g2_inv_1.spice lib/ucan_%.lib \
+		benches/settle.py | $(VENV_READY)
+	@mkdir -p $(@D)
+	$(RUN) benches/settle.py --cell ucan_fa14_1 --corner $* --jobs 1 \
+		--netlist build/extracted/ucan_fa14_1.spice --work build/settle/ucan_fa14_1/$* > $@.partial
+	@{ echo "ucan_fa14_1 at $*:"; cat $@.partial; } > $@ && rm $@.partial
 
 # The verdict is kept in build/signoff.log, whose last line .ci/run reads.
 signoff:

@@ -328,6 +328,12 @@ otherwise.
      - the slowest history at most 10% above the settled delay, at the four
        Liberty corners
      - history_CELL
+   * - settle
+     - every output that a one-input change leaves at its level, driven and
+       loaded by sg13g2_inv_1 and at the grid's least slew and load
+     - its last crossing of VDD/2 no later than the Liberty's largest delay
+       from the pin, at the four Liberty corners
+     - settle_CELL
 
 Compare bench
 -------------
@@ -528,6 +534,102 @@ gives 347.1 ps on the same arc (27% above settled). The characteriser's
 earlier transient of both edges started the same way and gave 350.2 ps in
 the table (doc/characterisation.rst, Transients). The bench does not cover
 such starts.
+
+Settle bench
+------------
+
+An output that an input change leaves at its level can still pulse, where
+one path through the cell moves it before another path holds it. Liberty
+holds only the sensitising arcs, so STA does not see such a pulse, and a
+later stage that samples the output before it returns takes a wrong value.
+The settle bench (benches/settle.py) holds every such pulse to the delay
+that STA already allows from the changing pin. The rules are these:
+
+- A hold case is a start state, a one-input change from it and an output
+  whose value the change does not move. A full adder has 12, all on CO.
+- Every hold case runs in two set-ups on the extracted cell, each a fixture
+  that starts from the operating point of its start state, with a largest
+  step of 1 ps. In the gate set-up the changing input is driven by the
+  extracted sg13g2_inv_1 from a 20 ps ideal edge, the other inputs are held
+  by sg13g2_inv_1 and every output is loaded by one sg13g2_inv_1. In the
+  grid set-up the changing input is an ideal straight ramp at the grid's
+  least slew (18.6 ps from 20 to 80%, 31 ps from 0 to 100% with the
+  library's slew thresholds), the other inputs are ideal DC sources and
+  every output carries the grid's least load (1 fF).
+- The settle time runs from the pin's crossing of VDD/2 to the output's
+  last crossing of VDD/2 after it, and is 0 where the output does not cross.
+  The move is the output's largest distance from its rail, in % of VDD.
+- The bound is the shipped Liberty's largest cell_rise or cell_fall over
+  every timing group from the pin to the output (each ``when`` and the
+  default arc), interpolated bilinearly. The gate set-up takes the pin's
+  20 to 80% slew as measured, divided by slew_derate_from_library, and the
+  capacitance of sg13g2_inv_1's pin A from the kit's Liberty at the corner.
+  The grid set-up takes the grid's least slew and load. A load or a slew
+  beyond the grid fails the bench.
+- sg13g2_inv_1 drives the pins faster than the grid's least slew on falling
+  edges at typ_1p20V_25C and on every edge at fast_1p32V_m40C (10.0 to
+  16.4 ps), so a gate set-up slew below 18.6 ps is looked up at 18.6 ps and
+  the bench's line for that case says so. For the failing case at
+  fast_1p32V_m40C this gives 153.5 ps, against 152.2 ps from a straight
+  extrapolation of the table's first two rows.
+- The kit has no Liberty at slow_1p08V_m40C, so the capacitance there is
+  taken from slow_1p08V_125C (2.70 fF), which has the same models and VDD.
+- Every output must lie within 2% of VDD of its rail at the operating point
+  and of the new state's rail at the end of the window. A window that ends
+  too early is doubled, as the history bench's period is (1, 2, 4 and 8 ns).
+- settle_ratio, the largest settle time over its bound over every hold case
+  and both set-ups, must be at most 1.00 at the four Liberty corners (row
+  settle_CELL). hold_move_pct, the deepest move of any held output, is
+  recorded and not bound.
+
+The bench prints both figures, one line per hold case and set-up, and the
+case of the largest ratio. The table gives ucan_fa14_1 of commit 7d188cd on
+its extraction, each corner run standalone with ``--jobs 2`` on two cores.
+The case is CO on A rising with B = CI = 0 at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_ratio
+     - gate set-up (last crossing, bound)
+     - grid set-up (last crossing, bound)
+     - hold_move_pct
+     - time
+   * - typ_1p20V_25C
+     - 1.180
+     - 280.6 ps, 237.8 ps
+     - 266.4 ps, 230.4 ps
+     - 101.9
+     - 36 s
+   * - slow_1p08V_125C
+     - 1.136
+     - 453.5 ps, 399.2 ps
+     - 427.0 ps, 384.5 ps
+     - 101.8
+     - 27 s
+   * - slow_1p08V_m40C
+     - 1.161
+     - 488.5 ps, 420.7 ps
+     - 460.0 ps, 407.0 ps
+     - 103.8
+     - 21 s
+   * - fast_1p32V_m40C
+     - 1.142
+     - 175.3 ps, 153.5 ps
+     - 169.1 ps, 149.5 ps
+     - 101.6
+     - 20 s
+
+ucan_fa14_1 misses at every corner, which signoff/pending lists. With
+B = CI = 0, X is 0 and the carry mux CON = X ? CIN : AN passes AN. When A
+rises in the gate set-up at typ_1p20V_25C, AN crosses VDD/2 38 ps after A
+and CON follows at 77 ps, but X and XN cross only at 114 and 159 ps, when
+the mux turns to CIN and CON returns high. CO therefore rises to the full
+rail and falls again. No other hold case crosses VDD/2. On the schematic (candidate
+gated_out, the same circuit) at typ_1p20V_25C the pulse is as high but ends
+at 229.1 ps against 237.2 ps, a ratio of 0.97, so the cell misses the bound
+only with its extracted wiring.
 
 Chain bench
 -----------
