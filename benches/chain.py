@@ -358,15 +358,18 @@ def rated_period(sums):
     return corner, total, round_up(SCALE * total)
 
 
-def bilinear(table, slew, load, where):
-    """OpenSTA's bilinear interpolation of a table indexed by input slew and load, within the table only."""
+def bilinear(table, slew, load, where, faster=False):
+    """OpenSTA's bilinear interpolation of a table indexed by input slew and load, within the table only;
+    with `faster`, a slew below the table's least is extrapolated from its first two rows, as OpenSTA does."""
     slews, loads, values = table.index(1), table.index(2), table.values()
     if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
         raise BenchError(f"{where}: {table.kind} is not {len(slews)} by {len(loads)}")
     for name, axis, point in (("slew", slews, slew), ("load", loads, load)):
+        if faster and name == "slew" and point < axis[0]:
+            continue
         if not axis[0] <= point <= axis[-1]:
             raise BenchError(f"{where}: {table.kind} at {name} {point:.6g} lies outside the table "
-                             f"({axis[0]:g} to {axis[-1]:g}); the rate does not extrapolate")
+                             f"({axis[0]:g} to {axis[-1]:g}) and is not extrapolated")
         if len(axis) < 2:
             raise BenchError(f"{where}: {table.kind} has one {name} point")
 

@@ -90,7 +90,7 @@ def bound(library_, cell_name, pin, output, slew, load):
             raise BenchError(f"{where}: the arc {label} has no delay table")
         for table in tables:
             chain.check_template(library_, table, where)
-            value = chain.bilinear(table, slew, load, f"{where}, {label}")
+            value = chain.bilinear(table, slew, load, f"{where}, {label}", faster=True)
             largest = value if largest is None else max(largest, value)
     if largest is None:
         raise BenchError(f"{where}: no arc from {pin} to {output}")
@@ -237,9 +237,9 @@ def measure(cell, netlist, kit_netlists, model_lines, vdd, library_, capacitance
             slew, found, _ = measured[change, setup]
             slew, load = (slew, capacitance) if setup == "gate" else (SLEW, LOAD)
             settle, move = found[output]
-            # A gate set-up slew below the grid's least is looked up at the least slew, because sg13g2_inv_1
-            # drives the pins faster than that at the typical and fast corners; a notes line names each
-            delay = bound(library_, cell.name, cell.inputs[change[1]], output, max(slew, SLEW), load)
+            # sg13g2_inv_1 drives the pins faster than the grid's least slew at the typical and fast corners,
+            # so the bound is extrapolated below it as OpenSTA extrapolates; a notes line names each such case
+            delay = bound(library_, cell.name, cell.inputs[change[1]], output, slew, load)
             holds.append(Hold(change, output, setup, move, settle, delay, slew, load))
     return holds, history.PERIOD * 2 ** rung
 
@@ -266,10 +266,13 @@ def report(cell, holds, window):
         pin = cell.inputs[hold.change[1]]
         notes.append(f"{state}, {pin} {'fall' if hold.change[0][hold.change[1]] else 'rise'}, {hold.output}, "
                      f"{hold.setup}: move {hold.move:.1f}%, last crossing {hold.settle * 1e3:.1f} ps, bound "
-                     f"{hold.bound * 1e3:.1f} ps at {max(hold.slew, SLEW) * 1e3:.1f} ps and {hold.load * 1e3:.2f} fF"
-                     + (f" (pin slew {hold.slew * 1e3:.1f} ps, below the grid)" if hold.slew < SLEW else ""))
-    notes.append(f"slowest: {slowest.output} on {history.change_label(cell, slowest.change)}, {slowest.setup} set-up; "
-                 f"every run settled within {window:g} ns")
+                     f"{hold.bound * 1e3:.1f} ps at {hold.slew * 1e3:.1f} ps and {hold.load * 1e3:.2f} fF"
+                     + (" (slew below the grid, extrapolated)" if hold.slew < SLEW else ""))
+    if slowest.ratio > 0:
+        notes.append(f"slowest: {slowest.output} on {history.change_label(cell, slowest.change)}, {slowest.setup} "
+                     f"set-up; every run settled within {window:g} ns")
+    else:
+        notes.append(f"no held output crosses VDD/2; every run settled within {window:g} ns")
     return figures, notes
 
 

@@ -417,3 +417,22 @@ project's files and signoff's help. Nothing was simulated.
        settled side states), and tests/test_settled_start.py holds one edge
        of a hand-made stack case to its settled start. The cost was measured
        again: doc/results.rst, Four corners from settled starts.
+
+Filed reports
+=============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 20 25
+
+   * - id
+     - case
+     - severity
+     - fix
+     - test or run that covers it
+   * - F1
+     - CO pulsed to the rail after every Liberty arc when A rose with
+       B = CI = 0: the carry mux took AN before X switched.
+     - high
+     - Input-gated stacks give the carry's A = B side.
+     - settle_ucan_fa14_1, four Liberty corners.

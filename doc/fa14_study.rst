@@ -13,18 +13,28 @@ The circuit was chosen twice. The keeper study chose the first drawn circuit
 by the weak bench and then the fewest devices. It passed the weak bench at
 every corner but was 2.1 times slower than the kit composition at
 typ_1p20V_25C and 8.4 times at slow_1p08V_m40C, so the delay study below
-chose again with delay deciding. The keeper study is kept after it as the
-record of the first circuit.
+chose again with delay deciding, among the candidates that hold every output
+that an input change leaves at its level. The keeper study is kept after it
+as the record of the first circuit.
 
 The chosen circuit
 ==================
 
 A and B are buffered by in-cell inverters, and a 4T XOR gives X = AN^BN. With
 A = B = 1 both pass PMOS carry a weak 0, and two NMOS in series from X to VSS,
-gated by A and B, pull X to the rail in that state only. X therefore has no
+gated by B and A, pull X to the rail in that state only. X therefore has no
 weak level in any settled state, and ``python3 -m ucan.weak`` lists no weak
 node. The restore never fights the pass pair in a settled state, and it
 starts from the input edge rather than from the reader.
+
+The carry mux selects CIN with X = 1. With X = 0 (A = B) CON must be the
+inverse of A, and two input-gated stacks give it: two NMOS in series, gated
+by B and A, pull CON to VSS with A = B = 1, and two PMOS in series pull it to
+VDD with A = B = 0. When A or B leaves A = B, the stack that held CON turns
+off at the input edge, and CON floats at its old level until X selects CIN.
+A pass pair from AN in their place would hand AN's edge to CON about 100 ps
+before X switches the mux, and CO would pulse to the other rail and back
+(Delay study, Results). Neither stack fights the mux in a settled state.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +51,7 @@ starts from the input edge rather than from the reader.
      - 4T XOR, pass pair and series pair
      - 0.64
      - 1.12
-   * - MN5 MN13
+   * - MN13 MN5
      - input-gated restore, X to VSS through nr
      - 0.30
      -
@@ -57,18 +67,22 @@ starts from the input edge rather than from the reader.
      - sum mux SN = X ? CI : CIN
      - 0.30
      - 0.30
-   * - MN10 MP9 MN11 MP10
-     - carry mux CON = X ? CIN : AN
+   * - MN10 MP9
+     - carry mux, CON = CIN with X = 1
+     - 0.42
+     - 0.64
+   * - MN14 MN11, MP12 MP10
+     - carry stacks, CON to VSS with A = B = 1 and to VDD with A = B = 0
      - 0.30
-     - 0.30
+     - 0.64
    * - MN9 MP8, MN12 MP11
      - output inverters S, CO
      - 0.84
      - 1.12
 
-That is 26 devices and 16.46 um of device width, the candidate gated_out
-below. CI drives the sum mux's
-diffusion and is the one diffusion-driving pin; A and B drive gates only.
+That is 28 devices and 18.20 um of device width, the candidate stacked_sized
+below. CI drives the sum mux's diffusion and is the one diffusion-driving pin.
+A and B drive gates only.
 
 Delay study
 ===========
@@ -104,7 +118,8 @@ Candidates
 ----------
 
 The four candidates of the keeper study that passed it, the first drawn
-circuit, and six with the input-gated restore:
+circuit, six with the input-gated restore whose carry mux takes AN, and four
+whose carry takes its A = B side from input-gated stacks:
 
 .. list-table::
    :header-rows: 1
@@ -160,6 +175,29 @@ circuit, and six with the input-gated restore:
        AN, against CO's glitch
      - 30
      - 18.38
+   * - stacked
+     - gated_out with the carry's A = B side from two stacks on CON, A next
+       to CON, 0.30 um NMOS and PMOS, in place of the pass pair from AN
+     - 28
+     - 17.06
+   * - stacked_mid
+     - stacked at 0.50 um NMOS and 0.64 um PMOS
+     - 28
+     - 18.14
+   * - stacked_wide
+     - stacked at 0.74 um NMOS and 1.12 um PMOS
+     - 28
+     - 19.58
+   * - stacked_drawn
+     - stacked with B next to CON in both stacks and next to X in the
+       restore, the order that the layout takes
+     - 28
+     - 17.06
+   * - stacked_sized
+     - stacked_drawn with a 0.42 um NMOS and 0.64 um PMOS carry mux and a
+       0.64 um pull-up, sized on the extraction (Sizing, below)
+     - 28
+     - 18.20
 
 Results
 -------
@@ -254,6 +292,41 @@ composition, and FAIL marks a corner where the weak bench failed.
      - 0.912
      - 0.994
      - 0.944
+   * - stacked
+     - 0.903
+     - 0.914
+     - 0.934
+     - 0.879
+     - 0.915
+     - 0.928
+   * - stacked_mid
+     - 0.966
+     - 0.980
+     - 1.001
+     - 0.937
+     - 0.959
+     - 0.993
+   * - stacked_wide
+     - 1.043
+     - 1.063
+     - 1.087
+     - 1.009
+     - 1.037
+     - 1.074
+   * - stacked_drawn
+     - 0.883
+     - 0.895
+     - 0.911
+     - 0.861
+     - 0.908
+     - 0.903
+   * - stacked_sized
+     - 0.863
+     - 0.876
+     - 0.911
+     - 0.854
+     - 0.922
+     - 0.870
 
 .. list-table::
    :header-rows: 1
@@ -318,14 +391,43 @@ composition, and FAIL marks a corner where the weak bench failed.
      - 1.86
      - 2
      - no weak node
+   * - stacked
+     - 0.888
+     - 1.81
+     - 0
+     - no weak node
+   * - stacked_mid
+     - 0.901
+     - 1.80
+     - 1
+     - no weak node
+   * - stacked_wide
+     - 0.918
+     - 1.78
+     - 1
+     - no weak node
+   * - stacked_drawn
+     - 0.887
+     - 1.79
+     - 0
+     - no weak node
+   * - stacked_sized
+     - 0.914
+     - 1.76
+     - 1
+     - no weak node
 
-No candidate has a glitch on S. Every CO glitch comes from A rising into
-A&!B&!CI, where AN reaches the carry mux before X switches it. The first
-eight candidates ran as ``python3 benches/fa14_study.py`` with ``--jobs 4``
-under ``taskset -c 0-3`` on the tree of commit 8aed72a, whose table did not
-yet label a glitch full or part, in 44 minutes beside other jobs. gated_out
-and gated_wide ran the same way with ``--jobs 8`` in 6 minutes, and gated_row
-on its own in 5 minutes.
+No candidate has a glitch on S. Every CO glitch of 35% of VDD or more comes
+from A rising into A&!B&!CI, where AN reaches the carry mux before X switches
+it. The first eight candidates ran as ``python3 benches/fa14_study.py`` with
+``--jobs 4`` under ``taskset -c 0-3`` on the tree of commit 8aed72a, whose
+table did not yet label a glitch full or part, in 44 minutes beside other
+jobs. gated_out and gated_wide ran the same way with ``--jobs 8`` in 6
+minutes, and gated_row on its own in 5 minutes. gated_out, stacked,
+stacked_mid and stacked_wide ran again together with ``--jobs 4`` under
+``taskset -c 4-7`` in 21 minutes beside other jobs, with gated_out's figures
+unchanged, and stacked_drawn and stacked_sized each on its own in 7
+minutes.
 
 Observations:
 
@@ -351,21 +453,38 @@ Observations:
   holds 1.24 um. The generator stops on it. Two fingers would add a column
   to each input inverter.
 
-gated_wide and then gated_row are the fastest at every corner. gated_wide
-cannot be drawn in one row. gated_row can in principle, but the drawn cell's
-gate contacts on the 1.935 um track keep Cnt.e only from PMOS up to 1.12 um,
-and the A inverter's contact stands there. The generator stops on it, and
-moving that contact was not done here. We therefore chose gated_out, the
-fastest candidate that the drawn cell holds. gated_row is 1.5 to 1.9% faster
-at every corner on the schematic, and signoff/pending keeps it as a study row.
+- The AN-data candidates' CO glitch reaches 55 to 65% of VDD under four
+  sg13g2_inv_1 loads. Under one load on the drawn gated_out it reached the
+  full rail and ended after the Liberty's slowest arc from A to CO at every
+  Liberty corner, which the settle row forbids (doc/spec.rst, Settle bench).
+  The stacked candidates move CO by at most 1% of VDD, because the stack
+  that held CON lets go at the input edge.
+- Wider stacks load A and B and add diffusion to CON. stacked_mid and
+  stacked_wide are slower than stacked at every corner, up to 1.087 times the
+  composition at slow_1p08V_m40C.
+- stacked_drawn, with B next to CON in both stacks and next to X in the
+  restore, is 0.8 to 2.7% faster than stacked at every corner. The study
+  does not separate the effect of the stacks' order from the restore's.
 
-gated_out has 26 devices, as the first drawn cell had. Its CO glitch reaches
-55 to 65% of VDD, which is not a full swing, and its history spread is at
-most 1.73% on the schematic. On the schematic it is 0.85 to 0.93 times the
-composition's worst delay, where the static limit of 1.00 now applies,
-because the finder lists no weak node. Extraction slowed the first drawn
-cell by 11 to 13% against its schematic and sped the composition up by 7 to
-10%, so the drawing has little room (Layout, below).
+The choice is among the candidates that hold CO, the stacked ones. On the
+schematic stacked_drawn is the fastest of the first four at every corner, and
+faster than gated_out at every corner too. gated_wide and gated_row, faster
+still on the AN-data carry, cannot be drawn with the present cell's rows and
+contacts, and signoff/pending keeps gated_row as a study row.
+
+Drawn, stacked_drawn was 1.14 to 1.26 times the composition on CO, because
+CON carries the longest wiring of the cell. Its carry was therefore sized on
+the extraction (Sizing, below), and the result, stacked_sized, is faster than
+stacked_drawn there at all six corners. We chose stacked_sized. On the
+schematic it is faster than stacked_drawn at four corners, equal at
+slow_1p08V_m40C (0.911) and 1.5% slower at sf_1p08V_m40C (0.922 against
+0.908), where the schematic lacks the wiring that the wider devices drive.
+
+stacked_sized has 28 devices, two more than the AN-data cells. Its glitch
+walk moves no held output by more than 1% of VDD, and its history spread is
+at most 1.76% on the schematic. On the schematic it is 0.85 to 0.92 times the
+composition's worst delay, where the static limit of 1.00 applies, because
+the finder lists no weak node.
 
 Sizing
 ------
@@ -415,13 +534,61 @@ against 0.917), the XOR NMOS pair at 0.74 um (0.903 against 0.896), output
 inverters at 0.64 um (0.907), a reader NMOS of 0.50 um (0.871 against
 0.868), and output inverters of 1.00 and 1.50 um with 0.64 um muxes (1.081).
 
+The carry was then sized on the extraction, because CON carries the longest
+wiring of the drawn cell (about 3.3 fF, of which 0.7 fF to XN), which the
+schematic does not see. Drawn with 0.30 um devices throughout, stacked_drawn
+was 1.18 to 1.26 times the composition's worst delay on CO, slowest where CON
+rises through the carry mux's PMOS after B falls with A = 1 and CI = 0. The
+widths of the extracted netlist were edited and the compare bench run again
+on it at the six corners (worst of S and CO):
+
+.. list-table::
+   :header-rows: 1
+
+   * - carry
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+     - sf_1p08V_m40C
+     - fs_1p08V_m40C
+   * - 0.30 um throughout (stacked_drawn)
+     - 1.182
+     - 1.206
+     - 1.255
+     - 1.138
+     - 1.203
+     - 1.218
+   * - mux PMOS and pull-up PMOS 0.64 um
+     - 1.081
+     - 1.109
+     - 1.120
+     - 1.062
+     - 1.119
+     - 1.094
+   * - and mux NMOS 0.42 um (stacked_sized)
+     - 1.065
+     - 1.073
+     - 1.103
+     - 1.038
+     - 1.119
+     - 1.087
+
+The last row is faster at five corners and equal at sf_1p08V_m40C (1.1189
+against 1.1188). Other edits were run at slow_1p08V_m40C alone. A 0.64 um
+mux PMOS with the 0.30 um pull-up gave 1.148, and 0.84 um 1.145. A 0.64 um
+mux NMOS with it gave 1.241, because the pull-up then fights the NMOS after B
+falls with A = 0 and CI = 1, and 1.254 with a 0.74/1.12 um CI inverter
+besides. From the second row, a 0.50 um pull-up gave 1.110, a 0.42 um
+pull-down 1.125 and a 0.64 um CI inverter NMOS 1.110. stacked_sized was then
+drawn (Layout, below).
+
 Layout
 ======
 
-cells/ucan_fa14_1/ucan_fa14_1.py draws gated_out in 19 sites (9.12 um,
-34.47 um2), one site fewer than the first drawn cell. It passes drc, lvs,
-pex, lef, abutment and original in ``signoff run``. Its 14 gate columns
-stand in four strips with three breaks:
+cells/ucan_fa14_1/ucan_fa14_1.py draws stacked_drawn in 22 sites (10.56 um,
+39.92 um2). It passes drc, lvs, pex, lef, abutment and original in
+``signoff run``. Its 16 gate columns stand in five strips with four breaks:
 
 .. list-table::
    :header-rows: 1
@@ -431,28 +598,32 @@ stand in four strips with three breaks:
    * - 1
      - S inverter (MN9/MP8), CI inverter (MN6/MP5)
    * - 2
-     - the four split mux columns (MN7/MP6, MN8/MP7, MN10/MP9, MN11/MP10)
+     - the three split mux columns (MN7/MP6, MN8/MP7, MN10/MP9)
    * - 3
      - reader (MN4/MP4), CO inverter (MN12/MP11)
    * - 4
-     - A inverter (MN0/MP0), XOR (MN3/MP3, MN2/MP2), restore (MN5, nr without
-       a contact, MN13), B inverter (MN1/MP1)
+     - A inverter (MN0/MP0), XOR (MN3/MP3, MN2/MP2), then MN13/MP1, MN5/MP10
+       and MN1/MP12: the restore under the B inverter's PMOS and the carry
+       pull-up, and the B inverter's NMOS under the pull-up's B device
+   * - 5
+     - the carry pull-down (MN14, MN11), NMOS only
 
-The restore sits between the A and B inverters, so its gate nets are short.
-B reaches it through a poly bridge from its inverter's gate, and A's restore
-gate turns over nr in poly. X runs as a poly line through the muxes into the
-reader. The channel holds five tracks at 1.14, 1.54, 1.935, 2.33 and
-2.695 um, and doc/layout_rules.rst (ucan_fa14_1) gives the rules that the
-drawing needed. The generator reads every width from the CDL. Unequal restore
-widths or a pass pair below 0.30 um widen a slot and cost one site. CI and CO
-carry their own Metal2 links as port shapes too, because the muxes' Metal2
-links leave a router no Via1 onto their Metal1 (doc/layout_rules.rst,
-ucan_fa14_1).
+The restore and both carry stacks sit beside the A and B inverters, so their
+gate nets are short. X runs as a poly line through the muxes into the
+reader. CON leaves the mux on the channel tracks and crosses strip 4 in a
+Metal2 band at the top of the cell to the stacks. The channel holds five
+tracks at 1.14, 1.54, 1.935, 2.33 and 2.695 um, and doc/layout_rules.rst
+(ucan_fa14_1) gives the rules that the drawing needed. The generator reads
+every width from the CDL. Unequal restore widths or a pass pair below
+0.30 um widen a slot and cost one site. CI and CO carry their own Metal2
+links as port shapes too, because the muxes' Metal2 links leave a router no
+Via1 onto their Metal1 (doc/layout_rules.rst, ucan_fa14_1).
 
-The extraction of the committed drawing puts 2.83 fF on X, 2.99 fF on XN,
-3.79 fF on AN and 1.71 fF on BN, coupling included. The compare bench on the
-extracted netlists (signoff's spec check in ``signoff run signoff/ucan.toml`` on the tree of commit 2c9dd93) gives
-these worst-delay ratios against the extracted composition:
+The extraction of the committed drawing puts 2.67 fF on X, 2.22 fF on XN,
+1.80 fF on AN, 2.06 fF on BN and 3.32 fF on CON, coupling included. The
+compare bench on the extracted netlists (signoff's spec check in the timed CI run of
+doc/results.rst, CI time, ucan_fa14_1 with carry stacks) gives these
+worst-delay ratios against the extracted composition:
 
 .. list-table::
    :header-rows: 1
@@ -463,33 +634,28 @@ these worst-delay ratios against the extracted composition:
      - slow_1p08V_m40C
      - fast_1p32V_m40C
    * - S
-     - 1.061
-     - 1.096
-     - 1.105
-     - 1.075
+     - 0.991
+     - 1.033
+     - 1.076
+     - 1.007
    * - CO
-     - 1.115
-     - 1.144
-     - 1.174
-     - 1.081
+     - 1.075
+     - 1.086
+     - 1.117
+     - 1.047
 
 The first drawn cell gave 2.07 and 2.08 at typ_1p20V_25C and 8.35 and 8.74 at
-slow_1p08V_m40C. The new cell misses the static limit of 1.00 by 6 to 17%,
-which signoff/pending lists. On the schematic gated_out was 0.85 to 0.93, so
-the drawing costs about 25%, against 11 to 13% for the first drawn cell. Its
-charge per transition is 1.07 to 1.10 times the composition's (0.91 to 0.93
-on the schematic), its leakage 0.71 to 0.94 times and its area 0.76 times.
+slow_1p08V_m40C. The new cell misses the static limit of 1.00 on S by up to 7.6% at three corners and on CO by 4.7 to 11.7% at all four, which signoff/pending lists. On the schematic it was 0.85 to 0.92. Its charge per transition is 1.03 to 1.07 times the
+composition's, its leakage 0.76 to 0.99 times and its area 0.88 times.
 
-CO is slowest when B changes with A = 1 and CI = 0, where X follows BN
-through the pass PMOS and drives the muxes and the reader over its wiring,
-and S when A changes with B = 0 and CI = 1. AN carries the most wiring of any
-net, because it reaches the XOR, the carry mux and the restore's strip. A
-drawing that keeps the muxes beside the XOR core would shorten X, XN and AN,
-and gated_row's wider input PMOS would drive AN and BN harder. Neither was
-done in this issue.
+CO is slowest when B falls with A = 1 and CI = 0. X then follows BN through
+the pass PMOS, and CON rises through the carry mux's PMOS once XN has fallen,
+over the longest wiring of the cell. S is slowest when B rises with A = 1
+and CI = 0. A drawing that keeps the carry stacks beside the muxes would
+shorten CON, but A and B would then have to cross the cell. It was not done.
 
 The history bench on the extraction (same run) gives a spread of at most
-1.12% at the four Liberty corners, against 11.87% for the first drawn cell at
+1.24% at the four Liberty corners, against 11.87% for the first drawn cell at
 typ_1p20V_25C, and the weak bench, which finds no weak node, flags no node at
 any corner.
 
@@ -506,32 +672,25 @@ every gate-driving node's margin is at least 10% of VDD:
 
    * - corner
      - settle (ns)
-     - slowest step
    * - typ_1p20V_25C
-     - 1.146
-     - A falling into !A&B&CI, CIs held at 1, nor4_1 drivers
+     - 1.069
    * - slow_1p08V_125C
-     - 1.858
-     - the same
+     - 1.742
    * - slow_1p08V_m40C
-     - 2.010
-     - the same
+     - 1.894
    * - fast_1p32V_m40C
-     - 0.715
-     - the same
+     - 0.676
    * - sf_1p08V_m40C
-     - 1.426
-     - B falling into A&!B&CI, CIs held at 1, nor4_1 drivers
+     - 1.365
    * - fs_1p08V_m40C
-     - 1.612
-     - A rising into A&!B&CI, CIs held at 1, nor4_1 drivers
+     - 1.503
 
-In every case stage 4's S is the last to settle. Every output was within
-0.05% of VDD of its rail at the sample, and the least margin was 27.2% of
-VDD (fast_1p32V_m40C). The runs were ``python3 benches/chain.py --period
-2.35 --jobs 1`` on the extraction of commit e012a96, one corner a process,
-in 145 to 156 s each beside other jobs. The first drawn cell's chain, at the
-18.05 ns that its own Liberty rated, settled in 13.8 ns at slow_1p08V_m40C.
+At every corner the slowest step is B falling into A&!B&CI with the CIs held
+at 1 and nor4_1 drivers, and stage 4's S is the last to settle. Every output
+was within 0.02% of VDD of its rail at the sample, and the least margin was
+27.2% of VDD (fast_1p32V_m40C). The figures are from signoff's spec check in
+the same run. The first drawn cell's chain, at the 18.05 ns that its own
+Liberty rated, settled in 13.8 ns at slow_1p08V_m40C.
 
 Faults
 ======
@@ -546,21 +705,19 @@ faults check plants each in a copy of the project:
      - change
      - must fail
    * - restore_deleted
-     - MN5 and MN13 out of the CDL and the generator, whose restore columns
-       become a break
+     - MN5 out of the CDL and the generator, which leaves MN13 on X with its
+       source open
      - spec:weak_margin
    * - pass_pair_shrunk
-     - MP2 and MP3 at 0.30 um in the CDL, which the generator reads
+     - MP2 and MP3 at 0.15 um in the CDL, which the generator reads
      - spec:chain_fa14_outputs
    * - inner_node_cut
      - X's Metal1 cut between the reader and the XOR, in the generator only
      - lvs:ucan_fa14_1
 
-The shrink was chosen from the clean chain's slack at slow_1p08V_m40C, where
-it settles in 2.010 ns of 2.35 ns. ``benches/chain.py --period 2.35`` at that
-corner on extractions of the shrunk cell (the drawing of commit e012a96 with
-the pass pair changed, built in a scratch copy, DRC and
-LVS clean at each width) gave:
+The shrink is chosen from the clean chain's slack at slow_1p08V_m40C, where
+it settles in 1.894 ns of 2.35 ns. ``benches/chain.py --period 2.35`` at that
+corner on extractions of the shrunk cell gave:
 
 .. list-table::
    :header-rows: 1
@@ -569,27 +726,21 @@ LVS clean at each width) gave:
      - chain_outputs (% of VDD)
      - settle (ns)
    * - 1.12 (drawn)
-     - 0.05
-     - 2.010
-   * - 0.60
-     - 0.21
-     - 2.197
-   * - 0.42
-     - 12.08
-     - 2.350
+     - 0.02
+     - 1.894
    * - 0.30
-     - 102.62
-     - 2.350
+     - 7.66
+     - 2.331
    * - 0.15
-     - 103.47
+     - 102.24
      - 2.350
 
-0.60 um only slows the chain within its period, and 0.42 um misses the
-output row by 2% of VDD, too close to count on. At 0.30 um stage 4's S is
-still at the other rail at the sample. At typ_1p20V_25C both 0.30 and
-0.15 um settle within the period (1.430 and 1.543 ns). restore_deleted and
-pass_pair_shrunk were caught, with inner_node_cut, by signoff's faults check
-in ``signoff run signoff/ucan.toml`` on the tree of commit 2c9dd93 (3 of 3).
+The 0.30 um row is from signoff's faults check, which planted that width
+first, and the 0.15 um row from a run of the bench on a scratch copy with
+the patch applied. 0.30 um leaves stage 4's S within the output row's 10%,
+so it is no catch. At 0.15 um, the least Activ width, stage 4's S is still
+at the other rail at the sample. The generator widens the XOR's PMOS slots
+for it and the cell takes 23 sites.
 
 Keeper study (the first circuit)
 ================================

@@ -353,7 +353,7 @@ each takes an arm on the grid row at 0.84.
 ucan_fa14_1
 -----------
 
-ucan_fa14_1 is 19 sites wide and drawn in four strips, with three breaks
+ucan_fa14_1 is 22 sites wide and drawn in five strips, with four breaks
 between them:
 
 .. list-table::
@@ -364,29 +364,48 @@ between them:
    * - S and CI inverters
      - MN9/MP8, MN6/MP5
    * - muxes
-     - MN7/MP6, MN8/MP7, MN10/MP9, MN11/MP10, each split
+     - MN7/MP6, MN8/MP7, MN10/MP9, each split
    * - reader and CO inverter
      - MN4/MP4, MN12/MP11
    * - XOR core
-     - MN0/MP0 (A inverter), MN3/MP3, MN2/MP2, MN5, MN13, MN1/MP1 (B inverter)
+     - MN0/MP0 (A inverter), MN3/MP3, MN2/MP2, MN13/MP1, MN5/MP10, MN1/MP12
+   * - carry pull-down
+     - MN14, MN11
 
 Each mux column is split: its NMOS and PMOS belong to one transmission gate
-and take X and XN, on two poly pieces. The restore, MN5 and MN13, has no PMOS,
-so the PMOS row breaks above it, and its stack node nr takes no contact.
+and take X and XN, on two poly pieces. In the XOR core the restore (MN13 from
+X, MN5 to VSS) lies under the B inverter's PMOS (MP1) and the carry pull-up's
+A device (MP10), and the B inverter's NMOS (MN1) under the pull-up's B device
+(MP12), so three columns alternate B, A and B in both rows. The restore's stack
+node nr and the pull-up's cp take no contact. The pull-up ends on a PMOS slot
+of CON above the BN slot of MN1, and the pull-down's NMOS strip, with no PMOS
+above it, starts on a CON slot after the break.
 
 The channel holds five tracks at 1.14, 1.54, 1.935, 2.33 and 2.695 um. Gate
 contacts stand on 1.54 or 1.935 um, which keeps Cnt.e from NMOS up to 0.84 um
-and PMOS up to 1.12 um. X joins its four mux pieces in a poly line at 1.935 um
-that runs on into the reader's column, Gat.b from the XN pads at 1.54 and
-2.33 um. XN's two runs, on 1.14 and 2.33 um, meet in the reader's XN slot. The
-reader's X pad steps down to 1.14 um, which runs to the XOR, and the XOR's
-PMOS slots take their contacts 2.75 um high where the Activ allows, which
-shortens their Metal2 links.
+and PMOS up to 1.12 um, or on 2.33 um over the 0.30 um pull-up PMOS. X joins
+its three mux pieces in a poly line at 1.935 um that runs on into the reader's
+column, Gat.b from the XN pads at 1.54 and 2.33 um. XN's two runs, on 1.14
+and 2.33 um, meet in the reader's XN slot. The reader's X pad steps down to
+1.14 um, which runs to the XOR, and the XOR's PMOS slots take their contacts
+2.75 um high where the Activ allows, which shortens their Metal2 links.
 
-The B restore gate is bridged in poly to the B inverter's gate over their
-VSS/VDD slot, 1.30 to 1.43 um high, Gat.d above the inverter's NMOS Activ.
-The A restore gate rises beside it to 1.92 um and turns over the stack node to
-a contact at 2.33 um, between the PMOS Activ on either side.
+A runs on 2.33 um from its inverter's pad over the XOR core to the pull-up's
+A pad, pushed right clear of MP1's Activ step, and to the pull-down's A pad,
+which stands at 1.78 um, Gat.b above the poly bridge beside it. B runs on
+1.54 um between the pads of the restore's and the B inverter's columns, and
+the pull-down's B gate is bridged in poly to the B inverter's gate over the
+BN slot and the break, 1.30 to 1.43 um high, Gat.d above the inverter's NMOS
+Activ. BN reaches its NMOS slot through a Metal2 link from 1.935 um, because
+a Metal1 strap would pass B's pad closer than M1.b.
+
+CON leaves the mux's end slot on 1.935 um to the CO inverter and on 2.695 um
+to a Metal2 riser between the XN and CO links. The riser climbs to a Metal2
+band 3.105 to 3.305 um high, which crosses the XOR core above the links that
+stop at its low PMOS contacts and drops onto the pull-up's PMOS slot and the
+pull-down's NMOS slot. CO's PMOS contact is taken low at 2.75 um so that its
+link stops Mn.b under the band, and the Metal1 between CO's track and that
+contact is filled to keep M1.b.
 
 CO leaves its slot inside the cell, so its two rows join in Metal2 and the pin
 lies on the track at 2.33 um. Each pin covers a point of the routing grid
@@ -402,31 +421,30 @@ where Metal2 is free above or below it:
      - 0.90 1.22 1.50 1.52
      - 0.96 1.26
    * - CO
-     - 5.615 2.09 5.905 2.41
-     - 5.76 2.10
+     - 5.10 2.09 5.39 2.41
+     - 5.28 2.10
    * - A
-     - 8.015 2.25 8.305 2.53
-     - 8.16 2.52
+     - 9.455 2.25 9.745 2.53
+     - 9.60 2.52
    * - B
-     - 8.015 1.24 8.305 1.62
-     - 8.16 1.26
+     - 7.535 1.24 7.825 1.62
+     - 7.68 1.26
 
-The CO pin also runs left on its track to 4.93 um, between the XN and CO
-links. S is the strap of the left end slot.
+S is the strap of the left end slot.
 
 The grid points of CI and CO lie between Metal2 links 0.31 um apart, where a
 router's Via1 cover cannot keep Mn.b to both. neuron16 failed in global
 routing with no access point for CO in four instances and for CI in two, at
 placements where the router's Metal2 tracks (0.42 um pitch) missed the narrow
 gaps. Each of the two pins therefore also carries its own Metal2 link (CI at
-1.80 um, CO at 5.37 um, 0.485 to 3.305 um high) as a Metal2 pin shape with a
-Metal2 label, which the LEF writes into the pin's port and leaves out of the
+1.80 um, 0.485 to 3.305 um high, and CO at 4.86 um, 0.485 to 2.895 um high) as
+a Metal2 pin shape with a Metal2 label, which the LEF writes into the pin's port and leaves out of the
 OBS. A router then reaches CI and CO on Metal2 or through Via2.
 
 The generator reads every width from the CDL. Where MN5 and MN13 differ, the
 stack node widens by 0.12 um to hold the Activ step. Where MP2 or MP3 is
 narrower than 0.30 um, the three PMOS slots around them widen by 0.06 um each
-(Device rows). The cell then takes 20 sites.
+(Device rows). The cell then takes 23 sites.
 
 Most of its nets join the two rows, or cross the channel, in Metal2, which
 the LEF carries as an OBS. The architecture allows this for a cell that

@@ -10,10 +10,10 @@ gives the same function. Widths are in 0.48 um sites of the 3.78 um row. The
 table below was printed by ``make widths`` (``python3 -m ucan.widths``, which
 reads the committed LEF of each cell and the kit's LEF). signoff's lvs check
 reports the same areas (``ucan_maj3_1.area_um2=14.515``,
-``ucan_fa_1.area_um2=30.845``, ``ucan_fa14_1.area_um2=34.474`` and
+``ucan_fa_1.area_um2=30.845``, ``ucan_fa14_1.area_um2=39.917`` and
 ``ucan_ha_1.area_um2=19.958`` in ``signoff run signoff/ucan.toml``), and each
 aim is bound by a goal in signoff/ucan.limits.toml. ucan_fa14_1 misses its
-aim of 12 sites by 7, and its goal stays open in signoff/pending
+aim of 12 sites by 10, and its goal stays open in signoff/pending
 (doc/fa14_study.rst, Layout). ucan_ha_1 grew from 10 to 11 sites when its S
 path became two stages, so that it is no slower than its composition, and
 its goal of 10 sites stays open too (doc/layout_rules.rst, ucan_ha_1). The
@@ -44,8 +44,8 @@ other two cells meet theirs.
      - 25
      - 45.36
    * - ucan_fa14_1
-     - 19
-     - 34.47
+     - 22
+     - 39.92
      - 12 (missed)
      - 2 xor2_1, 1 a22oi_1, 1 inv_1
      - 25
@@ -297,8 +297,10 @@ ucan_fa14_1 with the input-gated restore
 
 The delay study (doc/fa14_study.rst) replaced the keeper with an input-gated
 restore, so the finder lists no weak node and the cell takes the static
-limit of 1.00. The compare bench in ``signoff run signoff/ucan.toml`` on the
-tree of commit 2c9dd93 gave, cell over composition:
+limit of 1.00. Its carry takes the A = B side from input-gated stacks, which
+hold CO while A or B leaves that state. The compare bench in the timed CI
+run (CI time, ucan_fa14_1 with carry stacks, below) gave, cell over
+composition:
 
 .. list-table::
    :header-rows: 1
@@ -309,31 +311,31 @@ tree of commit 2c9dd93 gave, cell over composition:
      - slow_1p08V_m40C
      - fast_1p32V_m40C
    * - S, worst delay
-     - 1.061 (287.4 against 270.8 ps)
-     - 1.096
-     - 1.105
-     - 1.075
+     - 0.991 (268.3 against 270.8 ps)
+     - 1.033
+     - 1.076
+     - 1.007
    * - CO, worst delay
-     - 1.115 (275.4 against 247.1 ps)
-     - 1.144
-     - 1.174
-     - 1.081
-   * - charge per transition
-     - 1.082
+     - 1.075 (265.7 against 247.1 ps)
      - 1.086
-     - 1.104
-     - 1.070
+     - 1.117
+     - 1.047
+   * - charge per transition
+     - 1.045
+     - 1.051
+     - 1.068
+     - 1.032
    * - leakage, loaded
-     - 0.912
-     - 0.936
-     - 0.712
-     - 0.872
+     - 0.951
+     - 0.989
+     - 0.756
+     - 0.898
 
-The area is 0.760 of the composition's (19 sites against 25). The keeper
+The area is 0.880 of the composition's (22 sites against 25). The keeper
 cell was 2.07 and 2.08 times slower at typ_1p20V_25C and 8.35 and 8.74 at
 slow_1p08V_m40C, so the new cell is within 1.25 at every corner but misses
-the static limit by 6 to 17%, which signoff/pending lists with its cause
-(doc/fa14_study.rst, Layout).
+the static limit by up to 7.6% on S and 11.7% on CO, which signoff/pending
+lists with its cause (doc/fa14_study.rst, Layout).
 
 ucan_ha_1 was first drawn in 12 sites with Metal1 only, in three diffusion
 strips (commit 7c75735). It gave S 0.977, 0.975 and 0.980 and CO 0.967, 0.966

@@ -61,8 +61,9 @@ listed.
      - S CO
      - the adder on a 4T XOR of the paper's Section II.D, Fig. 6(b), fed by in-cell
        inverters of A and B, an input-gated restore on the XOR node (two NMOS in
-       series gated by A and B), transmission-gate muxes and static output stages
-       (26 devices)
+       series gated by A and B), transmission-gate muxes whose carry takes its
+       A = B side from input-gated stacks (A and B in series to each rail), and
+       static output stages (28 devices)
      - none in a settled state (the XOR node's weak 0 is restored)
    * - ucan_xnfa_1
      - 1
@@ -564,14 +565,12 @@ that STA already allows from the changing pin. The rules are these:
   default arc), interpolated bilinearly. The gate set-up takes the pin's
   20 to 80% slew as measured, divided by slew_derate_from_library, and the
   capacitance of sg13g2_inv_1's pin A from the kit's Liberty at the corner.
-  The grid set-up takes the grid's least slew and load. A load or a slew
-  beyond the grid fails the bench.
-- sg13g2_inv_1 drives the pins faster than the grid's least slew on falling
-  edges at typ_1p20V_25C and on every edge at fast_1p32V_m40C (10.0 to
-  16.4 ps), so a gate set-up slew below 18.6 ps is looked up at 18.6 ps and
-  the bench's line for that case says so. For the failing case at
-  fast_1p32V_m40C this gives 153.5 ps, against 152.2 ps from a straight
-  extrapolation of the table's first two rows.
+  The grid set-up takes the grid's least slew and load.
+- sg13g2_inv_1 drives the pins faster than the grid's least slew on some
+  falling edges at typ_1p20V_25C and on most edges at fast_1p32V_m40C (10.3
+  to 18.2 ps). Such a slew is extrapolated from the table's first two rows, as
+  OpenSTA extrapolates, and the bench's line for that case says so. A load
+  off the grid, or a slew above it, fails the bench.
 - The kit has no Liberty at slow_1p08V_m40C, so the capacitance there is
   taken from slow_1p08V_125C (2.70 fF), which has the same models and VDD.
 - Every output must lie within 2% of VDD of its rail at the operating point
@@ -583,53 +582,42 @@ that STA already allows from the changing pin. The rules are these:
   recorded and not bound.
 
 The bench prints both figures, one line per hold case and set-up, and the
-case of the largest ratio. The table gives ucan_fa14_1 of commit 7d188cd on
-its extraction, each corner run standalone with ``--jobs 2`` on two cores.
-The case is CO on A rising with B = CI = 0 at every corner.
+case of the largest ratio. On ucan_fa14_1 no held output crosses VDD/2 at
+any Liberty corner, so settle_ratio is 0. The table gives the deepest move of
+any held output and CO's move when A rises with B = CI = 0, the state in
+which a carry mux that took AN would pulse, with the bound that its settle
+would have met (signoff's spec check in the run named in doc/results.rst,
+ucan_fa14_1 with the input-gated restore):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - settle_ratio
-     - gate set-up (last crossing, bound)
-     - grid set-up (last crossing, bound)
      - hold_move_pct
-     - time
+     - CO on A rising, B = CI = 0 (gate, grid)
+     - bound (gate, grid)
    * - typ_1p20V_25C
-     - 1.180
-     - 280.6 ps, 237.8 ps
-     - 266.4 ps, 230.4 ps
-     - 101.9
-     - 36 s
+     - 2.52
+     - 0.8%, 1.3%
+     - 229.5 ps, 218.9 ps
    * - slow_1p08V_125C
-     - 1.136
-     - 453.5 ps, 399.2 ps
-     - 427.0 ps, 384.5 ps
-     - 101.8
-     - 27 s
+     - 2.25
+     - 0.8%, 1.2%
+     - 369.2 ps, 349.0 ps
    * - slow_1p08V_m40C
-     - 1.161
-     - 488.5 ps, 420.7 ps
-     - 460.0 ps, 407.0 ps
-     - 103.8
-     - 21 s
+     - 2.11
+     - 0.7%, 1.0%
+     - 390.7 ps, 371.5 ps
    * - fast_1p32V_m40C
-     - 1.142
-     - 175.3 ps, 153.5 ps
-     - 169.1 ps, 149.5 ps
-     - 101.6
-     - 20 s
+     - 2.42
+     - 0.9%, 1.3%
+     - 143.6 ps, 138.8 ps
 
-ucan_fa14_1 misses at every corner, which signoff/pending lists. With
-B = CI = 0, X is 0 and the carry mux CON = X ? CIN : AN passes AN. When A
-rises in the gate set-up at typ_1p20V_25C, AN crosses VDD/2 38 ps after A
-and CON follows at 77 ps, but X and XN cross only at 114 and 159 ps, when
-the mux turns to CIN and CON returns high. CO therefore rises to the full
-rail and falls again. No other hold case crosses VDD/2. On the schematic (candidate
-gated_out, the same circuit) at typ_1p20V_25C the pulse is as high but ends
-at 229.1 ps against 237.2 ps, a ratio of 0.97, so the cell misses the bound
-only with its extracted wiring.
+At typ_1p20V_25C and fast_1p32V_m40C the deepest move is CO's when A rises
+with B = CI = 1, in the grid set-up.
+Run on a schematic, the bench can miss a pulse that only the wiring pushes
+past the bound, which tests/test_settle.py keeps as the listed miss
+test:settle_schematic.
 
 Chain bench
 -----------

@@ -210,7 +210,7 @@ def test_sampled_output_against_a_second_simulation(tmp_path):
 def test_inner_diffusion_node_is_sampled_and_stack_nodes_are_not():
     chain = bench.Chain(cdl.read(CDL, CELL))
     assert chain.inner == ["CIN"]
-    assert not {"n0", "nr"} & set(chain.inner + chain.gates)
+    assert not {"n0", "nr", "cn", "cp"} & set(chain.inner + chain.gates)
     assert all(f"v(x{stage}.CIN)" in bench.saved_names(chain) for stage in range(1, bench.STAGES + 1))
 
 

@@ -137,7 +137,7 @@ def test_missing_cdl_is_refused(tmp_path):
     ("ucan_maj3_1", "3.84", ["X", "A", "B", "C", "VDD", "VSS"]),
     ("ucan_fa_1", "8.16", ["CO", "S", "A", "B", "CI", "VDD", "VSS"]),
     ("ucan_ha_1", "5.28", ["CO", "S", "A", "B", "VDD", "VSS"]),
-    ("ucan_fa14_1", "9.12", ["CO", "S", "A", "B", "CI", "VDD", "VSS"]),
+    ("ucan_fa14_1", "10.56", ["CO", "S", "A", "B", "CI", "VDD", "VSS"]),
 ])
 def test_generator_writes_gds_and_lef(tmp_path, name, size, pins):
     gds, lef = tmp_path / f"{name}.gds", tmp_path / f"{name}.lef"
@@ -183,9 +183,10 @@ def test_ha_antenna_areas_by_hand():
 
 def test_fa14_antenna_areas_by_hand():
     areas = load_generator("ucan_fa14_1").build().antenna_areas()
-    # A and B each gate their own inverter (0.74 um NMOS, 1.12 um PMOS) and one restore NMOS
-    # (0.30 um), CI its inverter (0.42, 0.64); S and CO are the drains of 0.84 and 1.12 um output devices
-    assert areas["A"] == ("gate", pytest.approx((0.74 + 1.12 + 0.30) * 0.13))
+    # A and B each gate their own inverter (0.74 um NMOS, 1.12 um PMOS), one restore NMOS (0.30 um)
+    # and one device of each carry stack (0.30 um NMOS, 0.64 um PMOS), CI its inverter (0.42, 0.64);
+    # S and CO are the drains of 0.84 and 1.12 um output devices
+    assert areas["A"] == ("gate", pytest.approx((0.74 + 1.12 + 0.30 + 0.30 + 0.64) * 0.13))
     assert areas["B"] == areas["A"]
     assert areas["CI"] == ("gate", pytest.approx((0.42 + 0.64) * 0.13))
     assert areas["CO"] == areas["S"] == ("diff", pytest.approx(0.34 * (0.84 + 1.12)))
@@ -206,7 +207,7 @@ def test_a_size_change_in_the_fa_cdl_reaches_the_layout(tmp_path):
      "device MP9 is not in the CDL"),
     ("ucan_ha_1", "MN3 NR A VSS", "MN3 NR B VSS", "devices MN3 and MP2 share a poly column"),
     ("ucan_ha_1", "w=800.00n", "w=1.2u", "MN3 (1.2 um) does not fit in its row"),
-    ("ucan_fa14_1", "MN13 nr B VSS VSS", "MN13 nr B BN VSS", "MN13 joins ['BN', 'nr'] but sits between slots"),
+    ("ucan_fa14_1", "MN13 X B nr VSS", "MN13 X B BN VSS", "MN13 joins ['BN', 'X'] but sits between slots"),
     ("ucan_fa14_1", "MP6 SN XN CI VDD", "MP6 SN XN CIN VDD", "MP6 joins ['CIN', 'SN'] but sits between slots"),
 ])
 def test_wrong_fa_and_ha_schematics_are_refused(tmp_path, name, old, new, message):

@@ -438,16 +438,16 @@ def test_link_with_one_height_is_refused(tmp_path):
 
 # UCAN_FA14_1 ROWS
 
-def test_fa14_places_every_device_in_nineteen_sites():
+def test_fa14_places_every_device_in_twenty_two_sites():
     import importlib.util
     path = Path(__file__).resolve().parent.parent / "cells" / "ucan_fa14_1" / "ucan_fa14_1.py"
     spec = importlib.util.spec_from_file_location("ucan_fa14_1_generator", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     cell = module.build()
-    assert cell.sites == 19
+    assert cell.sites == 22
     placed = {name for item in cell.columns if isinstance(item, Gate) for name in (item.n, item.p) if name}
-    assert placed == set(cell.subckt.devices) and len(placed) == 26
+    assert placed == set(cell.subckt.devices) and len(placed) == 28
     # Activ ends Act.b/2 inside the cell on the right, as on the left
     right = max(box[1] for box in activ_boxes(cell, "n") + activ_boxes(cell, "p"))
     assert right <= um(cell.width - cell.r("Act.b") // 2)

@@ -54,6 +54,16 @@ def test_worst_ratio_and_deepest_move_in_either_order(order):
     assert (slowest, deepest) == (late, deep)
 
 
+def test_report_names_the_slowest_case_or_none():
+    cell = library.load(CELL, CDL)
+    figures, notes = bench.report(cell, [hold(A_RISE, 0.0, 2.0), hold(B_RISE, 0.0, 1.0)], 1.0)
+    assert figures == {"settle_ratio": 0.0, "hold_move_pct": 2.0}
+    assert notes[-1].startswith("no held output crosses VDD/2")
+    figures, notes = bench.report(cell, [hold(B_RISE, 0.0, 1.0), hold(A_RISE, 0.115, 2.0)], 1.0)
+    assert figures["settle_ratio"] == pytest.approx(0.5)
+    assert notes[-1].startswith("slowest: CO on A rise (B=0 CI=0)")
+
+
 def test_worst_of_no_hold_case_fails():
     with pytest.raises(bench.BenchError, match="no hold case"):
         bench.worst([])
@@ -125,6 +135,11 @@ def test_bound_off_the_grid_fails(slew, load):
         bench.bound(small_library(), CELL, "A", "S", slew, load)
 
 
+def test_bound_below_the_least_slew_is_extrapolated():
+    # The tables are linear in slew, so OpenSTA's extrapolation from the first two rows is exact
+    assert bench.bound(small_library(), CELL, "A", "S", 0.004, 0.006) == pytest.approx(0.35 + 0.004 + 10 * 0.006)
+
+
 def test_bound_without_the_arc_or_the_cell_fails():
     found = small_library()
     pin = found.one("cell", CELL).one("pin", "CO")
@@ -172,7 +187,10 @@ def test_last_crossing_against_ngspice_measure(tmp_path):
     thresholds = bench.chain.thresholds_of(liberty.read(CASES / "settle_fa14_typ.lib"))
     driver = built(KIT_NETLISTS / "sg13g2_inv_1.spice")
     ports = bench.cdl.subckt_ports(driver, "sg13g2_inv_1")
-    text, saved = bench.deck("second simulation", model_lines, [built(NETLIST), driver], cell, ports, vdd,
+    # The AN-data candidate's CO pulses across VDD/2 and back, so the last of two crossings is measured
+    schematic = bench.weak_bench.cdl_as_spice(ROOT / "cells" / CELL / "candidates" / "gated_out.cdl",
+                                              tmp_path / "gated_out.spice")
+    text, saved = bench.deck("second simulation", model_lines, [schematic, driver], cell, ports, vdd,
                              thresholds, [(A_RISE, "gate")], bench.START + 1.0)
     bench.simulate(tmp_path / "bench", text)
     rows = bench.weak_bench.read_data(tmp_path / "bench" / bench.DATA, saved)
@@ -186,7 +204,9 @@ def test_last_crossing_against_ngspice_measure(tmp_path):
     assert found["CO"][0] == pytest.approx((values["out"] - values["pin"]) * 1e9, abs=0.001)
 
 
-def test_present_circuit_schematic_fails_at_the_typical_corner(tmp_path, monkeypatch, capsys):
+@pytest.mark.xfail(strict=True, reason="listed miss test:settle_schematic: on its schematic the AN-data circuit's "
+                                      "CO pulse ends before the Liberty's bound (0.97); its extraction misses")
+def test_an_data_circuit_schematic_fails_at_the_typical_corner(tmp_path, monkeypatch, capsys):
     schematic = ROOT / "cells" / CELL / "candidates" / "gated_out.cdl"
     netlist = bench.weak_bench.cdl_as_spice(schematic, tmp_path / "gated_out.spice")
     status, out, err = run_main(["--cell", CELL, "--cdl", str(schematic), "--corner", CORNER, "--netlist",

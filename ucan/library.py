@@ -11,7 +11,7 @@ SUPPLIES = ("VDD", "VSS")
 CELLS = {
     "ucan_maj3_1": ("Majority of three", {"X": "(A&B)|(A&C)|(B&C)"}),
     "ucan_fa_1": ("Full adder", {"CO": "(A&B)|(A&CI)|(B&CI)", "S": "A^B^CI"}),
-    "ucan_fa14_1": ("Full adder, 14-transistor type with an input-gated restore", {"CO": "(A&B)|(A&CI)|(B&CI)", "S": "A^B^CI"}),
+    "ucan_fa14_1": ("Full adder, 14-transistor type with an input-gated restore and carry stacks", {"CO": "(A&B)|(A&CI)|(B&CI)", "S": "A^B^CI"}),
     "ucan_ha_1": ("Half adder", {"CO": "A&B", "S": "A^B"}),
 }
 

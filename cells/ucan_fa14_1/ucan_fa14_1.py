@@ -12,13 +12,14 @@ from ucan.layout import Break, Cell, Gate, Slot, generator_main, nm, read_subckt
 from ucan.rules import Rules  # noqa: E402
 
 NAME = "ucan_fa14_1"
-SITES = 19
+SITES = 22
 ACTIV_LEFT = 0.20  # the S strap then reaches grid column 0.48
 
-# Four strips: the S and CI inverters, the two muxes, the reader and CO inverter, and the XOR
-# core between the A inverter and the restore and B inverter. Each mux column is split: its NMOS
-# and PMOS belong to one transmission gate and take X and XN, so every mux slot holds one net in
-# both rows. The restore has no PMOS, and the PMOS row breaks above it.
+# Five strips: the S and CI inverters, the two muxes, the reader and CO inverter, the XOR core
+# between the A inverter and the restore and B inverter, and the NMOS of the carry's A = B pull-down.
+# Each mux column is split: its NMOS and PMOS belong to one transmission gate and take X and XN, so
+# every mux slot holds one net in both rows. The carry's PMOS pull-up lies over the restore and the B
+# inverter's NMOS, whose PMOS lies over the restore's B device.
 COLUMNS = [
     Slot("S", "S"),
     Gate("MN9", "MP8"),
@@ -33,9 +34,7 @@ COLUMNS = [
     Slot("CIN", "CIN"),
     Gate("MN10", "MP9", split=True),
     Slot("CON", "CON"),
-    Gate("MN11", "MP10", split=True),
-    Slot("AN", "AN"),
-    Break(),
+    Break(extra=0.44),  # keeps XN's link clear of CON's
     Slot("XN", "XN"),
     Gate("MN4", "MP4"),
     Slot("VSS", "VDD"),
@@ -49,12 +48,18 @@ COLUMNS = [
     Slot("n0", "X", contact_n=False),
     Gate("MN2", "MP2"),
     Slot("X", "BN"),
-    Gate("MN5", None),
-    Slot("nr", None, contact_n=False, contact_p=False),
-    Gate("MN13", None),
-    Slot("VSS", "VDD"),
-    Gate("MN1", "MP1"),
-    Slot("BN", "BN"),
+    Gate("MN13", "MP1"),
+    Slot("nr", "VDD", contact_n=False),
+    Gate("MN5", "MP10"),
+    Slot("VSS", "cp", contact_p=False),
+    Gate("MN1", "MP12"),
+    Slot("BN", "CON"),
+    Break(),
+    Slot("CON", None),
+    Gate("MN14", None),
+    Slot("cn", None, contact_n=False, contact_p=False),
+    Gate("MN11", None),
+    Slot("VSS", None),
 ]
 
 # An uncontacted slot cannot hold an Activ step, so the restore's stack node widens by this much
@@ -65,37 +70,42 @@ STACK_STEP = 0.12
 PASS_STEP = 0.06
 
 # Channel tracks (centres, um). Gate contacts stand on Y1 or Y2, where they keep Cnt.e from NMOS
-# up to 0.84 um and PMOS up to 1.12 um. The mux's X poly line runs at Y2, Gat.b from the XN pads
-# on Y1 and Y3.
+# up to 0.84 um and PMOS up to 1.12 um, or on Y3 over a narrow PMOS. The mux's X poly line runs at
+# Y2, Gat.b from the XN pads on Y1 and Y3.
 Y0, Y1, Y2, Y3, Y4 = (nm(value) for value in (1.14, 1.54, 1.935, 2.33, 2.695))
+
+# CON crosses the XOR strip in Metal2 along the top of the cell, above the links that stop at the
+# PMOS contacts taken low (bottom and top, um)
+CON_BAND = (3.105, 3.305)
 
 # Sideways jogs of gate pads (um): the SN pad clears the S strap, with its Metal1 endcaps above
 # and below the contact, and the CI pad clears the SN pad
 OUTPUT_JOG = 0.135
 CI_JOG = 0.06
 
-# The B restore gate joins the B inverter's gate in a poly bridge over their VSS/VDD slot, Gat.d
-# above the inverter's NMOS Activ. The A restore gate rises beside it and turns over the uncontacted
-# stack node to a contact between the PMOS Activ on either side (um).
+# The pull-down's B gate joins the B inverter's gate in a poly bridge over the BN slot and the break,
+# Gat.d above the inverter's NMOS Activ (um)
 B_BRIDGE = (1.30, 1.43)
-A_TURN = (1.79, 1.92)
+
+# The pull-down's A pad stands this high (um), Gat.b above the B bridge beside it
+A_PULL_PAD = 1.78
 
 # Metal1 around a Via1 on a slot contact, to reach M1.d (um)
 CONTACT_PAD = (0.26, 0.36)
 
-# The XOR's PMOS slots take their contacts this low (um) where the Activ allows, which shortens
-# their links beside X's, with Metal1 around them for M1.d (um) that keeps M1.b from Y3
+# The XOR's PMOS slots and the CO slot take their Via1 this low (um), and their contacts too where
+# the Activ allows, which shortens their links beside X's and keeps them under CON's Metal2, with
+# Metal1 around them for M1.d (um) that keeps M1.b from Y3
 P_LOW = 2.75
 P_LOW_PAD = (0.29, 0.32)
 
 # Pin landings (x0, y0, x1, y1; um), each covering a point of the routing grid. Metal2 is free
-# above or below CI left of the CIN link, and above A and below B over the restore's stack node.
-# The CO pin reaches left to CO_REACH, between the XN and CO links, for the same reason.
+# above or below CI left of the CIN link, above A over the pull-down, below B over the restore's
+# stack node, and beside CO over the break after its link.
 CI_LANDING = (0.90, 1.22, 1.50, 1.52)
-CO_LANDING = (5.615, 2.09, 5.905, 2.41)
-CO_REACH = 4.93
-A_LANDING = (8.015, 2.25, 8.305, 2.53)
-B_LANDING = (8.015, 1.24, 8.305, 1.62)
+CO_LANDING = (5.54, 2.09, 5.83, 2.41)
+A_LANDING = (9.895, 2.25, 10.185, 2.53)
+B_LANDING = (7.975, 1.24, 8.265, 1.62)
 
 
 def build(cdl_path=HERE / f"{NAME}.cdl"):
@@ -155,12 +165,15 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
         return landing(index, p_contact(index), lift=nm(0.01))
 
     def p_low(index):
+        """A PMOS slot contact as low as the Activ allows, and the height of its Via1, which stays at
+        P_LOW under CON's band where a narrow device pushes the contact higher."""
         bottom, top = cell.activ_extent(index, "p")
         y = min(max(nm(P_LOW), bottom + r("Cnt.c") + half), top - r("Cnt.c") - half)
         cell.slot_contact(index, "p", y - half)
+        via = min(y, nm(P_LOW))
         x, (width, height) = x_of(index), (nm(value) // 2 for value in P_LOW_PAD)
-        cell.metal(x - width, y - height, x + width, y + height)
-        return y
+        cell.metal(x - width, via - height, x + width, y + height)
+        return via
 
     def wall(index, *tracks):
         """Both rows of a slot joined in Metal2, with a Via1 on each of the net's tracks."""
@@ -182,26 +195,30 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     # Columns by device
     column = {name: index for index, item in enumerate(columns) if isinstance(item, Gate)
               for name in (item.n, item.p) if name}
-    s_inv, ci_inv, t1, t2, t3, t4 = (column[name] for name in ("MN9", "MN6", "MN7", "MN8", "MN10", "MN11"))
+    s_inv, ci_inv, t1, t2, t3 = (column[name] for name in ("MN9", "MN6", "MN7", "MN8", "MN10"))
     reader, co_inv, a_inv, xor_b, xor_a = (column[name] for name in ("MN4", "MN12", "MN0", "MN3", "MN2"))
-    restore_a, restore_b, b_inv = (column[name] for name in ("MN5", "MN13", "MN1"))
+    restore_b, restore_a, b_inv = (column[name] for name in ("MN13", "MN5", "MN1"))
+    pull_b, pull_a = column["MN14"], column["MN11"]
 
     # SUPPLIES
-    for index in (s_inv + 1, reader + 1, restore_b + 1):
+    for index in (s_inv + 1, reader + 1):
         cell.supply(index, "n")
         cell.supply(index, "p")
     cell.supply(a_inv - 1, "p")
     cell.supply(a_inv + 1, "n")
+    cell.supply(restore_b + 1, "p")
+    cell.supply(restore_a + 1, "n")
+    cell.supply(pull_a + 1, "n")
 
     # OUTPUTS
     cell.output(0, "S")
 
     # MUX GATES
-    # X joins the NMOS pieces of the first and third columns and the PMOS pieces of the second and
-    # fourth in a poly line at Y2, which runs on into the reader's column. XN takes the other four
-    # pieces through pads on Y1 and Y3.
+    # X joins the NMOS pieces of the first and third columns and the PMOS piece of the second in a
+    # poly line at Y2, which runs on into the reader's column. XN takes the other three pieces
+    # through pads on Y1 and Y3.
     line_bottom, line_top = Y2 - poly_half, Y2 + poly_half
-    for index, piece in ((t1, "n"), (t2, "p"), (t3, "n"), (t4, "p")):
+    for index, piece in ((t1, "n"), (t2, "p"), (t3, "n")):
         gate = columns[index]
         if piece == "n":
             bottom = cell.device_extent("n", gate.widths["n"])[1]
@@ -211,9 +228,8 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
             cell.box("GatPoly", gate.x0, line_bottom, gate.x1, top)
     cell.box("GatPoly", columns[t1].x0, line_bottom, columns[reader].x1, line_top)
 
-    # XN, from the reader's slot along Y0 and Y3 to the pads; the pads on Y1 step down to Y0
-    for index in (t2, t4):
-        pad_rise(index, Y1, Y0, piece="n")
+    # XN, from the reader's slot along Y0 and Y3 to the pads; the pad on Y1 steps down to Y0
+    pad_rise(t2, Y1, Y0, piece="n")
     xn_high = [pad(t1, Y3, piece="p"), pad(t3, Y3, piece="p")]
     run(Y0, x_of(t2) - half, x_of(reader - 1))
     run(Y3, xn_high[0][0], x_of(reader - 1))
@@ -236,9 +252,24 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     run(Y4, x_of(ci_inv + 1), x_of(t2 + 1))
 
     # CON
-    wall(t3 + 1, Y2)
+    # The mux's slot reaches the CO inverter on Y2, which rises between the XN and CO links to a Via1
+    # on Y4 and a Metal2 riser up to the band over the XOR strip. The band drops onto the pull-up's
+    # PMOS slot and the pull-down's NMOS slot.
+    con = t3 + 1
+    wall(con, Y2)
     con_pad = pad(co_inv, Y2)
-    run(Y2, x_of(t3 + 1), con_pad[1])
+    run(Y2, x_of(con), con_pad[1])
+    riser = (x_of(reader - 1) + x_of(co_inv + 1)) // 2
+    rise(riser, Y2, Y4)
+    band_bottom, band_top = (nm(value) for value in CON_BAND)
+    foot = cell.via1(riser, Y4, along=True)
+    cell.box("Metal2", foot[0], foot[1], foot[2], band_top)
+    up = b_inv + 1
+    cell.via1(x_of(up), p_via(up))
+    down = pull_b - 1
+    foot = cell.via1(x_of(down), n_via(down))
+    cell.box("Metal2", foot[0], foot[1], foot[2], band_top)
+    cell.box("Metal2", riser - (foot[2] - foot[0]) // 2, band_bottom, foot[2], band_top)
 
     # X
     # The reader's pad on Y1 steps down to Y0 over the reader's VSS/VDD slot, and Y0 runs past the
@@ -252,11 +283,9 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     cell.link(x_of(xor_b + 1), Y0, p_low(xor_b + 1), along=(Y0,))
 
     # AN
-    # Y4 from the mux to the A inverter's NMOS slot, then Y1 to its PMOS slot and the XOR's gate
-    wall(t4 + 1, Y4)
+    # The inverter's NMOS slot rises to Y1, which runs to its PMOS slot and the XOR's gate
     an_n, an_p = a_inv - 1, a_inv + 1
-    run(Y4, x_of(t4 + 1), x_of(an_n))
-    cell.link(x_of(an_n), n_via(an_n), Y1, Y4, along=(Y1, Y4))
+    cell.link(x_of(an_n), n_via(an_n), Y1, along=(Y1,))
     cell.link(x_of(an_p), Y1, p_low(an_p), along=(Y1,))
     run(Y1, x_of(an_n), pad(xor_a, Y1)[1])
 
@@ -265,35 +294,33 @@ def build(cdl_path=HERE / f"{NAME}.cdl"):
     bn_p = xor_a + 1
     run(Y2, bn_pad[0], x_of(b_inv + 1))
     cell.link(x_of(bn_p), Y2, p_low(bn_p), along=(Y2,))
-    wall(b_inv + 1, Y2)
+    cell.link(x_of(b_inv + 1), n_via(b_inv + 1), Y2, along=(Y2,))
 
     # CO
     co = co_inv + 1
-    co_wall = wall(co, Y3)
-    run(Y3, nm(CO_REACH), x_of(co))
+    co_high = p_low(co)
+    co_wall = cell.link(x_of(co), n_via(co), co_high, Y3, along=(Y3,))
+    width = nm(P_LOW_PAD[0]) // 2
+    cell.metal(x_of(co) - width, Y3, x_of(co) + width, co_high)
+    run(Y3, x_of(co), nm(CO_LANDING[0]))
 
     # A
-    # The inverter's pad on Y2 rises to Y3, which runs to the restore gate's contact over the
-    # stack node.
+    # The inverter's pad on Y2 rises to Y3, which runs over the restore's A gate to the pull-down's,
+    # whose pad on Y1 rises to it
     a_pad = pad_rise(a_inv, Y2, Y3)
-    gate = columns[restore_a]
-    turn_x = columns[restore_a + 1].middle
-    turn_bottom, turn_top = nm(A_TURN[0]), nm(A_TURN[1])
-    n_top = cell.device_extent("n", gate.widths["n"])[1]
-    cell.box("GatPoly", gate.x0, n_top, gate.x1, turn_top)
-    cell.box("GatPoly", gate.x0, turn_bottom, turn_x + poly_half, turn_top)
-    cell.box("GatPoly", turn_x - poly_half, turn_bottom, turn_x + poly_half, Y3)
-    cell.poly_contact(turn_x, Y3)
-    run(Y3, a_pad[0], nm(A_LANDING[2]))
+    a_end = pad_rise(pull_a, nm(A_PULL_PAD), Y3)
+    pad(restore_a, Y3, grow="right")
+    run(Y3, a_pad[0], max(a_end[1], nm(A_LANDING[2])))
 
     # B
-    gate = columns[restore_b]
+    b_first = pad(restore_b, Y1)
+    b_last = pad(b_inv, Y1)
+    run(Y1, b_first[0], b_last[1])
+    gate = columns[pull_b]
     bridge_bottom, bridge_top = nm(B_BRIDGE[0]), nm(B_BRIDGE[1])
     n_top = cell.device_extent("n", gate.widths["n"])[1]
     cell.box("GatPoly", gate.x0, n_top, gate.x1, bridge_top)
-    cell.box("GatPoly", gate.x0, bridge_bottom, columns[b_inv].x1, bridge_top)
-    b_pad = pad(b_inv, Y1)
-    run(Y1, nm(B_LANDING[0]), b_pad[1])
+    cell.box("GatPoly", columns[b_inv].x0, bridge_bottom, gate.x1, bridge_top)
 
     # PINS
     def pin(net, box, track=None):

@@ -11,7 +11,7 @@ Every cell is drawn by a Python generator on a row template that is measured fro
 | ucan_fa_1 | S = A^B^CI, CO = maj(A,B,CI) |
 | ucan_ha_1 | S = A^B, CO = A&B, two stages from each pin as in the kit's xor2 and and2 (16 devices); its layout uses Metal2 under an OBS |
 | ucan_maj3_1 | X = maj(A,B,C) |
-| ucan_fa14_1 | as ucan_fa_1, on a 4T XOR whose weak 0 an input-gated restore pulls to VSS (26 devices); its layout uses Metal2 under an OBS |
+| ucan_fa14_1 | as ucan_fa_1, on a 4T XOR whose weak 0 an input-gated restore pulls to VSS, with input-gated stacks on the carry's A = B side (28 devices); its layout uses Metal2 under an OBS |
 
 Each cell has its own folder under cells/ with the CDL schematic, the layout generator, the committed LEF and the Verilog model. lib/ holds the Liberty of all cells at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C, characterised with ngspice on the extracted netlists (doc/characterisation.rst).
 
