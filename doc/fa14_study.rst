@@ -470,7 +470,8 @@ The choice is among the candidates that hold CO, the stacked ones. On the
 schematic stacked_drawn is the fastest of the first four at every corner, and
 faster than gated_out at every corner too. gated_wide and gated_row, faster
 still on the AN-data carry, cannot be drawn with the present cell's rows and
-contacts, and signoff/pending keeps gated_row as a study row.
+contacts. signoff/pending keeps gated_row's 1.24 um input PMOS as a study row
+for the stacked carry, where it was not tried.
 
 Drawn, stacked_drawn was 1.14 to 1.26 times the composition on CO, because
 CON carries the longest wiring of the cell. Its carry was therefore sized on
@@ -577,18 +578,18 @@ on it at the six corners (worst of S and CO):
 The last row is faster at five corners and equal at sf_1p08V_m40C (1.1189
 against 1.1188). Other edits were run at slow_1p08V_m40C alone. A 0.64 um
 mux PMOS with the 0.30 um pull-up gave 1.148, and 0.84 um 1.145. A 0.64 um
-mux NMOS with it gave 1.241, because the pull-up then fights the NMOS after B
-falls with A = 0 and CI = 1, and 1.254 with a 0.74/1.12 um CI inverter
-besides. From the second row, a 0.50 um pull-up gave 1.110, a 0.42 um
+mux NMOS with it gave 1.241, worst on B falling with A = 0 and CI = 1, and
+1.254 with a 0.74/1.12 um CI inverter besides. From the second row, a 0.50 um pull-up gave 1.110, a 0.42 um
 pull-down 1.125 and a 0.64 um CI inverter NMOS 1.110. stacked_sized was then
 drawn (Layout, below).
 
 Layout
 ======
 
-cells/ucan_fa14_1/ucan_fa14_1.py draws stacked_drawn in 22 sites (10.56 um,
-39.92 um2). It passes drc, lvs, pex, lef, abutment and original in
-``signoff run``. Its 16 gate columns stand in five strips with four breaks:
+cells/ucan_fa14_1/ucan_fa14_1.py draws stacked_sized in 22 sites (10.56 um,
+39.92 um2). It passes drc, lvs, pex, lef, abutment, original and routed in
+the timed CI run of doc/results.rst (CI time, ucan_fa14_1 with carry
+stacks). Its 15 gate columns stand in five strips with four breaks:
 
 .. list-table::
    :header-rows: 1

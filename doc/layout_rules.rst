@@ -383,7 +383,7 @@ above it, starts on a CON slot after the break.
 
 The channel holds five tracks at 1.14, 1.54, 1.935, 2.33 and 2.695 um. Gate
 contacts stand on 1.54 or 1.935 um, which keeps Cnt.e from NMOS up to 0.84 um
-and PMOS up to 1.12 um, or on 2.33 um over the 0.30 um pull-up PMOS. X joins
+and PMOS up to 1.12 um, or on 2.33 um over the 0.64 um pull-up PMOS. X joins
 its three mux pieces in a poly line at 1.935 um that runs on into the reader's
 column, Gat.b from the XN pads at 1.54 and 2.33 um. XN's two runs, on 1.14
 and 2.33 um, meet in the reader's XN slot. The reader's X pad steps down to

@@ -864,6 +864,68 @@ plus this run's 13 more minutes of signoff, less about 5 of the 9 minutes
 that the estimate gave chain_fa14 and the two ucan_fa14_1 faults
 (budget:release1 in signoff/pending).
 
+ucan_fa14_1 with carry stacks
+-----------------------------
+
+With ucan_fa14_1's carry stacks, its 22-site drawing and the settle bench,
+``CI=true bash .ci/run`` on a fresh clone of commit 5b366ac under ``taskset
+-c 0,1``, with an empty HOME, exited 0 after 3,258 s (54.3 minutes). Its last
+line was ``SIGNOFF OPEN ucan (not signed off): 12 passed; open: spec, goals;
+not applicable: lock``, and the unit tests reported 529 passed and 1
+expected failure (test:settle_schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - two cores, s
+   * - install (venv, pip)
+     - 15
+   * - layout, LEF and extraction
+     - 24
+   * - Liberty at four corners and Verilog
+     - 1,016
+   * - neuron16 through ORFS
+     - 201
+   * - template comparison
+     - 0
+   * - unit tests (530)
+     - 194
+   * - signoff run
+     - 1,808
+   * - total
+     - 3,258
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - seconds
+   * - lef, original, rebuilt, liberty, pex, lvs
+     - 0, 0, 4, 4, 5, 5
+   * - drc
+     - 59
+   * - routed
+     - 117
+   * - abutment
+     - 163
+   * - logic (six corners)
+     - 886
+   * - arcs (four corners, 1,461 items)
+     - 1,194
+   * - spec (weak and chain benches at six corners, compare and history
+       benches for four cells and the settle bench for ucan_fa14_1 at four)
+     - 1,258
+   * - goals
+     - 0
+   * - faults (three)
+     - 547
+
+From the times of its files, the settle bench took 29 to 34 s a corner beside
+the other benches. The whole run is 54 of the 60 minutes, as before, and
+release 1 still projects to about 210 minutes on two cores, an estimate and
+not a run (budget:release1 in signoff/pending).
+
 Weak bench time
 ===============
 
