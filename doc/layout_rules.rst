@@ -399,13 +399,17 @@ BN slot and the break, 1.30 to 1.43 um high, Gat.d above the inverter's NMOS
 Activ. BN reaches its NMOS slot through a Metal2 link from 1.935 um, because
 a Metal1 strap would pass B's pad closer than M1.b.
 
-CON leaves the mux's end slot on 1.935 um to the CO inverter and on 2.695 um
-to a Metal2 riser between the XN and CO links. The riser climbs to a Metal2
-band 3.105 to 3.305 um high, which crosses the XOR core above the links that
-stop at its low PMOS contacts and drops onto the pull-up's PMOS slot and the
-pull-down's NMOS slot. CO's PMOS contact is taken low at 2.75 um so that its
-link stops Mn.b under the band, and the Metal1 between CO's track and that
-contact is filled to keep M1.b.
+CON leaves the mux's end slot on 1.935 um to the CO inverter, and rises in
+Metal1 between the XN and CO links to a Via1 on 2.695 um, where a Metal2
+riser climbs to a band 3.105 to 3.305 um high. The band crosses the XOR core
+above the links that stop at its low PMOS Via1s and drops onto the pull-up's
+PMOS slot and the pull-down's NMOS slot. Those Via1s stay at 2.75 um where a
+narrow pass PMOS pushes its contact higher, with Metal1 between the two.
+CO's PMOS contact is taken low at 2.75 um so that its link stops Mn.b under
+the band, and the Metal1 between CO's track and that contact is filled to
+keep M1.b. The break before the reader is 0.44 um wider than Act.b, which
+keeps XN's link 0.75 um from CON's. In signoff extract of the drawing without
+and with the wider break, CON's coupling to XN went from 0.94 to 0.71 fF.
 
 CO leaves its slot inside the cell, so its two rows join in Metal2 and the pin
 lies on the track at 2.33 um. Each pin covers a point of the routing grid
@@ -421,14 +425,14 @@ where Metal2 is free above or below it:
      - 0.90 1.22 1.50 1.52
      - 0.96 1.26
    * - CO
-     - 5.10 2.09 5.39 2.41
-     - 5.28 2.10
+     - 5.54 2.09 5.83 2.41
+     - 5.76 2.10
    * - A
-     - 9.455 2.25 9.745 2.53
-     - 9.60 2.52
+     - 9.895 2.25 10.185 2.53
+     - 10.08 2.52
    * - B
-     - 7.535 1.24 7.825 1.62
-     - 7.68 1.26
+     - 7.975 1.24 8.265 1.62
+     - 8.16 1.26
 
 S is the strap of the left end slot.
 
@@ -437,7 +441,7 @@ router's Via1 cover cannot keep Mn.b to both. neuron16 failed in global
 routing with no access point for CO in four instances and for CI in two, at
 placements where the router's Metal2 tracks (0.42 um pitch) missed the narrow
 gaps. Each of the two pins therefore also carries its own Metal2 link (CI at
-1.80 um, 0.485 to 3.305 um high, and CO at 4.86 um, 0.485 to 2.895 um high) as
+1.80 um, 0.485 to 3.305 um high, and CO at 5.30 um, 0.485 to 2.895 um high) as
 a Metal2 pin shape with a Metal2 label, which the LEF writes into the pin's port and leaves out of the
 OBS. A router then reaches CI and CO on Metal2 or through Via2.
 
