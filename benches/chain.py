@@ -576,17 +576,23 @@ def first_stage_slews(measured, inputs):
     return slews
 
 
+def read_library(path):
+    """A Liberty file in ns and pF, the units that the delay tables are read in."""
+    try:
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise BenchError(str(error)) from None
+    for attribute, value in (("time_unit", "1ns"), ("capacitive_load_unit", ["1", "pf"])):
+        if library.attributes.get(attribute) != value:
+            raise BenchError(f"{path}: {attribute} is {library.attributes.get(attribute)}, not {value}")
+    return library
+
+
 def rate(lib_paths, cell_name, work):
     """Printed lines of the computation, and the rated period (ns)."""
     lines, sums = [], []
     for path in lib_paths:
-        try:
-            library = liberty.read(path)
-        except liberty.LibertyError as error:
-            raise BenchError(str(error)) from None
-        for attribute, value in (("time_unit", "1ns"), ("capacitive_load_unit", ["1", "pf"])):
-            if library.attributes.get(attribute) != value:
-                raise BenchError(f"{path}: {attribute} is {library.attributes.get(attribute)}, not {value}")
+        library = read_library(path)
         corner, capacitances, measured = driver_slews(library, cell_name, work)
         slews = first_stage_slews(measured, list(capacitances))
         stages, total = chain_delays(library, cell_name, slews, weak_bench.LOAD * 1e12)

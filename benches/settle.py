@@ -64,13 +64,7 @@ def hold_cases(cell):
 # LIBERTY
 
 def read_library(path, corner_name):
-    try:
-        found = liberty.read(path)
-    except liberty.LibertyError as error:
-        raise BenchError(str(error)) from None
-    for attribute, value in (("time_unit", "1ns"), ("capacitive_load_unit", ["1", "pf"])):
-        if found.attributes.get(attribute) != value:
-            raise BenchError(f"{path}: {attribute} is {found.attributes.get(attribute)}, not {value}")
+    found = chain.read_library(path)
     if chain.corner_of(found).name != corner_name:
         raise BenchError(f"{path}: not the Liberty of {corner_name}")
     return found
