@@ -112,6 +112,9 @@ Each window is the ramp plus a settle time of 0.3 ns plus three times the
 output's estimated 20 to 80% time, taken as 0.03 ns + 8 ns/pF times the
 load, scaled by (1.2 V / VDD)^2. An output must be within 2% of VDD of its
 rail at the end of its window, and each crossing must lie inside the window.
+Each time is the first crossing of its threshold in the output's direction in
+the edge's window, so an output that crosses a threshold twice gets the whole
+span.
 Each weak node that the finder (ucan/weak.py) reports in the cell's CDL must
 be within 2% of VDD of a rail at the end of each window too.
 

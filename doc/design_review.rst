@@ -290,7 +290,10 @@ models.
        (rising) and nand4_1 (falling), with two such pins on the net. Input
        pins that drive only gates are preferred.
      - Not built: the correlate bench, and the keeper study's driver slews
-       against a capacitive load, with ucan_fa14_1's study.
+       against a capacitive load, with ucan_fa14_1's study. With
+       sg13g2_nor4_1 driving CI, A and B to S of ucan_fa14_1 are slower than
+       STA reports by more than the correlate limit, because the sum mux
+       charges SN through the CI driver.
    * - K2
      - A keeper stack's inner nodes float when it is off, and the XOR's
        NMOS series node sits at a weak 1 with no reader, so a float rule on
@@ -436,3 +439,10 @@ Filed reports
      - high
      - Input-gated stacks give the carry's A = B side.
      - settle_ucan_fa14_1, four Liberty corners.
+   * - F2
+     - Three statements did not hold: ucan_fa14_1 fails the correlate rule,
+       ucan_ha_1's S is weaker than drive strength 1, and the crossing that
+       the characteriser times was not named.
+     - low
+     - The documents say so.
+     - Documents only; bench:correlate will measure the first.

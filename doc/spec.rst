@@ -112,9 +112,12 @@ listed.
      - by design
 
 Drive strength 1 means an output stage no weaker than sg13g2_inv_1 (NMOS
-0.74 um, PMOS 1.12 um). The bound for drive strengths 2 and 4 is not defined
-yet. Each datasheet gives the device count, keepers included, and marks every
-input pin that drives diffusion.
+0.74 um, PMOS 1.12 um), except S of ucan_ha_1, which its AOI21 drives through
+two devices in series, as in sg13g2_xor2_1, and which is weaker than
+sg13g2_inv_1: two 0.74 um NMOS in series pull it down for A&B, and a 1.06 um
+PMOS in series with a 1.24 um one pulls it up. The bound for drive strengths
+2 and 4 is not defined yet. Each datasheet gives the device count, keepers
+included, and marks every input pin that drives diffusion.
 
 Area
 ----
@@ -169,6 +172,12 @@ rules hold for every cell:
 - The margin is at least 10% of VDD at every corner.
 - An input pin may drive diffusion, as a 4T XOR's inputs do. The correlation
   bench must show that STA times paths through such a pin correctly.
+  ucan_fa14_1 fails this rule as built: with sg13g2_nor4_1 driving CI, A and
+  B to S are slower than STA reports by more than the correlate limit,
+  because when A or B flips X the sum mux joins SN to CI and charges SN
+  through the CI driver. The Liberty's A and B arcs are characterised with
+  CI held by an ideal source, so no table or pin capacitance carries that
+  driver.
 - At most two input pins that drive diffusion, of any UCAN cells, share one
   net. Every netlist that the project makes is checked for this. Input pins
   that drive only gates are preferred, because no flow can enforce the limit
