@@ -595,8 +595,8 @@ case of the largest ratio. On ucan_fa14_1 no held output crosses VDD/2 at
 any Liberty corner, so settle_ratio is 0. The table gives the deepest move of
 any held output and CO's move when A rises with B = CI = 0, the state in
 which a carry mux that took AN would pulse, with the bound that its settle
-would have met (signoff's spec check in the run named in doc/results.rst,
-ucan_fa14_1 with the input-gated restore):
+would have met (signoff's spec check in the timed CI run of commit 5b366ac,
+doc/results.rst, CI time, ucan_fa14_1 with carry stacks):
 
 .. list-table::
    :header-rows: 1
