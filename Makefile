@@ -32,7 +32,7 @@ GENERATOR_INPUTS = ucan/__init__.py ucan/cdl.py ucan/layout.py ucan/lef.py ucan/
 CHARACTERISER_INPUTS = ucan/characterise.py ucan/liberty.py ucan/library.py ucan/logic.py ucan/cdl.py \
 	ucan/weak.py signoff/ucan.limits.toml
 
-.PHONY: all layout liberty views standin standin-liberty template template-check test weak chain compare history settle signoff check clean widths venv neuron16
+.PHONY: all layout liberty views standin standin-liberty template template-check test weak chain compare history settle step signoff check clean widths venv neuron16
 .DELETE_ON_ERROR:
 
 # PYTHON VENV
@@ -208,6 +208,19 @@ build/settle/ucan_fa14_1/%.txt: build/extracted/ucan_fa14_1.spice build/extracte
 	$(RUN) benches/settle.py --cell ucan_fa14_1 --corner $* --jobs 1 \
 		--netlist build/extracted/ucan_fa14_1.spice --work build/settle/ucan_fa14_1/$* > $@.partial
 	@{ echo "ucan_fa14_1 at $*:"; cat $@.partial; } > $@ && rm $@.partial
+
+# The step bench on every cell at the four Liberty corners, for design work; signoff's spec check runs the same
+# bench on its own extraction.
+STEP_RUNS = $(foreach corner,$(CORNERS),$(CELLS:%=build/step/%/$(corner).txt))
+step:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(STEP_RUNS)
+	@cat $(STEP_RUNS)
+
+build/step/%.txt: $(NETLISTS) $(CORNERS:%=lib/ucan_%.lib) benches/step.py | $(VENV_READY)
+	@mkdir -p $(@D)
+	$(RUN) benches/step.py --cell $(*D) --corner $(*F) --jobs 1 \
+		--netlist build/extracted/$(*D).spice --work build/step/$* > $@.partial
+	@{ echo "$(*D) at $(*F):"; cat $@.partial; } > $@ && rm $@.partial
 
 # The verdict is kept in build/signoff.log, whose last line .ci/run reads.
 signoff:

@@ -888,6 +888,12 @@ signoff/ucan.limits.toml on the history bench's spread, and signoff judges
 them on each cell's extracted netlist at the four Liberty corners. ``make
 history`` runs the same bench on build/extracted at those corners.
 
+The step rows step_CELL (at most 1.0) are encoded on the step bench's worst
+error over its bound of 5% or 2 ps, whichever is looser, and signoff judges
+them on each cell's extracted netlist at the four Liberty corners. The bench
+is described in doc/characterisation.rst, Step bench. ``make step`` runs it
+on build/extracted at those corners.
+
 The compare rows compare_CELL_OUTPUT (at most 1.00, or 1.25 for a cell with
 a weak node) are encoded on the compare bench's delay ratios, and signoff
 judges them at the four Liberty corners.

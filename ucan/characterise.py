@@ -276,10 +276,11 @@ def timing(slew, load, vdd, attempt=0, step=None):
     return ramp, settle, step * 0.9 ** attempt
 
 
-def _header(title, cell, corner, netlist, pdk_root):
+def _header(title, cell, corner, netlist, pdk_root, models=None):
+    if models is None:
+        models = [f".lib {Path(pdk_root) / MODELS} {corner.models}", f".temp {corner.temp:g}"]
     return [f"* {title}",
-            f".lib {Path(pdk_root) / MODELS} {corner.models}",
-            f".temp {corner.temp:g}",
+            *models,
             THREADS,
             f".include {Path(netlist).resolve()}",
             "xdut " + " ".join(cell.ports) + f" {cell.name}",
@@ -287,8 +288,13 @@ def _header(title, cell, corner, netlist, pdk_root):
             "vvss VSS 0 0"]
 
 
-def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0, weak_nodes=(), step=None):
+def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0, weak_nodes=(), step=None, steps=None,
+                   models=None):
     """One ngspice deck for a batch of grid points of one run; the sources change by alter.
+
+    steps maps a grid point to its own largest step (ns), which replaces the rule and step.
+    models, lines that load the corner's models (a bench's under signoff), replace the kit's library
+    and the corner's temperature.
 
     Each edge is a transient of its own that starts from the operating point of its side state,
     inner stack nodes included, as signoff's arcs check starts it. Each weak node of the cell is
@@ -297,7 +303,7 @@ def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0, weak
     """
     vdd = corner.vdd
     side = dict(run.side)
-    lines = _header(f"{cell.name} {run.label} at {corner.name}", cell, corner, netlist, pdk_root)
+    lines = _header(f"{cell.name} {run.label} at {corner.name}", cell, corner, netlist, pdk_root, models)
     for pin in cell.inputs:
         if pin == run.pin:
             lines.append(f"v{pin} {pin} 0 pwl(0 0 1n 0)")
@@ -309,7 +315,7 @@ def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0, weak
     lines.append(".control")
     for index in points:
         slew, load = SLEWS[index[0]], LOADS[index[1]]
-        ramp, settle, largest = timing(slew, load, vdd, attempt, step)
+        ramp, settle, largest = timing(slew, load, vdd, attempt, (steps or {}).get(index, step))
         ta = START
         stop = ta + ramp + settle
         lines.append(f"echo POINT {index[0]} {index[1]}")

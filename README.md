@@ -34,7 +34,7 @@ make          # layouts, LEFs, extracted netlists, Liberty and Verilog in build/
 make check    # every test, then signoff run
 ```
 
-`make check` builds the layouts, LEFs and extracted netlists of the cells and of the kit cells that the compare bench uses (`make layout`), characterises the cells at the four Liberty corners and writes their Verilog (`make liberty`), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`, whose spec check runs the weak bench on ucan_fa14_1's extracted netlist at every corner (`make weak` runs it on the schematic), the chain bench, which samples four ucan_fa14_1 in series at their rated period (`make chain`), the compare bench, which holds each cell against its kit composition at the corners with Liberty (`make compare` runs it on the cells' extractions for design work), the history bench, which bounds how much slower each arc is after any previous input change than from its settled start (`make history`), and the settle bench, which holds every output that an input change leaves at its level to the Liberty's delay from that pin (`make settle` runs it on ucan_fa14_1's extraction). It stops at the first failure. On first use the Makefile makes a venv in build/venv from `$PYTHON_EXE` (or python3) and installs requirements.txt into it, and `PYTHON=...` overrides the choice.
+`make check` builds the layouts, LEFs and extracted netlists of the cells and of the kit cells that the compare bench uses (`make layout`), characterises the cells at the four Liberty corners and writes their Verilog (`make liberty`), compares tech/row_template.toml with a fresh measurement of the kit, runs the unit tests and then runs `signoff run signoff/ucan.toml`, whose spec check runs the weak bench on ucan_fa14_1's extracted netlist at every corner (`make weak` runs it on the schematic), the chain bench, which samples four ucan_fa14_1 in series at their rated period (`make chain`), the compare bench, which holds each cell against its kit composition at the corners with Liberty (`make compare` runs it on the cells' extractions for design work), the history bench, which bounds how much slower each arc is after any previous input change than from its settled start (`make history`), the settle bench, which holds every output that an input change leaves at its level to the Liberty's delay from that pin (`make settle` runs it on ucan_fa14_1's extraction), and the step bench, which holds each cell's Liberty entries at the middle load and the fastest and slowest slews to the characteriser's transients at a step that no longer moves them (`make step`). It stops at the first failure. On first use the Makefile makes a venv in build/venv from `$PYTHON_EXE` (or python3) and installs requirements.txt into it, and `PYTHON=...` overrides the choice.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs build/venv, checks that the tools are on PATH, runs the same steps, and prints signoff/pending and the time of each step.
 
@@ -49,7 +49,7 @@ After a cell is changed, `make views` copies the built LEFs, Liberty and Verilog
 | cells/ | one folder per cell |
 | tech/ | layer numbers and rule values taken from the kit's layout rules, and the row template |
 | lib/ | Liberty, one file per corner |
-| benches/ | the weak, chain, compare, history and settle benches and the ucan_fa14_1 circuit study |
+| benches/ | the weak, chain, compare, history, settle and step benches and the ucan_fa14_1 circuit study |
 | ucan/ | Python package: layout and LEF code, characteriser, Liberty and Verilog writers, weak-node finder |
 | signoff/ | signoff configuration and the pending list |
 | doc/ | engineering notes |
