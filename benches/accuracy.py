@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Every grid point of one run of the characteriser against the same decks at a fine fixed step."""
+"""Every grid point of one run of the characteriser, with its reruns, against the same decks at a fine fixed step."""
 
 import argparse
 import os
@@ -52,6 +52,7 @@ def within(share, seconds):
 
 
 def measure(pool, cell, corner, netlist, run, weak_nodes, step, label):
+    """Figures of every grid point at a fixed step (ns)."""
     tasks = []
     batches = characterise._batches(characterise.GRID)
     for number, batch in enumerate(batches):
@@ -69,6 +70,17 @@ def measure(pool, cell, corner, netlist, run, weak_nodes, step, label):
             except characterise.CharacteriseError as error:
                 raise AccuracyError(f"{label}: point {index}: {error} (log {log})") from None
     return found
+
+
+def characterised(pool, cell, corner, netlist, run, weak_nodes):
+    """Figures of every grid point as the characteriser takes them: the screened points, then the rest at
+    the steps that those predict, reruns at a shorter step included."""
+    results = {cell.name: characterise.CellResult(cell, [run], weak_nodes)}
+    netlists = {cell.name: netlist}
+    characterise.simulate(pool, results, corner, netlists, "screen", [(cell.name, run, characterise.SCREEN_GRID, 0, {})])
+    characterise.simulate(pool, results, corner, netlists, "grid", [characterise.rest_of_grid(results[cell.name], run,
+                                                                                               corner.vdd)])
+    return results[cell.name].points[run]
 
 
 def main(argv=None):
@@ -101,7 +113,7 @@ def main(argv=None):
         weak_nodes = tuple(sorted(node.lower() for node in weak.find(cdl.read(schematic, cell.name)).weak))
         pool = characterise.Pool(arguments.work.format(cell=cell.name, corner=corner.name),
                                  max(1, arguments.jobs), pdk_root)
-        rule = measure(pool, cell, corner, netlist, run, weak_nodes, None, "rule")
+        rule = characterised(pool, cell, corner, netlist, run, weak_nodes)
         fine = measure(pool, cell, corner, netlist, run, weak_nodes, arguments.fine_step, "fine")
         worst = compare(rule, fine)
     except (AccuracyError, characterise.CharacteriseError, library.LibraryError, cdl.CdlError,
@@ -118,7 +130,7 @@ def main(argv=None):
         failed += bool(mark)
         print(f"{output:8} {table:16} {share * 100:8.2f} {seconds * 1e12:7.2f} {str(point):>7} "
               f"{ours * 1e12:9.2f} {reference * 1e12:9.2f}{mark}")
-    print(f"ngspice seconds: rule {pool.seconds.get('rule', 0.0):.1f}, fine {pool.seconds.get('fine', 0.0):.1f}")
+    print(f"ngspice seconds: rule {pool.seconds.get(cell.name, 0.0):.1f}, fine {pool.seconds.get('fine', 0.0):.1f}")
     return 1 if failed else 0
 
 

@@ -125,10 +125,27 @@ small" there). The rest of a run's grid starts at the attempt that its
 screened points needed, so a slow cell at a cold corner does not fail each
 point once more.
 
-The largest step is the output's estimated 20 to 80% time divided by 10,
-within 2 ps and 50 ps. It follows the output rather than the input, because
-a slow input ramp still drives a sharp output edge: ucan_fa_1's S rises in
-36 ps at the slowest ramp and least load. Scratch runs outside the project
+The largest step follows the shortest 20 to 80% time that the point
+measures, on any output and either edge. A screened point first runs at a
+tenth of the output's estimated 20 to 80% time, within 2 ps and 50 ps. That
+estimate, 8 ns/pF at 1.2 V, is two to three times sg13g2_inv_1's own (1.21
+ns rising and 0.90 ns falling into 0.3 pF in the kit's typ_1p20V_25C
+Liberty). It follows neither the cell's output stage nor the corner's
+process and temperature, so it is coarsest where a cell is fastest. The other points first run at a twelfth of the shortest
+edge that the run's screened points give there, by linear interpolation in
+slew and load, wherever that step is the shorter of the two.
+
+A point whose step was longer than a tenth of its measured shortest edge,
+and longer than 2 ps, runs again in the same window at a twelfth of that
+edge, but not below 2 ps. The rerun's own edge is a little shorter, and the
+twelfth keeps it at ten steps or more. Its figures, energies and charges
+included, replace the first run's. A point that still breaks the rule after
+three reruns stops the characterisation.
+
+The step follows the output rather than the input, because a slow input
+ramp still drives a sharp output edge: ucan_fa_1's S rises in 37.9 ps at
+the slowest ramp and least load with A = 0 and CI = 1 (B to S when !A&CI in
+lib/ucan_typ_1p20V_25C.lib). Scratch runs outside the project
 tried, on that run (B_01) and on A_00, steps that follow the ramp (a tenth
 of it or more, over 10 or 20) and ngspice's truncation-error control with a
 coarse largest step (trtol 1 and reltol 1e-4, also with newtrunc). Against
@@ -140,54 +157,171 @@ The accuracy of the present rule is given under Accuracy below.
 Accuracy
 ========
 
-``python3 benches/accuracy.py --cell CELL --run RUN`` runs every grid point
-of one run twice with the characteriser's own decks, once at the step rule
-and once at a fixed 0.5 ps step, and prints the worst error of each output's
-four tables with its point. Both runs use the same windows and measurements,
-so only the step differs. The table gives the runs on the tree of commit
-768c64b at typ_1p20V_25C, each entry the largest difference over
-the 49 points with its (slew, load) indices.
+``python3 benches/accuracy.py --cell CELL --run RUN --corner CORNER`` runs
+every grid point of one run twice with the characteriser's own decks, once
+as the characteriser takes it (the screened points first, the rest at their
+predicted steps, and every rerun) and once at a fixed 0.5 ps step, and prints
+the worst error of each output's four tables with its point. Both runs use
+the same windows and measurements, so only the step differs. The table gives
+the runs on the extracted netlists of the tree that brought the present step
+rule, each entry the largest difference over the 49 points with its (slew,
+load) indices.
 
 .. list-table::
    :header-rows: 1
 
    * - run
+     - corner
      - output
      - cell_rise
      - cell_fall
      - rise_transition
      - fall_transition
    * - ucan_fa_1 B_01
+     - typ_1p20V_25C
      - CO
-     - 0.63% (1, 4)
-     - 0.44% (0, 1)
-     - 1.36% (6, 3)
-     - 1.78% (4, 1)
+     - 0.28% (0, 3)
+     - 0.34% (0, 3)
+     - 0.26% (0, 0)
+     - 0.27% (5, 3)
    * - ucan_fa_1 B_01
+     - typ_1p20V_25C
      - S
-     - 0.86% (0, 3)
-     - 0.90% (1, 4)
-     - 1.25% (4, 1)
-     - 1.73% (6, 1)
-   * - xnfa_standin A0_10001
+     - 0.31% (0, 5)
+     - 0.32% (4, 5)
+     - 0.36% (4, 0)
+     - 0.28% (6, 1)
+   * - ucan_fa14_1 B_10
+     - fast_1p32V_m40C
      - CO
-     - 1.25% (3, 3)
-     - 1.26% (3, 3)
-     - 1.08% (4, 1)
-     - 1.93% (6, 2)
-   * - xnfa_standin A0_10001
+     - 0.49% (1, 6)
+     - 1.16% (2, 6)
+     - 0.24% (2, 0)
+     - 0.26% (4, 0)
+   * - ucan_fa14_1 B_10
+     - fast_1p32V_m40C
      - S
-     - 1.59% (3, 3)
-     - 1.44% (0, 3)
-     - 1.26% (0, 1)
-     - 1.71% (0, 1)
+     - 0.97% (3, 6)
+     - 0.87% (1, 6)
+     - 0.76% (2, 0)
+     - 0.25% (5, 2)
+   * - xnfa_standin A0_10001
+     - typ_1p20V_25C
+     - CO
+     - 0.71% (3, 5)
+     - 0.82% (3, 5)
+     - 0.30% (5, 0)
+     - 0.21% (2, 1)
+   * - xnfa_standin A0_10001
+     - typ_1p20V_25C
+     - S
+     - 1.03% (3, 5)
+     - 0.99% (0, 5)
+     - 0.24% (5, 0)
+     - 0.23% (5, 0)
 
-Every point of both runs is within 2% of the fine step, inside the 5% or
-2 ps of signoff's arcs check. The ucan_fa_1 run took 17.5 s of ngspice at
-the rule and 491 s at 0.5 ps, the stand-in's 40.2 s and 1064 s. A largest
-step of 100 ps had put the stand-in's S fall delay 4.95% off at 0.6408 ns
-and 0.108 pF, because the internal stages of a multi-stage cell switch fast
-whatever the load, so the bound stays at 50 ps.
+Every point of the three runs is within 1.2% of the fine step, inside the 5%
+or 2 ps of signoff's arcs check. The largest errors are delays at the two
+largest loads, where the edges are long enough that the 50 ps bound holds
+and no point runs again. The runs took 49.4, 63.0 and 112.0 s of ngspice as
+the characteriser takes them, and 785, 733 and 1400 s at 0.5 ps. Under the
+first step alone, ucan_fa14_1 B_10 had been 5.20% high in S's
+fall_transition at (6, 3), 142.27 against 135.23 ps. A largest step of 100
+ps had put the stand-in's S fall delay 4.95% off at 0.6408 ns and 0.108 pF,
+because the internal stages of a multi-stage cell switch fast whatever the
+load, so the bound stays at 50 ps.
+
+Step bench
+==========
+
+``python3 benches/step.py --cell CELL --corner CORNER`` holds the cell's
+Liberty to the characteriser's own transients at a step that no longer
+moves them. It simulates every side-state class of the cell at the middle
+load (64.8 fF) and at the fastest and the slowest slew (0.0186 and 2.5074
+ns), in the characteriser's decks and windows, at a largest step of a
+twentieth of the shortest 20 to 80% time in any of the cell's tables at that
+point. Every entry of every table at those two points is compared with the
+largest value over the classes that its ``when`` and sense cover, or over
+every class of the pin for the default arc. The figure step_error is the
+worst error over its bound of 5% or 2 ps, whichever is looser, and the rows
+step_CELL hold it to 1.0 at the four Liberty corners.
+
+The middle load is where the first step is longest against the edge,
+because the 50 ps bound shortens it at the larger loads. The other 47 points
+of each table are not simulated by the bench.
+
+The table gives step_error on the extracted netlists of this tree, against
+the Liberty of commit 199ecf2, which ran every point at its first step only,
+and against the present Liberty (``make step``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Liberty
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - ucan_maj3_1
+     - 199ecf2
+     - 0.429
+     - 0.121
+     - 0.152
+     - 0.727
+   * - ucan_maj3_1
+     - present
+     - 0.056
+     - 0.047
+     - 0.041
+     - 0.065
+   * - ucan_fa_1
+     - 199ecf2
+     - 0.427
+     - 0.143
+     - 0.133
+     - 0.726
+   * - ucan_fa_1
+     - present
+     - 0.057
+     - 0.044
+     - 0.045
+     - 0.057
+   * - ucan_fa14_1
+     - 199ecf2
+     - 0.486
+     - 0.248
+     - 0.221
+     - 1.026
+   * - ucan_fa14_1
+     - present
+     - 0.139
+     - 0.111
+     - 0.075
+     - 0.145
+   * - ucan_ha_1
+     - 199ecf2
+     - 0.398
+     - 0.131
+     - 0.133
+     - 0.736
+   * - ucan_ha_1
+     - present
+     - 0.054
+     - 0.048
+     - 0.041
+     - 0.053
+
+On the Liberty of commit 199ecf2 two entries of ucan_fa14_1 at
+fast_1p32V_m40C and 2.5074 ns were past the bound. B to S fall_transition
+with A = 1 and CI = 0 read 142.27 ps against 135.33 ps (+5.13%), and A to S
+fall_transition with B = 1 and CI = 0 read 141.25 ps against 134.51 ps
+(+5.01%). The first step there was 45.8 ps, about a third of the edge. The
+present Liberty reads 135.48 and 134.78 ps.
+
+tests/test_step.py holds the bench's reference for the first of those
+entries at typ_1p20V_25C to a deck of its own at a fixed 0.5 ps step, within
+0.5%.
 
 Between grid points
 ===================
@@ -204,7 +338,7 @@ with a straight ramp on the extracted netlist at the slowest side state of its
 signoff's arcs check: ucan_maj3_1 C to X, default arc, fall_transition at
 1.14 ns and 3.5 fF. tests/test_offgrid.py reads that point from the committed
 Liberty and simulates it from the operating point with C high, at both side
-states. It is a listed miss in signoff/pending.
+states.
 
 The figures below are from the Liberty of commit 528fbcd. Every simulation
 uses the deck of tests/test_offgrid.py, a straight ramp whose 20 to 80% time

@@ -446,3 +446,9 @@ Filed reports
      - low
      - The documents say so.
      - Documents only; bench:correlate will measure the first.
+   * - F3
+     - Two fall_transition tables of ucan_fa14_1 at fast_1p32V_m40C were
+       5.1 to 5.2% high, after a 45.8 ps step on a 135 ps edge.
+     - low
+     - Points rerun at a twelfth of their measured edge.
+     - step rows, four cells, four Liberty corners.

@@ -507,6 +507,145 @@ def test_main_ngspice_prints_no_measurement(kit, tmp_path, capsys, monkeypatch):
     assert f"after {characterise.ATTEMPTS} attempts" in error
 
 
+# RERUN AT A SHORTER STEP
+
+def edge_point(**transitions):
+    """A point's figures whose 20 to 80% times (ns) are given by output and edge, as S_fall=0.3."""
+    outputs = {}
+    for name, value in transitions.items():
+        output, edge = name.split("_")
+        outputs.setdefault(output, {})[f"{edge}_transition"] = value * 1e-9
+    return {"outputs": outputs}
+
+
+@pytest.mark.parametrize("used, rerun", [(0.0500, None), (0.0501, 0.5 / 12)])
+def test_rerun_just_either_side_of_a_tenth(used, rerun):
+    step = characterise.rerun_step(used, edge_point(S_rise=0.5, S_fall=0.5))
+    assert step == (None if rerun is None else pytest.approx(rerun))
+
+
+@pytest.mark.parametrize("used, rerun", [(0.0020, None), (0.0021, 0.002)])
+def test_rerun_no_shorter_than_the_smallest_step(used, rerun):
+    assert characterise.rerun_step(used, edge_point(S_rise=0.015, S_fall=0.020)) == rerun
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rerun_follows_the_shortest_edge_in_either_order(order):
+    names = [("CO_rise", 0.36), ("S_fall", 0.12)][::order]
+    point = edge_point(**dict(names), CO_fall=0.4, S_rise=0.3)
+    assert characterise.shortest_edge(point) == pytest.approx(0.12)
+    assert characterise.rerun_step(0.0458, point) == pytest.approx(0.01)
+
+
+class EdgePool:
+    """Answers each deck with the half adder's crossings, every 20 to 80% time given by the step of
+    the point's transients (ns), and keeps each deck's steps."""
+
+    pdk_root = "/nokit"
+
+    def __init__(self, edge):
+        self.edge = edge
+        self.steps = []
+
+    def map(self, tasks):
+        outputs = []
+        for name, deck, _, _ in tasks:
+            lines, steps = [], {}
+            for line in deck.splitlines():
+                words = line.split()
+                if words[:2] == ["echo", "POINT"]:
+                    point = (int(words[2]), int(words[3]))
+                elif words[:1] == ["tran"]:
+                    steps[point] = float(words[1].rstrip("n"))
+            self.steps.append(steps)
+            for point, step in steps.items():
+                values = half_adder_values()
+                transition = self.edge(step) * 1e-9
+                for output, rise, fall in (("co", 0.12e-9, 0.13e-9), ("s", 0.12e-9, 0.14e-9)):
+                    values[f"{output}_r20"], values[f"{output}_r80"] = rise, rise + transition
+                    values[f"{output}_f80"], values[f"{output}_f20"] = fall, fall + transition
+                window = values.pop("window")
+                lines.append(f"POINT {point[0]} {point[1]}")
+                lines += [f"{key} = {value:.9e}" for key, value in values.items()]
+                lines += [f"WINDOW {window[0] * 1e9:g} {window[1] * 1e9:g}", f"END {point[0]} {point[1]}"]
+            outputs.append(("\n".join(lines) + "\n", Path(name)))
+        return outputs
+
+
+def simulate_edges(run, edge, points=((0, 3),)):
+    pool = EdgePool(edge)
+    results = {"ucan_ha_1": characterise.CellResult(load("ucan_ha_1"), [run])}
+    corner = characterise.read_corner(LIMITS, "typ_1p20V_25C")
+    characterise.simulate(pool, results, corner, {"ucan_ha_1": "ucan_ha_1.spice"}, "grid",
+                          [("ucan_ha_1", run, list(points), 0, {})])
+    return pool, results["ucan_ha_1"].points[run]
+
+
+def test_rerun_replaces_a_point_measured_at_too_long_a_step(half_adder_run):
+    # The first step at 64.8 fF is the 50 ps bound; the 120 ps edge reruns at 10 ps and takes that step
+    pool, points = simulate_edges(half_adder_run, lambda step: 0.12)
+    assert pool.steps == [{(0, 3): pytest.approx(0.05)}, {(0, 3): pytest.approx(0.01)}]
+    assert points[(0, 3)]["outputs"]["S"]["fall_transition"] == pytest.approx(0.12e-9)
+
+
+def test_rerun_until_the_edge_holds_its_step(half_adder_run):
+    # An edge that shrinks with the step: 150 ps at 50 ps, then 112.5 ps at 12.5 ps, which 12.5 ps exceeds
+    pool, points = simulate_edges(half_adder_run, lambda step: 0.1 + step)
+    assert [steps[(0, 3)] for steps in pool.steps] == pytest.approx([0.05, 0.0125, 0.009375])
+    assert points[(0, 3)]["outputs"]["CO"]["rise_transition"] == pytest.approx(0.109375e-9)
+
+
+def test_point_that_follows_its_edge_runs_once(half_adder_run):
+    pool, points = simulate_edges(half_adder_run, lambda step: 0.6, points=((0, 3), (0, 0)))
+    assert len(pool.steps) == 1
+    assert set(points) == {(0, 3), (0, 0)}
+
+
+def screened(edge):
+    """Screened figures whose every 20 to 80% time is edge(slew, load) in ns."""
+    return {(i, j): edge_point(S_rise=edge(characterise.SLEWS[i], characterise.LOADS[j]), S_fall=1.0)
+            for i, j in characterise.SCREEN_GRID}
+
+
+def test_predicted_steps_interpolate_in_slew_and_load():
+    # 10 ps plus 1 ns/pF plus a hundredth of the slew is linear in both, so the prediction is exact
+    edge = lambda slew, load: 0.01 + 1.0 * load + 0.01 * slew  # noqa: E731
+    wanted = [(1, 1), (4, 5), (6, 2)]
+    steps = characterise.predicted_steps(screened(edge), wanted, VDD)
+    for i, j in wanted:
+        assert steps[(i, j)] == pytest.approx(edge(characterise.SLEWS[i], characterise.LOADS[j]) / 12)
+
+
+@pytest.mark.parametrize("edge, kept", [(0.4999, True), (0.5001, False)])
+def test_predicted_step_only_where_the_rule_breaks_a_tenth(edge, kept):
+    # The first rule's step at 64.8 fF is the 50 ps bound, a tenth of 0.5 ns
+    steps = characterise.predicted_steps(screened(lambda slew, load: edge), [(1, 3)], VDD)
+    assert ((1, 3) in steps) is kept
+
+
+def test_predicted_steps_without_a_screened_point_fail():
+    points = screened(lambda slew, load: 0.1)
+    del points[(3, 6)]
+    with pytest.raises(CharacteriseError, match=r"no screened figures at \[\(3, 6\)\]"):
+        characterise.predicted_steps(points, [(1, 1)], VDD)
+
+
+def test_predicted_step_is_the_first_step_of_the_rest(half_adder_run):
+    pool, points = simulate_edges(half_adder_run, lambda step: 0.12, points=characterise.SCREEN_GRID)
+    cell = load("ucan_ha_1")
+    result = characterise.CellResult(cell, [half_adder_run], points={half_adder_run: points})
+    name, run, rest, attempt, steps = characterise.rest_of_grid(result, half_adder_run, VDD)
+    assert (name, run, attempt) == ("ucan_ha_1", half_adder_run, 0)
+    assert len(rest) == 40 and not set(rest) & set(characterise.SCREEN_GRID)
+    assert steps[(1, 1)] == pytest.approx(0.01)
+
+
+def test_edge_that_never_holds_its_step_fails(half_adder_run):
+    with pytest.raises(CharacteriseError, match=f"still longer than a tenth of the .* edge after "
+                                                f"{characterise.REFINEMENTS} reruns"):
+        simulate_edges(half_adder_run, lambda step: 5 * step)
+
+
 # WEAK NODES
 
 @pytest.mark.parametrize("name, rail", [("weak_x_after_up", 0.0), ("weak_x_after_down", VDD)])

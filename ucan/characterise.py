@@ -40,7 +40,9 @@ THREADS = ".options num_threads=1"
 START = 0.05             # ns, the input edge
 SETTLED = 0.02           # share of VDD from its rail that outputs and weak nodes reach by the end of an edge
 ATTEMPTS = 5
-STEPS = 10               # largest step, as a share of the output's estimated 20 to 80% time
+STEPS = 10               # largest step, as a share of the output's estimated and measured 20 to 80% time
+RERUN_STEPS = 12         # a rerun's step, as a share of the shortest 20 to 80% time that the point measured
+REFINEMENTS = 3          # reruns of one point at a shorter step
 SMALLEST_STEP = 0.002    # ns
 LARGEST_STEP = 0.05      # ns
 SETTLE = 0.3             # ns after the ramp, before the output's own share
@@ -264,10 +266,11 @@ def timing(slew, load, vdd, attempt=0, step=None):
 
     Each retry doubles the settle time and shortens the step by a tenth, so that a step
     that lands on a breakpoint of the input's ramp is not met again. A given step replaces
-    the rule, for runs that check it.
+    the rule, for reruns and for runs that check it.
     """
     ramp = slew / (HIGH - LOW)
-    # An inv_1-sized output moves 0.3 pF in about 2.5 ns (20 to 80%) at 1.2 V, and slower at less VDD
+    # A long estimate of the output's 20 to 80% time, 8 ns/pF at 1.2 V against sg13g2_inv_1's 3 to 4, which
+    # sets the window and the first step
     output = 0.03 + 8.0 * load * (1.2 / vdd) ** 2
     settle = (SETTLE + 3.0 * output) * 2 ** attempt
     # The step follows the output edge, which the ramp's breakpoints do not bound
@@ -292,7 +295,8 @@ def transient_deck(cell, corner, netlist, run, points, pdk_root, attempt=0, weak
                    models=None):
     """One ngspice deck for a batch of grid points of one run; the sources change by alter.
 
-    steps maps a grid point to its own largest step (ns), which replaces the rule and step.
+    steps maps a grid point to its own largest step (ns), predicted or a rerun's, which replaces the rule
+    and step.
     models, lines that load the corner's models (a bench's under signoff), replace the kit's library
     and the corner's temperature.
 
@@ -515,45 +519,116 @@ def _batches(points):
     return [points[start:start + BATCH] for start in range(0, len(points), BATCH)]
 
 
+def shortest_edge(point):
+    """The shortest 20 to 80% time (ns) of any output at one grid point, on either edge."""
+    return min(values[kind] for values in point["outputs"].values()
+               for kind in ("rise_transition", "fall_transition")) * 1e9
+
+
+def rerun_step(used, point):
+    """The largest step (ns) to run a point again at, or None where the step used already follows its edge.
+
+    A step longer than a tenth of the shortest 20 to 80% time that the point measured, and longer than
+    SMALLEST_STEP, is replaced by a twelfth of that time, so that the rerun's own, slightly shorter
+    edge still takes ten steps. The rerun keeps the point's window.
+    """
+    edge = shortest_edge(point)
+    if used <= max(edge / STEPS, SMALLEST_STEP):
+        return None
+    return max(edge / RERUN_STEPS, SMALLEST_STEP)
+
+
+def predicted_steps(points, wanted, vdd):
+    """A twelfth of the shortest 20 to 80% time that a run's screened points give at each wanted point
+    (ns), by linear interpolation in slew and load, where the first rule's step is longer than a tenth
+    of it.
+
+    points maps each screened point of the run to its figures.
+    """
+    missing = [index for index in SCREEN_GRID if index not in points]
+    if missing:
+        raise CharacteriseError(f"no screened figures at {missing}")
+
+    def bracket(index, values):
+        low = max(screen for screen in SCREEN if screen <= index)
+        high = min(screen for screen in SCREEN if screen >= index)
+        share = 0.0 if high == low else (values[index] - values[low]) / (values[high] - values[low])
+        return (low, 1.0 - share), (high, share)
+
+    steps = {}
+    for i, j in wanted:
+        edge = sum(slew_weight * load_weight * shortest_edge(points[(slew, load)])
+                   for slew, slew_weight in bracket(i, SLEWS) for load, load_weight in bracket(j, LOADS))
+        if timing(SLEWS[i], LOADS[j], vdd)[2] > max(edge / STEPS, SMALLEST_STEP):
+            steps[(i, j)] = max(edge / RERUN_STEPS, SMALLEST_STEP)
+    return steps
+
+
+def rest_of_grid(result, run, vdd):
+    """What simulate wants for the points of a screened run that the screen left out. They start at
+    the settle time that its screened points needed and at the step that their edges predict."""
+    rest = [index for index in GRID if index not in SCREEN_GRID]
+    return (result.cell.name, run, rest, result.attempts.get(run, 0),
+            predicted_steps(result.points[run], rest, vdd))
+
+
 def simulate(pool, results, corner, netlists, stage, wanted):
-    """Fills results[...].points for the wanted (cell, run, points, first attempt), with retries on
-    unsettled points, and records in results[...].attempts the last attempt that each run needed."""
-    pending = [(name, run, list(points), first) for name, run, points, first in wanted]
-    last_errors = {}
+    """Fills results[...].points for the wanted (cell, run, points, first attempt, first steps), with
+    retries on unsettled points and reruns at a shorter step, and records in results[...].attempts the
+    last attempt that each run needed."""
+    pending = [(name, run, list(points), first, dict(steps)) for name, run, points, first, steps in wanted]
+    refinements = {}
+    round_ = 0
     while pending:
         tasks, owners = [], []
-        for name, run, points, attempt in pending:
+        for name, run, points, attempt, steps in pending:
             result = results[name]
             for number, batch in enumerate(_batches(points)):
                 deck = transient_deck(result.cell, corner, netlists[name], run, batch, pool.pdk_root, attempt,
-                                      result.weak_nodes)
-                tasks.append((f"{name}_{run.label}_{stage}{number}_try{attempt}", deck, name, 2 * len(batch)))
-                owners.append((name, run, batch, attempt))
+                                      result.weak_nodes, steps=steps)
+                tasks.append((f"{name}_{run.label}_{stage}{number}_round{round_}_try{attempt}", deck, name,
+                              2 * len(batch)))
+                owners.append((name, run, batch, attempt, steps))
         outputs = pool.map(tasks)
 
-        retry = []
-        for (name, run, batch, attempt), (text, log) in zip(owners, outputs):
+        again = {}
+        for (name, run, batch, attempt, steps), (text, log) in zip(owners, outputs):
             measured = read_points(text)
-            again = []
             for index in batch:
+                key = (name, run, index)
                 try:
                     if index not in measured:
                         raise CharacteriseError("no measurements")
-                    results[name].points.setdefault(run, {})[index] = figures(
-                        run, measured[index], corner.vdd, results[name].weak_nodes)
-                    attempts = results[name].attempts
-                    attempts[run] = max(attempts.get(run, 0), attempt)
+                    point = figures(run, measured[index], corner.vdd, results[name].weak_nodes)
                 except CharacteriseError as error:
-                    again.append(index)
-                    last_errors[(name, run, index)] = (str(error), log)
-            if again:
-                if attempt + 1 >= ATTEMPTS:
-                    message, log = last_errors[(name, run, again[0])]
-                    raise CharacteriseError(f"{name} {run.label} at slew {SLEWS[again[0][0]]} ns, load "
-                                            f"{LOADS[again[0][1]]} pF, {corner.name}: {message} after "
-                                            f"{ATTEMPTS} attempts (log {log})")
-                retry.append((name, run, again, attempt + 1))
-        pending = retry
+                    if attempt + 1 >= ATTEMPTS:
+                        raise CharacteriseError(f"{name} {run.label} at slew {SLEWS[index[0]]} ns, load "
+                                                f"{LOADS[index[1]]} pF, {corner.name}: {error} after "
+                                                f"{ATTEMPTS} attempts (log {log})") from None
+                    entry = again.setdefault((name, run, attempt + 1), ([], {}))
+                    entry[0].append(index)
+                    if index in steps:
+                        entry[1][index] = steps[index]
+                    continue
+
+                results[name].points.setdefault(run, {})[index] = point
+                attempts = results[name].attempts
+                attempts[run] = max(attempts.get(run, 0), attempt)
+                used = timing(SLEWS[index[0]], LOADS[index[1]], corner.vdd, attempt, steps.get(index))[2]
+                shorter = rerun_step(used, point)
+                if shorter is None:
+                    continue
+                refinements[key] = refinements.get(key, 0) + 1
+                if refinements[key] > REFINEMENTS:
+                    raise CharacteriseError(f"{name} {run.label} at slew {SLEWS[index[0]]} ns, load "
+                                            f"{LOADS[index[1]]} pF, {corner.name}: a {used * 1e3:.3g} ps step is "
+                                            f"still longer than a tenth of the {shortest_edge(point) * 1e3:.3g} ps "
+                                            f"edge after {REFINEMENTS} reruns (log {log})")
+                entry = again.setdefault((name, run, attempt), ([], {}))
+                entry[0].append(index)
+                entry[1][index] = shorter
+        pending = [(name, run, points, attempt, steps) for (name, run, attempt), (points, steps) in again.items()]
+        round_ += 1
 
 
 def groups(candidates):
@@ -737,15 +812,12 @@ def characterise(names, corner, netlists, areas, work, jobs, pdk_root, report=pr
 
     # SCREENING, THEN THE FULL GRID FOR THE SLOWEST AND FASTEST STATES
     simulate(pool, results, corner, netlists, "screen",
-             [(name, run, SCREEN_GRID, 0) for name in names for run in results[name].runs])
+             [(name, run, SCREEN_GRID, 0, {}) for name in names for run in results[name].runs])
     wanted = []
     for name in names:
         full, _ = select(results[name])
         results[name].full = full
-        rest = [index for index in GRID if index not in SCREEN_GRID]
-        # The rest of the grid starts at the settle time that the run's screened points needed
-        wanted += [(name, run, rest, results[name].attempts.get(run, 0)) for run in results[name].runs
-                   if run in full]
+        wanted += [rest_of_grid(results[name], run, corner.vdd) for run in results[name].runs if run in full]
     simulate(pool, results, corner, netlists, "grid", wanted)
 
     cells = [cell_data(results[name], corner, areas[name]) for name in names]

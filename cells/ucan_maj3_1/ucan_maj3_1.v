@@ -12,7 +12,7 @@ module ucan_maj3_1 (X, A, B, C);
 	// TIMING
 	specify
 		(A => X) = (0.177, 0.184);
-		(B => X) = (0.175, 0.182);
+		(B => X) = (0.174, 0.182);
 		(C => X) = (0.168, 0.174);
 	endspecify
 
