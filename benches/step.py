@@ -182,36 +182,13 @@ def judge(ratio, limit=LIMIT):
 
 def measure(cell, corner, netlist, model_lines, runs, weak_nodes, steps, work, jobs, pdk_root):
     """The characteriser's figures of every run at every point of steps, each at its reference step,
-    from the characteriser's first settle time on, as the characteriser retries an unsettled point."""
+    with the characteriser's retries of an unsettled point: {(run, point): figures}."""
     pool = characterise.Pool(work, jobs, pdk_root)
-    points = sorted(steps)
-    pending = [(run, points) for run in runs]
-    measured = {}
-    for attempt in range(characterise.ATTEMPTS):
-        if not pending:
-            break
-        tasks = [(f"{run.label}_try{attempt}",
-                  characterise.transient_deck(cell, corner, netlist, run, batch, pdk_root, attempt, weak_nodes,
-                                              steps=steps, models=model_lines),
-                  "reference", 2 * len(batch))
-                 for run, batch in pending]
-        again = []
-        for (run, batch), (text, log) in zip(pending, pool.map(tasks)):
-            read = characterise.read_points(text)
-            unsettled = []
-            for point in batch:
-                try:
-                    if point not in read:
-                        raise characterise.CharacteriseError("no measurements")
-                    measured[(run, point)] = characterise.figures(run, read[point], corner.vdd, weak_nodes)
-                except characterise.CharacteriseError as error:
-                    if attempt + 1 >= characterise.ATTEMPTS:
-                        raise BenchError(f"{cell.name} {run.label} at point {point}: {error} after "
-                                         f"{characterise.ATTEMPTS} attempts (log {log})") from None
-                    unsettled.append(point)
-            if unsettled:
-                again.append((run, unsettled))
-        pending = again
+    results = {cell.name: characterise.CellResult(cell, list(runs), weak_nodes)}
+    characterise.simulate(pool, results, corner, {cell.name: netlist}, "reference",
+                          [(cell.name, run, sorted(steps), 0, steps) for run in runs], models=model_lines)
+    measured = {(run, point): figures for run, points in results[cell.name].points.items()
+                for point, figures in points.items()}
     return measured, pool
 
 
@@ -285,8 +262,8 @@ def main(argv=None):
         print(f"{name} = {value:.4f}")
     for note in notes:
         print(f"* {note}")
-    print(f"* {len(needed)} side-state classes, {pool.transients.get('reference', 0)} transients, "
-          f"{pool.seconds.get('reference', 0.0):.1f} s of ngspice")
+    print(f"* {len(needed)} side-state classes, {pool.transients.get(cell.name, 0)} transients, "
+          f"{pool.seconds.get(cell.name, 0.0):.1f} s of ngspice")
     if arguments.require and judge(figures["step_error"]) == "fail":
         print(f"step bench: {cell.name}'s step error is {figures['step_error']:.3f} of its bound at {corner_name}",
               file=sys.stderr)

@@ -572,10 +572,10 @@ def rest_of_grid(result, run, vdd):
             predicted_steps(result.points[run], rest, vdd))
 
 
-def simulate(pool, results, corner, netlists, stage, wanted):
+def simulate(pool, results, corner, netlists, stage, wanted, models=None):
     """Fills results[...].points for the wanted (cell, run, points, first attempt, first steps), with
     retries on unsettled points and reruns at a shorter step, and records in results[...].attempts the
-    last attempt that each run needed."""
+    last attempt that each run needed. models replaces the decks' model lines, as in transient_deck."""
     pending = [(name, run, list(points), first, dict(steps)) for name, run, points, first, steps in wanted]
     refinements = {}
     round_ = 0
@@ -585,7 +585,7 @@ def simulate(pool, results, corner, netlists, stage, wanted):
             result = results[name]
             for number, batch in enumerate(_batches(points)):
                 deck = transient_deck(result.cell, corner, netlists[name], run, batch, pool.pdk_root, attempt,
-                                      result.weak_nodes, steps=steps)
+                                      result.weak_nodes, steps=steps, models=models)
                 tasks.append((f"{name}_{run.label}_{stage}{number}_round{round_}_try{attempt}", deck, name,
                               2 * len(batch)))
                 owners.append((name, run, batch, attempt, steps))
