@@ -49,7 +49,7 @@ layout: $(GDS) $(LEF) $(NETLISTS) $(KIT_NETLISTS)
 
 liberty: $(LIBERTY) $(VERILOG)
 
-# The stand-in at the four corners, timed on its own: its 48 classes take about an hour on two
+# The stand-in at the four corners, timed on its own: its 48 classes take nearly two hours on two
 # cores, which CI's 60 minutes cannot hold beside the rest (doc/results.rst, Characterisation time)
 standin-liberty: $(STANDIN_LIBERTY)
 

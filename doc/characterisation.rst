@@ -163,9 +163,8 @@ as the characteriser takes it (the screened points first, the rest at their
 predicted steps, and every rerun) and once at a fixed 0.5 ps step, and prints
 the worst error of each output's four tables with its point. Both runs use
 the same windows and measurements, so only the step differs. The table gives
-the runs on the extracted netlists of the tree that brought the present step
-rule, each entry the largest difference over the 49 points with its (slew,
-load) indices.
+the runs on the tree of commit ebca1ec, each entry the largest difference
+over the 49 points with its (slew, load) indices.
 
 .. list-table::
    :header-rows: 1
@@ -250,9 +249,9 @@ The middle load is where the first step is longest against the edge,
 because the 50 ps bound shortens it at the larger loads. The other 47 points
 of each table are not simulated by the bench.
 
-The table gives step_error on the extracted netlists of this tree, against
-the Liberty of commit 199ecf2, which ran every point at its first step only,
-and against the present Liberty (``make step``).
+The table gives step_error on the extracted netlists of the tree of commit
+ebca1ec, against the Liberty of commit 199ecf2, which ran every point at its
+first step only, and against that commit's own Liberty (``make step``).
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +269,7 @@ and against the present Liberty (``make step``).
      - 0.152
      - 0.727
    * - ucan_maj3_1
-     - present
+     - ebca1ec
      - 0.056
      - 0.047
      - 0.041
@@ -282,7 +281,7 @@ and against the present Liberty (``make step``).
      - 0.133
      - 0.726
    * - ucan_fa_1
-     - present
+     - ebca1ec
      - 0.057
      - 0.044
      - 0.045
@@ -294,7 +293,7 @@ and against the present Liberty (``make step``).
      - 0.221
      - 1.026
    * - ucan_fa14_1
-     - present
+     - ebca1ec
      - 0.139
      - 0.111
      - 0.075
@@ -306,7 +305,7 @@ and against the present Liberty (``make step``).
      - 0.133
      - 0.736
    * - ucan_ha_1
-     - present
+     - ebca1ec
      - 0.054
      - 0.048
      - 0.041
@@ -317,7 +316,7 @@ fast_1p32V_m40C and 2.5074 ns were past the bound. B to S fall_transition
 with A = 1 and CI = 0 read 142.27 ps against 135.33 ps (+5.13%), and A to S
 fall_transition with B = 1 and CI = 0 read 141.25 ps against 134.51 ps
 (+5.01%). The first step there was 45.8 ps, about a third of the edge. The
-present Liberty reads 135.48 and 134.78 ps.
+Liberty of commit ebca1ec reads 135.48 and 134.78 ps.
 
 tests/test_step.py holds the bench's reference for the first of those
 entries at typ_1p20V_25C to a deck of its own at a fixed 0.5 ps step, within

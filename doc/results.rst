@@ -926,6 +926,127 @@ the other benches. The whole run is 54 of the 60 minutes, as before, and
 release 1 still projects to about 210 minutes on two cores, an estimate and
 not a run (budget:release1 in signoff/pending).
 
+Step that follows the edge
+--------------------------
+
+With the characteriser's step following each point's measured edge
+(doc/characterisation.rst, Transients) and the step bench, ``CI=true bash
+.ci/run`` on a fresh clone of commit 3a50f62 under ``taskset -c 0,1``, with
+an empty HOME and nothing else running, exited 0 after 4,286 s (71.4
+minutes). Its last line was ``SIGNOFF OPEN ucan (not signed off): 12 passed;
+open: spec, goals; not applicable: lock``, and the unit tests reported 580
+passed and 1 expected failure (test:settle_schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - two cores, s
+   * - install (venv, pip)
+     - 14
+   * - layout, LEF and extraction
+     - 23
+   * - Liberty at four corners and Verilog
+     - 1,602
+   * - neuron16 through ORFS
+     - 278
+   * - template comparison
+     - 1
+   * - unit tests (581)
+     - 204
+   * - signoff run
+     - 2,164
+   * - total
+     - 4,286
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - seconds
+   * - lef, original, rebuilt, liberty, pex, lvs
+     - 2, 1, 4, 5, 5, 5
+   * - drc
+     - 114
+   * - routed
+     - 75
+   * - abutment
+     - 138
+   * - logic (six corners)
+     - 839
+   * - arcs (four corners, 1,461 items)
+     - 1,237
+   * - spec (weak and chain benches at six corners, compare, history and
+       step benches for four cells and the settle bench for ucan_fa14_1 at
+       four)
+     - 1,540
+   * - goals
+     - 0
+   * - faults (three)
+     - 623
+
+The Liberty step took 1,602 s against 878 s in the timed CI run of commit
+0b7949b, the last under the first step alone. For a like-for-like count, the
+characteriser of commit 199ecf2 ran on cores 2 and 3 beside the CI run of
+commit ebca1ec on cores 0 and 1, each with two workers, while the stand-in's
+characterisation used the other four cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first step only (199ecf2), transients
+     - ngspice s
+     - wall s
+     - step that follows the edge (ebca1ec), transients
+     - ngspice s
+     - wall s
+   * - typ_1p20V_25C
+     - 3,252
+     - 557.5
+     - 281.8
+     - 3,624
+     - 869.2
+     - 439.0
+   * - slow_1p08V_125C
+     - 3,252
+     - 543.4
+     - 274.2
+     - 3,530
+     - 676.8
+     - 344.0
+   * - slow_1p08V_m40C
+     - 3,340
+     - 602.4
+     - 303.8
+     - 3,672
+     - 848.0
+     - 429.9
+   * - fast_1p32V_m40C
+     - 3,252
+     - 549.3
+     - 277.8
+     - 3,620
+     - 854.4
+     - 431.6
+
+The step that follows the edge costs 45% more wall time at four corners,
+1,645 against 1,138 s. The extra transients are reruns, and each costs more
+because its step is shorter, most of all through the slow input ramps. The
+stand-in (``make standin-liberty`` on the tree of commit ebca1ec, four
+workers on cores 4 to 7) took 12,817 s of ngspice at four corners, 3,504,
+3,225, 2,950 and 3,137 s in the order above, against 7,831 s under the first
+step alone (Characterisation time). On two workers that is about 6,400 s
+(107 minutes), an estimate from the ngspice seconds and not a run. The step
+bench printed 450 s of ngspice over its 16 runs, timed beside the other
+benches of the spec check.
+
+The whole run took 71.4 minutes, past the 60 of the specification. Release 1
+now projects to about 265 minutes on two cores, an estimate and not a run:
+the 210 minutes projected from the run of 5b366ac, plus this run's 10 more
+minutes of Liberty and 6 of signoff, plus the stand-in's 41 more minutes
+(budget:release1 in signoff/pending).
+
 Weak bench time
 ===============
 

@@ -595,8 +595,8 @@ case of the largest ratio. On ucan_fa14_1 no held output crosses VDD/2 at
 any Liberty corner, so settle_ratio is 0. The table gives the deepest move of
 any held output and CO's move when A rises with B = CI = 0, the state in
 which a carry mux that took AN would pulse, with the bound that its settle
-would have met (signoff's spec check in the timed CI run of commit 5b366ac,
-doc/results.rst, CI time, ucan_fa14_1 with carry stacks):
+would have met (signoff's spec check in the timed CI run of commit 3a50f62,
+doc/results.rst, CI time, Step that follows the edge):
 
 .. list-table::
    :header-rows: 1
@@ -608,7 +608,7 @@ doc/results.rst, CI time, ucan_fa14_1 with carry stacks):
    * - typ_1p20V_25C
      - 2.52
      - 0.8%, 1.3%
-     - 229.5 ps, 218.9 ps
+     - 229.6 ps, 219.0 ps
    * - slow_1p08V_125C
      - 2.25
      - 0.8%, 1.2%
@@ -616,7 +616,7 @@ doc/results.rst, CI time, ucan_fa14_1 with carry stacks):
    * - slow_1p08V_m40C
      - 2.11
      - 0.7%, 1.0%
-     - 390.7 ps, 371.5 ps
+     - 390.8 ps, 371.6 ps
    * - fast_1p32V_m40C
      - 2.42
      - 0.9%, 1.3%

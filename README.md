@@ -38,7 +38,7 @@ make check    # every test, then signoff run
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row with its reason per open item. CI runs `CI=true bash .ci/run`, which installs build/venv, checks that the tools are on PATH, runs the same steps, and prints signoff/pending and the time of each step.
 
-`make standin-liberty` characterises the six-input stand-in for ucan_xnfa_1 at the four corners, which measures the characteriser's cost at release-1 scale and is not part of `make check` (about an hour on two cores). `python3 benches/accuracy.py --cell CELL --run RUN` compares every grid point of one run, as the characteriser takes it, with a fine fixed step.
+`make standin-liberty` characterises the six-input stand-in for ucan_xnfa_1 at the four corners, which measures the characteriser's cost at release-1 scale and is not part of `make check` (nearly two hours on two cores). `python3 benches/accuracy.py --cell CELL --run RUN` compares every grid point of one run, as the characteriser takes it, with a fine fixed step.
 
 After a cell is changed, `make views` copies the built LEFs, Liberty and Verilog over the committed ones, which signoff compares with a fresh build. After a kit update, `make template` measures the row template again. `make clean` removes build/, including the venv.
 
