@@ -525,17 +525,19 @@ def shortest_edge(point):
                for kind in ("rise_transition", "fall_transition")) * 1e9
 
 
-def rerun_step(used, point):
-    """The largest step (ns) to run a point again at, or None where the step used already follows its edge.
-
-    A step longer than a tenth of the shortest 20 to 80% time that the point measured, and longer than
-    SMALLEST_STEP, is replaced by a twelfth of that time, so that the rerun's own, slightly shorter
-    edge still takes ten steps. The rerun keeps the point's window.
-    """
-    edge = shortest_edge(point)
+def shorter_step(used, edge):
+    """A twelfth of the edge (ns), but not below SMALLEST_STEP, where the step used is longer than a tenth
+    of it and than SMALLEST_STEP, or else None. The twelfth leaves ten steps on an edge that a finer
+    step measures a little shorter."""
     if used <= max(edge / STEPS, SMALLEST_STEP):
         return None
     return max(edge / RERUN_STEPS, SMALLEST_STEP)
+
+
+def rerun_step(used, point):
+    """The largest step (ns) to run a point again at, in its own window, or None where the step used
+    already follows the shortest 20 to 80% time that the point measured."""
+    return shorter_step(used, shortest_edge(point))
 
 
 def predicted_steps(points, wanted, vdd):
@@ -559,8 +561,9 @@ def predicted_steps(points, wanted, vdd):
     for i, j in wanted:
         edge = sum(slew_weight * load_weight * shortest_edge(points[(slew, load)])
                    for slew, slew_weight in bracket(i, SLEWS) for load, load_weight in bracket(j, LOADS))
-        if timing(SLEWS[i], LOADS[j], vdd)[2] > max(edge / STEPS, SMALLEST_STEP):
-            steps[(i, j)] = max(edge / RERUN_STEPS, SMALLEST_STEP)
+        step = shorter_step(timing(SLEWS[i], LOADS[j], vdd)[2], edge)
+        if step is not None:
+            steps[(i, j)] = step
     return steps
 
 
