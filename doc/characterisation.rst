@@ -145,7 +145,7 @@ three reruns stops the characterisation.
 The step follows the output rather than the input, because a slow input
 ramp still drives a sharp output edge: ucan_fa_1's S rises in 37.9 ps at
 the slowest ramp and least load with A = 0 and CI = 1 (B to S when !A&CI in
-lib/ucan_typ_1p20V_25C.lib). Scratch runs outside the project
+lib/ucan_typ_1p20V_25C.lib of commit ebca1ec). Scratch runs outside the project
 tried, on that run (B_01) and on A_00, steps that follow the ramp (a tenth
 of it or more, over 10 or 20) and ngspice's truncation-error control with a
 coarse largest step (trtol 1 and reltol 1e-4, also with newtrunc). Against
